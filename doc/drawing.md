@@ -1,0 +1,50 @@
+# Drawing a SARF cell
+
+How a cell is laid out so that it abuts sg13g2_stdcell. The numbers come from
+`doc/template.md` (measured from the kit's own cells); this page says how to
+reach them in Magic. Units are microns; Magic runs with the kit's rc file:
+
+    magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc script.tcl
+
+## Frame (every cell, width W a multiple of the 0.48 um site)
+| what | Magic layer | box |
+|---|---|---|
+| VSS rail | metal1 | 0 -0.22 W 0.22 |
+| VDD rail | metal1 | 0 3.56 W 4.00 |
+| substrate tap strip | ptapc | 0 -0.15 W 0.15 |
+| well tap strip | ntapc | 0 3.63 W 3.93 |
+| NWell | nwell | -0.24 1.75 W+0.24 4.17 |
+| boundary | `property FIXED_BBOX` | 0 0 W 3.78 (set with `box 0 0 Wum 3.78um; property FIXED_BBOX [box values]`) |
+| pSD bands | `property MASKHINTS_PSD "-0.07 -0.18 W+0.07 0.18 -0.07 1.76 W+0.07 3.6"` | full width, as the kit's cells |
+| LEF | `property LEFclass CORE; property LEFsite CoreSite; property LEFsymmetry "X Y"` | |
+
+n-devices sit between y = 0.22 and 1.45 or so, p-devices between 2.0 and 3.45;
+keep NWell's lower edge at 1.75 and pSD's at 1.76 so that every kit cell abuts.
+
+## Pins
+A pin is a Metal1 label whose rectangle covers the pin's whole Metal1 shape
+(the LEF pin is written from the label's rectangle):
+
+    box x1um y1um x2um y2um
+    label A FreeSans 0.1um 0 0 0 c metal1
+    port make; port class input; port use signal
+
+Classes: input, output, inout (VDD: `port use power`, VSS: `port use ground`,
+both `port class inout`, labels covering the rails). Give each signal pin at
+least 0.3 um x 0.4 um of Metal1 away from the rails so a router lands a via on
+it (Metal1 tracks are every 0.48 um in x from 0, Metal2 every 0.42 um).
+
+## Rules that bite (kit DRC is the judge)
+- Metal1 must end 0.05 um past a contact at its end caps (M1.c1): extend
+  Metal1 stripes 0.05 um beyond the diffusion contact boxes.
+- Contacts are drawn as areas (ndiffc, pdiffc, polycont, ptapc, ntapc);
+  Magic fills them with cuts on GDS output.
+- Devices: poly over ndiff is nmos, over pdiff pmos; l = 0.13 um minimum.
+
+## Sources in `cells/<name>/`
+- `<name>.mag`: the layout, saved by Magic.
+- `<name>.spice`: hand-written schematic, `X` devices `sg13_lv_nmos` /
+  `sg13_lv_pmos` with `w=` and `l=`, pins in any order.
+- `<name>.v`: Verilog model with a `specify` block.
+- `<name>.tcl`: the description (pins, function, vectors, damages); see an
+  existing cell for the fields.
