@@ -48,3 +48,23 @@ it (Metal1 tracks are every 0.48 um in x from 0, Metal2 every 0.42 um).
 - `<name>.v`: Verilog model with a `specify` block.
 - `<name>.tcl`: the description (pins, function, vectors, damages); see an
   existing cell for the fields.
+
+## The description `<name>.tcl`
+Plain Tcl setting the array `cell`; every script reads it, none names a cell.
+
+    set cell(inputs)   {A}            ;# input pins, in the order vectors list them
+    set cell(outputs)  {X}            ;# output pins
+    set cell(function) {X = A}        ;# Liberty-style function of each output
+    set cell(clock)    {}             ;# clock pin of a flop or gate, else empty
+    set cell(nearest)  sg13g2_buf_1   ;# nearest kit cell, for comparisons
+    # Vectors: applied in order, one step each; inputs take their values at the
+    # step's start, outputs are compared at its end ('x' = not compared,
+    # 'z' = high impedance). A flop captures when CLK goes 0 -> 1 between two
+    # steps; change D and CLK in different steps.
+    set cell(vectors) {
+        {A 0}  {X 0}
+        {A 1}  {X 1}
+    }
+    # Negative controls (test-time damage on copies):
+    set cell(swap_pair) {}            ;# two inputs whose exchange changes the function (asymmetric cells), else {}
+    set cell(inner_cut) {metal1 x1 y1 x2 y2} ;# erasing this box cuts an internal node (not a pin net) in two
