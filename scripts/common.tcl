@@ -1,0 +1,45 @@
+# Shared by the tclsh drivers: where the kit is, how a description is read,
+# how a verdict is printed.  Sourced, never run.
+
+proc fail {tool msg} { puts stderr "$tool: $msg"; exit 2 }
+
+# The kit must be there before any check means anything.
+proc kit_root {tool} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        fail $tool "PDK_ROOT is not set (it must point at the folder holding ihp-sg13g2)"
+    }
+    set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
+    if {![file isdirectory [file join $kit libs.tech]]} {
+        fail $tool "$kit is missing: the ihp-sg13g2 kit is not installed under PDK_ROOT"
+    }
+    return $kit
+}
+
+# A cell's description: cells/<name>/<name>.tcl sets the array cell().
+proc read_description {tool file} {
+    if {![file readable $file]} { fail $tool "$file: no such description" }
+    set cell(swap_pair) {}
+    set cell(inner_cut) {}
+    set cell(clock) {}
+    if {[catch {source $file} err]} { fail $tool "$file: $err" }
+    foreach key {inputs outputs function vectors} {
+        if {![info exists cell($key)]} { fail $tool "$file: cell($key) is not set" }
+    }
+    if {[llength $cell(vectors)] % 2} { fail $tool "$file: vectors must come in pairs {inputs} {outputs}" }
+    set cell(name) [file rootname [file tail $file]]
+    return [array get cell]
+}
+
+# Corners are data (scripts/corners.tcl): name -> {model section, supply, temperature}.
+set ::scriptdir [file dirname [file normalize [info script]]]
+proc corner {tool name} {
+    source [file join $::scriptdir corners.tcl]
+    if {![dict exists $corners $name]} { fail $tool "unknown corner $name (known: [dict keys $corners])" }
+    return [dict get $corners $name]
+}
+
+# One line per check: "<check> <cell>: PASS|FAIL detail"
+proc verdict {check cell ok detail} {
+    puts [format "%-10s %-22s %s %s" $check $cell [expr {$ok ? "PASS" : "FAIL"}] $detail]
+    exit [expr {$ok ? 0 : 1}]
+}

@@ -1,0 +1,39 @@
+# Icarus gate-level test of a cell's Verilog model against its vectors.
+#   tclsh scripts/vectors_verilog.tcl <description.tcl> <model.v> <work dir> [label]
+# Each vector is one 10 ns step: inputs change at its start, outputs are
+# compared at its end (x: not compared, z: high impedance).
+source [file join [file dirname [info script]] common.tcl]
+lassign $argv desc model work label
+array set cell [read_description vectors_v $desc]
+if {$label eq ""} { set label $cell(name) }
+if {![file readable $model]} { fail vectors_v "$model: no such model" }
+file mkdir $work
+
+set tb "`timescale 1ns/1ps\nmodule tb;\n"
+foreach p $cell(inputs)  { append tb "  reg $p;\n" }
+foreach p $cell(outputs) { append tb "  wire $p;\n" }
+append tb "  integer errors = 0;\n"
+append tb "  $cell(name) dut ([join [lmap p [concat $cell(inputs) $cell(outputs)] {string cat .$p ($p)}] {, }]);\n"
+append tb "  initial begin\n"
+set step 0
+foreach {ins outs} $cell(vectors) {
+    incr step
+    foreach {p v} $ins { append tb "    $p = 1'b$v;\n" }
+    append tb "    #9.9;\n"
+    foreach {p v} $outs {
+        if {$v eq "x"} continue
+        append tb "    if ($p !== 1'b$v) begin errors = errors + 1; \$display(\"step $step: $p = %b, expected $v\", $p); end\n"
+    }
+    append tb "    #0.1;\n"
+}
+append tb "    if (errors == 0) \$display(\"VECTORS OK $step\"); else \$display(\"VECTORS BAD %0d\", errors);\n"
+append tb "    \$finish;\n  end\nendmodule\n"
+set fh [open $work/tb.v w]; puts -nonewline $fh $tb; close $fh
+
+if {[catch {exec iverilog -g2012 -o $work/tb.vvp $work/tb.v $model 2>@1} err]} {
+    verdict vectors_v $label 0 "does not compile: [lindex [split $err \n] 0]"
+}
+catch {exec vvp -n $work/tb.vvp} log
+set fh [open $work/tb.log w]; puts $fh $log; close $fh
+set ok [regexp {VECTORS OK (\d+)} $log -> n]
+verdict vectors_v $label $ok [expr {$ok ? "$n steps" : [lindex [split $log \n] 0]}]

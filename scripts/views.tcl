@@ -1,0 +1,61 @@
+# Writes every Magic view of one cell: GDS, LVS netlist, parasitic (C and R)
+# netlist and LEF.  Run in batch:
+#   CELL=<name> SRC=<dir with name.mag> OUT=<dir> magic -dnull -noconsole -rcfile <kit rc> scripts/views.tcl
+# Each view is written under a temporary name and renamed only when all are
+# written, so a failed run never leaves a view that looks valid.
+proc fail {msg} { puts stderr "views: $msg"; exit 1 }
+
+foreach var {CELL SRC OUT} {
+    if {![info exists ::env($var)]} { fail "environment variable $var is not set" }
+}
+set cell $::env(CELL)
+set mag [file join $::env(SRC) $cell.mag]
+set out $::env(OUT)
+if {![file readable $mag]} { fail "$mag: no such layout" }
+file mkdir $out
+
+# Magic creates an empty cell when the file does not parse, so check that
+# the loaded cell has the boundary and some paint.
+if {[catch {load $mag -silent} err]} { fail "$mag does not load: $err" }
+if {[cellname list self] ne $cell} { fail "$mag does not hold a cell named $cell" }
+if {[catch {property FIXED_BBOX} bbox] || [llength $bbox] != 4} {
+    fail "$mag has no FIXED_BBOX (cell boundary)"
+}
+select top cell
+if {[llength [what -list]] == 0} { fail "$mag holds no layout" }
+
+set tmp [file join $out .tmp]
+file mkdir $tmp
+cd $tmp
+
+gds write $cell.gds
+
+extract all
+ext2spice lvs
+ext2spice -o ${cell}_lvs.spice
+
+# Parasitics: full R (extresist) and C to every net, no threshold.
+extract do resistance
+extract all
+ext2sim labels on
+ext2sim
+extresist tolerance 10
+extresist all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice extresist on
+ext2spice -o ${cell}_pex.spice
+
+# Pins are the Metal1 label rectangles; the rest of each net is obstruction.
+lef write $cell.lef -pinonly
+
+foreach f [list $cell.gds ${cell}_lvs.spice ${cell}_pex.spice $cell.lef] {
+    if {![file exists $f] || [file size $f] == 0} { fail "$cell: $f was not written" }
+}
+foreach f [list $cell.gds ${cell}_lvs.spice ${cell}_pex.spice $cell.lef] {
+    file rename -force $f [file join $out $f]
+}
+cd $out
+file delete -force $tmp
+puts "views $cell: gds lvs pex lef written to $out"
+quit -noprompt
