@@ -16,5 +16,5 @@ if {[llength $dbs] != 1} { fail drc "$label: run_drc.py wrote no report (see $ru
 set fh [open [lindex $dbs 0]]; set db [read $fh]; close $fh
 set n [regexp -all {<item>} $db]
 set cats {}
-foreach {- c} [regexp -all -inline {<item>\s*<tags/>\s*<category>'?([^<']*)'?</category>} $db] { dict incr cats $c }
+foreach {- c} [regexp -all -inline {<item>\s*<tags\s*/>\s*<category>'?([^<']*)'?</category>} $db] { dict incr cats $c }
 verdict drc $label [expr {$n == 0}] "$n items [join [lmap {k v} $cats {string cat $k:$v}] { }]"

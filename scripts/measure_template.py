@@ -56,19 +56,28 @@ def measure(ly, cell):
         if band is None:
             return
         piece = (r & pya.Region(pya.Box(-BIG, band[0], BIG, band[1]))).bbox()
-        m[key + "_y1"], m[key + "_y2"] = [u(band[0] - bb.bottom)], [u(band[1] - bb.bottom)]
-        m[key + "_overhang"] = [u(bb.left - piece.left), u(piece.right - bb.right)]
+        m.setdefault(key + "_y1", []).append(u(band[0] - bb.bottom))
+        m.setdefault(key + "_y2", []).append(u(band[1] - bb.bottom))
+        m.setdefault(key + "_overhang", []).extend([u(bb.left - piece.left), u(piece.right - bb.right)])
 
     for lay, lo, hi in (("m1", "vss_rail", "vdd_rail"), ("activ", "ptap", "ntap")):
         bs = bands(R[lay], bb.left, bb.right)
         put(lo, band_at(bs, bb.bottom), R[lay])
         put(hi, band_at(bs, bb.top), R[lay])
-    nw = bands(R["nwell"], bb.left, bb.right)
-    put("nwell", band_at(nw, bb.top) or (nw[-1] if nw else None), R["nwell"])
-    ps = bands(R["psd"], bb.left, bb.right)
-    low = band_at(ps, bb.bottom)
-    put("psd_low", low, R["psd"])
-    put("psd_high", next((b for b in ps if b != low and b[0] > bb.bottom), None), R["psd"])
+    put("psd_low", band_at(bands(R["psd"], bb.left, bb.right), bb.bottom), R["psd"])
+    # NWell and the upper pSD band are not straight inside big cells (notches round devices), so
+    # their edges are taken where a neighbour meets them: in the first and last dbu column.
+    for lay, key in (("nwell", "nwell"), ("psd", "psd_high")):
+        for x1, x2 in ((bb.left, bb.left + 1), (bb.right - 1, bb.right)):
+            bs = [b for b in bands(R[lay], x1, x2) if b[0] > bb.bottom]
+            if bs:
+                put(key, bs[-1] if lay == "nwell" else bs[0], R[lay])
+        full = [b for b in bands(R[lay], bb.left, bb.right) if b[0] > bb.bottom]
+        if full:  # the band must also run the whole width somewhere
+            m[key + "_full_y1"] = [u(full[0][0] - bb.bottom)]
+            y0 = bb.bottom + (round(m["psd_low_y2"][0] / ly.dbu) if lay == "psd" and "psd_low_y2" in m else 0)
+            inner = (R[lay] & pya.Region(pya.Box(-BIG, y0 + 1, BIG, BIG))).bbox()
+            m[key + "_lowest_y"] = [u(inner.bottom - bb.bottom)]
     for k in ("vss_rail", "vdd_rail"):
         if k + "_y1" in m:
             m[k + "_width"] = [round(m[k + "_y2"][0] - m[k + "_y1"][0], 4)]
@@ -99,7 +108,7 @@ def measure(ly, cell):
 def lef_blocks(path, kind):
     # "kind name ... END name" blocks of a LEF file, as {name: text}
     txt = open(path).read()
-    return {n: b for n, b in re.findall(r"^\s*%s\s+(\S+)(.*?)^\s*END\s+\1\b" % kind, txt, re.M | re.S)}
+    return {n: b for n, b in re.findall(r"^%s\s+(\S+)[ \t]*\n(.*?)^END\s+\1[ \t]*$" % kind, txt, re.M | re.S)}
 
 
 def lef_layer(block, key):
@@ -128,8 +137,8 @@ def main(out):
     keys = ["height", "origin_x", "origin_y", "vss_rail_y1", "vss_rail_y2", "vdd_rail_y1", "vdd_rail_y2",
             "vss_rail_width", "vdd_rail_width", "vss_rail_overhang", "vdd_rail_overhang",
             "ptap_y1", "ptap_y2", "ntap_y1", "ntap_y2", "ptap_overhang", "ntap_overhang",
-            "nwell_y1", "nwell_y2", "nwell_overhang", "psd_low_y1", "psd_low_y2", "psd_low_overhang",
-            "psd_high_y1", "psd_high_y2", "psd_high_overhang", "tap_cont_pitch",
+            "nwell_y1", "nwell_y2", "nwell_overhang", "nwell_full_y1", "nwell_lowest_y", "psd_low_y1", "psd_low_y2", "psd_low_overhang",
+            "psd_high_y1", "psd_high_y2", "psd_high_overhang", "psd_high_full_y1", "psd_high_lowest_y", "tap_cont_pitch",
             "pin_w", "pin_h", "pin_y1", "pin_y2"]
     for k in keys:
         vals = collections.Counter()
@@ -174,9 +183,13 @@ def main(out):
             "ptap_y1": "substrate tap strip (Activ) lower y", "ptap_y2": "substrate tap strip upper y",
             "ntap_y1": "well tap strip (Activ) lower y", "ntap_y2": "well tap strip upper y",
             "ptap_overhang": "substrate tap past edges", "ntap_overhang": "well tap past edges",
-            "nwell_y1": "NWell lower edge", "nwell_y2": "NWell upper edge", "nwell_overhang": "NWell past edges",
+            "nwell_y1": "NWell lower edge at the cell sides", "nwell_y2": "NWell upper edge",
+            "nwell_overhang": "NWell past edges", "nwell_full_y1": "NWell runs the full width from y",
+            "nwell_lowest_y": "NWell lowest y anywhere (notches)",
             "psd_low_y1": "pSD band under VSS, lower", "psd_low_y2": "pSD band under VSS, upper",
-            "psd_low_overhang": "that pSD band past edges", "psd_high_y1": "pSD band of the p-devices, lower",
+            "psd_low_overhang": "that pSD band past edges", "psd_high_y1": "pSD band of the p-devices, lower edge at the sides",
+            "psd_high_full_y1": "that pSD band runs the full width from y",
+            "psd_high_lowest_y": "that pSD band's lowest y anywhere",
             "psd_high_y2": "pSD band of the p-devices, upper", "psd_high_overhang": "that pSD band past edges"}
     for k, d in desc.items():
         s = stats[k]

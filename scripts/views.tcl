@@ -9,8 +9,8 @@ foreach var {CELL SRC OUT} {
     if {![info exists ::env($var)]} { fail "environment variable $var is not set" }
 }
 set cell $::env(CELL)
-set mag [file join $::env(SRC) $cell.mag]
-set out $::env(OUT)
+set mag [file normalize [file join $::env(SRC) $cell.mag]]
+set out [file normalize $::env(OUT)]
 if {![file readable $mag]} { fail "$mag: no such layout" }
 file mkdir $out
 

@@ -1,0 +1,79 @@
+# Check one cell (GDS + LEF MACRO) against the template numbers in doc/template.md.
+#   klayout -b -r scripts/check_template.py -rd gds=<file.gds> -rd lef=<file.lef> -rd cell=<name> -rd template=doc/template.md
+# Prints "template <cell>: PASS" or "template <cell>: FAIL <reasons>"; exits 1 on FAIL.
+# The numbers come only from the note's ```template block, so the note is the single source of truth;
+# the geometry is measured by the same code that measured the kit (measure_template.measure).
+import os, re, sys
+import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from measure_template import measure, lef_blocks, lef_layer
+
+EPS = 0.0005  # half a database unit of 0.001 um: values are compared as exact
+INFO_ONLY = {"nwell_lowest_y", "psd_high_lowest_y"}  # kit cells notch these freely
+
+
+def read_template(path):
+    # key = typical [min max] lines of the fenced ```template block
+    block = re.search(r"^```template\n(.*?)^```", open(path).read(), re.M | re.S).group(1)
+    return {k.strip(): v.split() for k, v in (l.split("=", 1) for l in block.splitlines() if "=" in l)}
+
+
+def check(gds, lef, name, tpl):
+    t, bad = read_template(tpl), []
+    ly = pya.Layout()
+    ly.read(gds)
+    if not ly.has_cell(name):
+        return ["no cell %s in %s" % (name, gds)]
+    m = measure(ly, ly.cell(name))
+    if "height" not in m:
+        return ["no prBoundary (189/4)"]
+    site = float(t["site"][0])
+    w, h = m["width"][0], m["height"][0]
+    if abs(w / site - round(w / site)) > EPS / site:
+        bad.append("width %g not a multiple of site %g" % (w, site))
+    # every ranged quantity: each sample (left and right side give two) within the kit's min..max
+    missing = []
+    for k, v in t.items():
+        if len(v) != 3 or k in INFO_ONLY:
+            continue
+        lo, hi = float(v[1]), float(v[2])
+        if k not in m:
+            missing.append(k)
+        elif any(s < lo - EPS or s > hi + EPS for s in m[k]):
+            bad.append("%s %s outside %g..%g" % (k, "/".join("%g" % s for s in m[k]), lo, hi))
+    if missing:
+        bad.append("no full-width band for " + ", ".join(missing))
+    for k in ("ptap", "ntap"):
+        if m.get(k + "_conts", [0])[0] < 1:
+            bad.append("no Cont in the %s strip" % k)
+
+    # LEF: the MACRO of this cell, picked out of a file that may hold many
+    mac = lef_blocks(lef, "MACRO").get(name)
+    if mac is None:
+        return bad + ["no MACRO %s in %s" % (name, lef)]
+    size = lef_layer(mac, "SIZE")
+    if not size or [round(float(x), 4) for x in size.split("BY")] != [round(w, 4), round(h, 4)]:
+        bad.append("LEF SIZE %s != boundary %g BY %g" % (size, w, h))
+    if (lef_layer(mac, "CLASS") or "").split()[:1] != ["CORE"]:
+        bad.append("LEF CLASS %s not CORE" % lef_layer(mac, "CLASS"))
+    if lef_layer(mac, "SITE") != t["site_name"][0]:
+        bad.append("LEF SITE %s not %s" % (lef_layer(mac, "SITE"), t["site_name"][0]))
+    if (lef_layer(mac, "SYMMETRY") or "").split() != ["X", "Y"]:
+        bad.append("LEF SYMMETRY %s not X Y" % lef_layer(mac, "SYMMETRY"))
+    pins = dict(re.findall(r"^\s*PIN\s+(\S+)[ \t]*\n(.*?)^\s*END\s+\1[ \t]*$", mac, re.M | re.S))
+    for pin, use in (("VDD", "POWER"), ("VSS", "GROUND")):
+        p = pins.get(pin)
+        if p is None:
+            bad.append("LEF pin %s missing" % pin)
+            continue
+        if lef_layer(p, "USE") != use:
+            bad.append("LEF %s USE %s not %s" % (pin, lef_layer(p, "USE"), use))
+        if lef_layer(p, "SHAPE") != "ABUTMENT":
+            bad.append("LEF %s SHAPE %s not ABUTMENT" % (pin, lef_layer(p, "SHAPE")))
+    return bad
+
+
+bad = check(gds, lef, cell, template)
+print("template %s: %s" % (cell, "FAIL " + "; ".join(bad) if bad else "PASS"))
+sys.exit(1 if bad else 0)

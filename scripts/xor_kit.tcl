@@ -1,0 +1,24 @@
+# KLayout XOR (strmxor) of Activ, GatPoly and Metal1 of one SARF cell
+# against every cell of sg13g2_stdcell: any empty XOR means the cell equals
+# a kit cell and fails.
+#   tclsh scripts/xor_kit.tcl <file.gds> <cell> [label]
+source [file join [file dirname [info script]] common.tcl]
+lassign $argv gds top label
+if {$label eq ""} { set label $top }
+set kit [kit_root xor]
+set lib [file join $kit libs.ref/sg13g2_stdcell]
+if {![file readable $gds]} { fail xor "$gds: no such GDS" }
+set fh [open $lib/lef/sg13g2_stdcell.lef]; set lef [read $fh]; close $fh
+set kitcells [regexp -all -inline -line {^MACRO\s+(\S+)} $lef]
+set kitcells [lmap {- c} $kitcells {set c}]
+set map 1/0//5/0//8/0
+set equal {}
+foreach k $kitcells {
+    # strmxor exits 0 when the chosen layers are identical and 1 when they
+    # differ, but also 1 on a bad input: its message tells them apart.
+    set rc [catch {exec strmxor -s --top-a=$top --top-b=$k --a-layer-map=$map -as --b-layer-map=$map -bs $gds $lib/gds/sg13g2_stdcell.gds 2>@1} out]
+    if {[string match *ERROR* $out]} { verdict xor $label 0 "strmxor: $out" }
+    if {!$rc} { lappend equal $k }
+}
+verdict xor $label [expr {[llength $equal] == 0}] \
+    [expr {[llength $equal] ? "equal to [join $equal {, }]" : "differs from all [llength $kitcells] kit cells"}]
