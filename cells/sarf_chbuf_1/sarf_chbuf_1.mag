@@ -45,15 +45,15 @@ rect 140 87 156 115
 rect 25 225 41 323
 rect 76 228 92 323
 rect 140 273 156 323
-<< ptapdiff >>
+<< psubdiff >>
 rect 0 -15 7 15
 rect 185 -15 192 15
-<< ntapdiff >>
+<< nsubdiff >>
 rect 0 363 7 393
 rect 185 363 192 393
-<< ptapdiffcont >>
+<< psubdiffcont >>
 rect 7 -15 185 15
-<< ntapdiffcont >>
+<< nsubdiffcont >>
 rect 7 363 185 393
 << poly >>
 rect 52 330 65 348

@@ -11,12 +11,17 @@ reach them in Magic. Units are microns; Magic runs with the kit's rc file:
 |---|---|---|
 | VSS rail | metal1 | 0 -0.22 W 0.22 |
 | VDD rail | metal1 | 0 3.56 W 4.00 |
-| substrate tap strip | ptapc | 0 -0.15 W 0.15 |
-| well tap strip | ntapc | 0 3.63 W 3.93 |
+| substrate tap strip | psd (psubdiff), contacts psc inside 0.07 .. W-0.07 | 0 -0.15 W 0.15 |
+| well tap strip | nsd (nsubdiff), contacts nsc inside 0.07 .. W-0.07 | 0 3.63 W 3.93 |
 | NWell | nwell | -0.24 1.75 W+0.24 4.17 |
 | boundary | `property FIXED_BBOX` | 0 0 W 3.78 (set with `box 0 0 Wum 3.78um; property FIXED_BBOX [box values]`) |
-| pSD bands | `property MASKHINTS_PSD "-0.07 -0.18 W+0.07 0.18 -0.07 1.76 W+0.07 3.6"` | full width, as the kit's cells |
+| pSD bands | `property MASKHINTS_PSD -0.07 -0.18 W+0.07 0.18 -0.07 1.76 W+0.07 3.6` (separate words: a quoted string is dropped) | full width, as the kit's cells |
 | LEF | `property LEFclass CORE; property LEFsite CoreSite; property LEFsymmetry "X Y"` | |
+
+Use psd/nsd for the taps, not ptap/ntap: Magic's ntap writes nBuLay (32/0)
+under the NWell and ptap a Substrate marker (40/0), which kit cells do not
+have (NBL.e errors beside sg13g2_fill_1). A contact area reaching the cell
+edge gets cuts too close to the Activ end (Cnt.c), hence the inset.
 
 n-devices sit between y = 0.22 and 1.45 or so, p-devices between 2.0 and 3.45;
 keep NWell's lower edge at 1.75 and pSD's at 1.76 so that every kit cell abuts.
