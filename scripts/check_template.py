@@ -15,7 +15,10 @@ INFO_ONLY = {"nwell_lowest_y", "psd_high_lowest_y"}  # kit cells notch these fre
 
 def read_template(path):
     # key = typical [min max] lines of the fenced ```template block
-    block = re.search(r"^```template\n(.*?)^```", open(path).read(), re.M | re.S).group(1)
+    f = re.search(r"^```template\n(.*?)^```", open(path).read(), re.M | re.S)
+    if not f:
+        raise ValueError("no ```template block in " + path)
+    block = f.group(1)
     return {k.strip(): v.split() for k, v in (l.split("=", 1) for l in block.splitlines() if "=" in l)}
 
 
@@ -74,6 +77,9 @@ def check(gds, lef, name, tpl):
     return bad
 
 
-bad = check(gds, lef, cell, template)
+try:
+    bad = check(gds, lef, cell, template)
+except Exception as e:  # an unreadable input is a FAIL too, still on one line
+    bad = ["%s: %s" % (type(e).__name__, e)]
 print("template %s: %s" % (cell, "FAIL " + "; ".join(bad) if bad else "PASS"))
 sys.exit(1 if bad else 0)
