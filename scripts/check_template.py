@@ -1,6 +1,6 @@
 # Check one cell (GDS + LEF MACRO) against the template numbers in doc/template.md.
 #   klayout -b -r scripts/check_template.py -rd gds=<file.gds> -rd lef=<file.lef> -rd cell=<name> -rd template=doc/template.md
-# Prints "template <cell>: PASS" or "template <cell>: FAIL <reasons>"; exits 1 on FAIL.
+# Prints "template <cell> PASS" or "template <cell> FAIL <reasons>"; exits 1 on FAIL.
 # The numbers come only from the note's ```template block, so the note is the single source of truth;
 # the geometry is measured by the same code that measured the kit (measure_template.measure).
 import os, re, sys
@@ -81,5 +81,5 @@ try:
     bad = check(gds, lef, cell, template)
 except Exception as e:  # an unreadable input is a FAIL too, still on one line
     bad = ["%s: %s" % (type(e).__name__, e)]
-print("template %s: %s" % (cell, "FAIL " + "; ".join(bad) if bad else "PASS"))
+print("%-10s %-22s %s" % ("template", cell, "FAIL " + "; ".join(bad) if bad else "PASS matches doc/template.md"))
 sys.exit(1 if bad else 0)

@@ -13,7 +13,9 @@ foreach var {CELL SRC OUT DAMAGE} {
 set cell $::env(CELL)
 set kind $::env(DAMAGE)
 set fh [open [file join $::env(SRC) $cell.mag]]; set text [read $fh]; close $fh
-if {![regexp {magscale 1 2} $text]} { fail "$cell.mag: expected magscale 1 2 (0.005 um units)" }
+# Layout units: lambda is 0.01 um here, divided by the file's magscale.
+set unit 0.01
+if {[regexp {magscale (\d+) (\d+)} $text -> num den]} { set unit [expr {0.01 * $num / $den}] }
 
 if {$kind eq "swap"} {
     # Exchange the two names in the label lines only; port numbers stay.
@@ -35,10 +37,10 @@ set mag [file join $::env(OUT) $cell.mag]
 set fh [open $mag w]; puts -nonewline $fh $text; close $fh
 
 load $mag -silent
-set bbox [property FIXED_BBOX]
+if {![regexp {FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $text -> bx1 by1 bx2 by2]} { fail "$cell.mag has no FIXED_BBOX" }
 switch -- $kind {
     m1space {
-        set x [expr {([lindex $bbox 0] + [lindex $bbox 2]) / 2 * 0.005}]
+        set x [expr {($bx1 + $bx2) / 2.0 * $unit}]
         box [expr {$x - 0.2}]um -0.62um [expr {$x + 0.2}]um -0.32um
         paint metal1
     }
@@ -46,7 +48,7 @@ switch -- $kind {
         if {![regexp {<< polycont >>\s*\nrect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $text -> x1 y1 x2 y2]} {
             fail "$cell has no poly contact"
         }
-        box [expr {$x1*0.005}]um [expr {$y1*0.005}]um [expr {$x2*0.005}]um [expr {$y2*0.005}]um
+        box [expr {$x1*$unit}]um [expr {$y1*$unit}]um [expr {$x2*$unit}]um [expr {$y2*$unit}]um
         erase polycont
         paint poly
         paint metal1

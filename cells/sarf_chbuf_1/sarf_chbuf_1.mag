@@ -105,9 +105,9 @@ rect 185 -15 192 15
 rect 0 -22 192 -15
 << labels >>
 flabel metal1 0 -22 192 22 0 FreeSans 80 0 0 0 VSS
-port 1 nsew ground bidirectional
+port 1 nsew ground bidirectional abutment
 flabel metal1 0 356 192 400 0 FreeSans 80 0 0 0 VDD
-port 2 nsew power bidirectional
+port 2 nsew power bidirectional abutment
 flabel metal1 79 175 119 205 0 FreeSans 80 0 0 0 A
 port 3 nsew signal input
 flabel metal1 11 50 41 328 0 FreeSans 80 0 0 0 X

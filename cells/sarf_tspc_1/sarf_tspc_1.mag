@@ -84,9 +84,9 @@ rect 468 538 500 646
 rect 570 450 602 646
 rect 746 450 778 646
 rect 850 450 882 646
-<< ptapdiffcont >>
+<< psubdiffcont >>
 rect 0 -30 960 30
-<< ntapdiffcont >>
+<< nsubdiffcont >>
 rect 0 726 960 786
 << poly >>
 rect 211 660 237 696
@@ -191,9 +191,9 @@ port 2 nsew signal input
 flabel metal1 850 100 882 656 0 FreeSans 160 0 0 0 Q
 port 3 nsew signal output
 flabel metal1 0 712 960 800 0 FreeSans 160 0 0 0 VDD
-port 4 nsew power bidirectional
+port 4 nsew power bidirectional abutment
 flabel metal1 0 -44 960 44 0 FreeSans 160 0 0 0 VSS
-port 5 nsew ground bidirectional
+port 5 nsew ground bidirectional abutment
 flabel metal1 124 520 156 538 0 FreeSans 160 0 0 0 N1
 flabel metal1 468 520 500 538 0 FreeSans 160 0 0 0 N2
 flabel metal1 570 646 602 656 0 FreeSans 160 0 0 0 N3
@@ -202,5 +202,5 @@ string FIXED_BBOX 0 0 960 756
 string LEFclass CORE
 string LEFsite CoreSite
 string LEFsymmetry X Y
-string MASKHINTS_PSD
+string MASKHINTS_PSD -14 352 974 720 -14 -36 974 36
 << end >>

@@ -1,0 +1,90 @@
+# SARF: every view of every cell (make) and every check (make test).
+# A cell is a folder cells/<name>/; nothing here names a cell.
+SHELL := /bin/bash
+CELLS := $(sort $(notdir $(wildcard cells/sarf_*)))
+B := build
+R := $(B)/results
+KIT := $(PDK_ROOT)/ihp-sg13g2
+MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT := klayout -b -r
+TEST_CORNERS := typ_1p20V_25C slow_1p08V_125C
+DAMAGES := m1space nocontact swap cut lefpin
+MAKEFLAGS += -j$(shell nproc) --no-print-directory
+
+.PHONY: all views test results kit clean
+all: views lef/sarf.lef
+
+# One clear line, and no build, when the kit is not there.
+kit:
+	@test -n "$(PDK_ROOT)" || { echo "sarf: PDK_ROOT is not set (it must point at the folder holding ihp-sg13g2)"; exit 2; }
+	@test -d "$(KIT)/libs.tech" || { echo "sarf: $(KIT) is missing: the ihp-sg13g2 kit is not installed under PDK_ROOT"; exit 2; }
+
+views: $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds)
+
+# Magic writes GDS, LVS and parasitic netlists and LEF together; the GDS
+# stands for all four (views.tcl renames them into place only when all exist).
+define cell_rules
+$(B)/$(1)/$(1).gds: cells/$(1)/$(1).mag scripts/views.tcl | kit
+	@mkdir -p $(B)/$(1)
+	@CELL=$(1) SRC=cells/$(1) OUT=$(B)/$(1) $(MAGIC) scripts/views.tcl > $(B)/$(1)/views.log 2>&1 \
+	  || { grep -h '^views:' $(B)/$(1)/views.log || echo "views $(1): magic failed, see $(B)/$(1)/views.log"; exit 1; }
+	@echo "views      $(1)"
+$(B)/$(1)/$(1).lef $(B)/$(1)/$(1)_lvs.spice $(B)/$(1)/$(1)_pex.spice: $(B)/$(1)/$(1).gds
+
+$(R)/template/$(1).txt: $(B)/$(1)/$(1).gds scripts/check_template.py doc/template.md
+	@tclsh scripts/record.tcl $$@ $(KLAYOUT) scripts/check_template.py -rd gds=$(B)/$(1)/$(1).gds -rd lef=$(B)/$(1)/$(1).lef -rd cell=$(1) -rd template=doc/template.md
+$(R)/drc/$(1).txt: $(B)/$(1)/$(1).gds scripts/drc.tcl
+	@tclsh scripts/record.tcl $$@ tclsh scripts/drc.tcl $(B)/$(1)/$(1).gds $(1) $(B)/$(1)/drc
+$(R)/lvs/$(1).txt: $(B)/$(1)/$(1).gds cells/$(1)/$(1).spice scripts/lvs.tcl
+	@tclsh scripts/record.tcl $$@ tclsh scripts/lvs.tcl $(B)/$(1)/$(1)_lvs.spice cells/$(1)/$(1).spice $(1) $(B)/$(1)/lvs.out
+$(R)/xor/$(1).txt: $(B)/$(1)/$(1).gds scripts/xor_kit.tcl
+	@tclsh scripts/record.tcl $$@ tclsh scripts/xor_kit.tcl $(B)/$(1)/$(1).gds $(1)
+$(R)/lef/$(1).txt: $(B)/$(1)/$(1).gds scripts/check_lef.py
+	@tclsh scripts/record.tcl $$@ $(KLAYOUT) scripts/check_lef.py -rd gds=$(B)/$(1)/$(1).gds -rd lef=$(B)/$(1)/$(1).lef -rd cell=$(1)
+$(R)/verilog/$(1).txt: cells/$(1)/$(1).v cells/$(1)/$(1).tcl scripts/vectors_verilog.tcl
+	@tclsh scripts/record.tcl $$@ tclsh scripts/vectors_verilog.tcl cells/$(1)/$(1).tcl cells/$(1)/$(1).v $(B)/$(1)/verilog
+$(foreach k,$(TEST_CORNERS),
+$(R)/spice/$(1)-$(k).txt: $(B)/$(1)/$(1).gds cells/$(1)/$(1).tcl scripts/vectors_spice.tcl
+	@tclsh scripts/record.tcl $$@ tclsh scripts/vectors_spice.tcl cells/$(1)/$(1).tcl $(B)/$(1)/$(1)_pex.spice $(k) $(B)/$(1)/spice-$(k))
+$(foreach d,$(DAMAGES),
+$(R)/negative/$(1)-$(d).txt: $(B)/$(1)/$(1).gds cells/$(1)/$(1).tcl scripts/negative.tcl scripts/damage.tcl
+	@tclsh scripts/record.tcl $$@ tclsh scripts/negative.tcl $(1) $(d) $(B)/$(1)/negative-$(d))
+endef
+$(foreach c,$(CELLS),$(eval $(call cell_rules,$(c))))
+
+lef/sarf.lef: $(foreach c,$(CELLS),$(B)/$(c)/$(c).lef) scripts/merge_lef.tcl
+	@tclsh scripts/merge_lef.tcl $@ $(filter %.lef,$^)
+$(B)/sarf.lef: $(foreach c,$(CELLS),$(B)/$(c)/$(c).lef) scripts/merge_lef.tcl
+	@tclsh scripts/merge_lef.tcl $@ $(filter %.lef,$^)
+
+# Library-wide checks.
+$(R)/abutment/array.txt: views scripts/abut_array.py
+	@mkdir -p $(B)/abutment
+	@$(KLAYOUT) scripts/abut_array.py -rd gds="$(foreach c,$(CELLS),$(B)/$(c)/$(c).gds)" -rd out=$(B)/abutment/sarf_abut.gds > $(B)/abutment/array.log
+	@tclsh scripts/record.tcl $@ tclsh scripts/drc.tcl $(B)/abutment/sarf_abut.gds sarf_abut $(B)/abutment/drc abutment
+$(R)/lef/sarf_lef.txt: $(B)/sarf.lef
+	@tclsh scripts/record.tcl $@ tclsh scripts/same_file.tcl lef lef/sarf.lef $(B)/sarf.lef
+$(R)/negative/xor-kitcopy.txt: scripts/kit_copy.py scripts/xor_kit.tcl
+	@mkdir -p $(B)/kitcopy
+	@$(KLAYOUT) scripts/kit_copy.py -rd cell=sg13g2_inv_1 -rd name=sarf_kitcopy_1 -rd out=$(B)/kitcopy/sarf_kitcopy_1.gds
+	@tclsh scripts/record.tcl $@ tclsh scripts/expect_fail.tcl xor sarf_kitcopy_1/renamed-kit-cell tclsh scripts/xor_kit.tcl $(B)/kitcopy/sarf_kitcopy_1.gds sarf_kitcopy_1
+$(R)/input/bad_inputs.txt: scripts/bad_inputs.tcl scripts/views.tcl
+	@tclsh scripts/record.tcl $@ tclsh scripts/bad_inputs.tcl $(B)/bad_inputs
+
+PER_CELL := template drc lvs xor lef verilog
+RESULTS := $(foreach s,$(PER_CELL),$(foreach c,$(CELLS),$(R)/$(s)/$(c).txt)) \
+  $(foreach k,$(TEST_CORNERS),$(foreach c,$(CELLS),$(R)/spice/$(c)-$(k).txt)) \
+  $(foreach d,$(DAMAGES),$(foreach c,$(CELLS),$(R)/negative/$(c)-$(d).txt)) \
+  $(R)/abutment/array.txt $(R)/lef/sarf_lef.txt $(R)/negative/xor-kitcopy.txt $(R)/input/bad_inputs.txt
+
+results: $(RESULTS)
+
+# Every check runs (make -k), then the summary judges them all.
+test: kit
+	@rm -rf $(R); start=$$(date +%s); \
+	$(MAKE) -k results; \
+	tclsh scripts/summary.tcl $(R) $(RESULTS); rc=$$?; \
+	echo "make test: $$(( $$(date +%s) - start )) s wall on $$(nproc) cores"; exit $$rc
+
+clean:
+	rm -rf $(B)

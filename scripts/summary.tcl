@@ -1,0 +1,26 @@
+# Reads every recorded result under build/results and prints one line per
+# cell and check, the time spent per stage, and the closing count.  Exit 1
+# when any check failed or any expected result is missing.
+#   tclsh scripts/summary.tcl <results dir> <expected result files ...>
+set dir [lindex $argv 0]
+set expected [lrange $argv 1 end]
+set passed 0; set failed 0
+foreach f $expected {
+    set stage [file tail [file dirname $f]]
+    if {![file readable $f]} {
+        lappend out($stage) "MISSING [file rootname [file tail $f]] ($stage): no result (its build step failed)"
+        incr failed
+        continue
+    }
+    set fh [open $f]; set lines [split [string trim [read $fh]] \n]; close $fh
+    regexp {# status (\d+) seconds ([\d.]+)} [lindex $lines end] -> status secs
+    set time($stage) [expr {[info exists time($stage)] ? $time($stage) + $secs : $secs}]
+    foreach l [lrange $lines 0 end-1] { lappend out($stage) $l }
+    if {$status == 0} { incr passed } else { incr failed }
+}
+foreach stage [lsort [array names out]] {
+    puts "== $stage ([format %.1f [expr {[info exists time($stage)] ? $time($stage) : 0}]] s summed over its checks)"
+    foreach l $out($stage) { puts "  $l" }
+}
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -73,3 +73,6 @@ Plain Tcl setting the array `cell`; every script reads it, none names a cell.
     # Negative controls (test-time damage on copies):
     set cell(swap_pair) {}            ;# two inputs whose exchange changes the function (asymmetric cells), else {}
     set cell(inner_cut) {metal1 x1 y1 x2 y2} ;# erasing this box cuts an internal node (not a pin net) in two
+
+## Power pins
+VDD and VSS ports also take `port shape abutment` (LEF SHAPE ABUTMENT, as the kit's).
