@@ -8,7 +8,7 @@ KIT := $(PDK_ROOT)/ihp-sg13g2
 MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT := klayout -b -r
 TEST_CORNERS := typ_1p20V_25C slow_1p08V_125C
-DAMAGES := m1space nocontact swap cut lefpin
+DAMAGES := m1space nocontact swap cut lefpin boundary nohints
 MAKEFLAGS += -j$(shell nproc) --no-print-directory
 
 .PHONY: all views test results kit clean

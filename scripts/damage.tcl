@@ -6,6 +6,8 @@
 #   nocontact the first poly contact of the cell loses its cut (poly and Metal1 stay)
 #   swap      the labels of two inputs exchanged
 #   cut       a box erased from one layer, splitting an inner net
+#   boundary  the cell boundary made 0.1 um wider (off the site grid)
+#   nohints   the full-width pSD bands dropped (clean alone, not beside kit cells)
 proc fail {msg} { puts stderr "damage: $msg"; exit 1 }
 foreach var {CELL SRC OUT DAMAGE} {
     if {![info exists ::env($var)]} { fail "environment variable $var is not set" }
@@ -32,6 +34,13 @@ if {$kind eq "swap"} {
     if {$n < 2} { fail "$cell: labels $a and $b not both found" }
     set text [join $lines \n]
 }
+if {$kind eq "boundary"} {
+    if {![regexp {(FIXED_BBOX -?\d+ -?\d+ )(-?\d+)} $text -> head x2]} { fail "$cell.mag has no FIXED_BBOX" }
+    set text [string map [list "$head$x2" "$head[expr {$x2 + round(0.1 / $unit)}]"] $text]
+}
+if {$kind eq "nohints"} {
+    if {![regsub -line {^string MASKHINTS_PSD .*$\n?} $text {} text]} { fail "$cell.mag has no MASKHINTS_PSD" }
+}
 file mkdir $::env(OUT)
 set mag [file join $::env(OUT) $cell.mag]
 set fh [open $mag w]; puts -nonewline $fh $text; close $fh
@@ -53,7 +62,7 @@ switch -- $kind {
         paint poly
         paint metal1
     }
-    swap {}
+    swap - boundary - nohints {}
     cut {
         lassign $::env(CUT) layer x1 y1 x2 y2
         box ${x1}um ${y1}um ${x2}um ${y2}um

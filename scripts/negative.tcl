@@ -3,7 +3,8 @@
 #   caught <cell>/<damage> by <check>      or      MISSED <cell>/<damage> by <check>
 #   tclsh scripts/negative.tcl <cell> <damage> <work dir>
 # Damages: m1space (drc), nocontact (lvs), swap (lvs, vectors), cut (lvs,
-# vectors), lefpin (lef).  Exit status 1 when any check missed its damage.
+# vectors), lefpin (lef), boundary (template), nohints (drc of the abutment
+# array: pSD bands that pass alone but not beside kit cells).  Exit status 1 when any check missed its damage.
 source [file join [file dirname [info script]] common.tcl]
 lassign $argv name damage work
 set kit [kit_root negative]
@@ -53,6 +54,16 @@ switch -- $damage {
         }
         set ok [expect_fail lvs tclsh $here/lvs.tcl ${v}_lvs.spice cells/$name/$name.spice $name $work/lvs.out $name/$damage]
         set ok [expr {[expect_fail vectors_s tclsh $here/vectors_spice.tcl cells/$name/$name.tcl ${v}_pex.spice typ_1p20V_25C $work/spice $name/$damage] && $ok}]
+    }
+    boundary {
+        build_damaged DAMAGE=boundary
+        set ok [expect_fail template klayout -b -r $here/check_template.py -rd gds=$v.gds -rd lef=$v.lef \
+                    -rd cell=$name -rd template=doc/template.md]
+    }
+    nohints {
+        build_damaged DAMAGE=nohints
+        exec klayout -b -r $here/abut_array.py -rd gds=$v.gds -rd out=$work/abut.gds
+        set ok [expect_fail abutment tclsh $here/drc.tcl $work/abut.gds sarf_abut $work/drc $name/nohints-array]
     }
     lefpin {
         # Move the first signal pin's rectangles 2 um to the right.

@@ -1,0 +1,58 @@
+# SARF
+
+Hand-laid standard cells for the IHP SG13G2 130 nm kit, made for an eFPGA
+fabric: true single-phase-clock flops that keep their state while the clock
+is parked (retention loop enabled by RETB from the clock gate), routing
+muxes, tri-state and chain buffers. Every cell is a Magic layout that abuts
+sg13g2_stdcell (3.78 um rows, 0.48 um site), checked against the kit's own
+DRC and a hand-written schematic.
+
+## On a fresh machine
+
+    make         # every view of every cell into build/, and lef/sarf.lef
+    make test    # every check; the CI runs exactly this (.ci/run)
+
+Both need `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`, and
+Magic, Netgen, KLayout (with `strmxor`), ngspice and Icarus Verilog on the
+PATH; `PYTHON_EXE` is the Python that runs the kit's `run_drc.py`.
+`make` and `make test` use every core that `nproc` reports.
+
+## Layout of the repository
+
+- `cells/<name>/`: one folder per cell: the layout `<name>.mag`, the
+  hand-written schematic `<name>.spice`, the Verilog model `<name>.v` and the
+  description `<name>.tcl` (pins, function, test vectors, the damage used by
+  the negative controls). Adding a cell is adding a folder.
+- `scripts/`: one script per view or check (`views.tcl` writes GDS, LVS and
+  parasitic netlists and LEF from Magic; `drc.tcl`, `lvs.tcl`, `xor_kit.tcl`,
+  `check_lef.py`, `check_template.py`, `vectors_verilog.tcl`,
+  `vectors_spice.tcl`; `negative.tcl` with `damage.tcl` for the negative
+  controls; `corners.tcl` lists the corners).
+- `doc/template.md`: the frame measured from the kit's cells
+  (`klayout -b -r scripts/measure_template.py -rd out=doc/template.md`);
+  `doc/drawing.md`: how to reach it in Magic.
+- `lef/sarf.lef`: the library LEF (committed; `make test` fails when it
+  differs from the regenerated one).
+- `build/`: everything generated (never committed).
+
+## What `make test` checks, per cell
+
+| check | tool | passes when |
+|---|---|---|
+| template | KLayout | boundary on the site grid, rails, wells, pSD and taps where `doc/template.md` says; LEF CLASS/SITE/SYMMETRY/SHAPE |
+| drc | kit `run_drc.py --no_density` | zero items in the `.lyrdb` |
+| abutment | kit `run_drc.py` | zero items on an array of every cell beside itself, every other cell and sg13g2_inv_1/dfrbp_1/fill_1, two rows, the second flipped |
+| lvs | Netgen | `Circuits match uniquely`, no property errors |
+| xor | `strmxor` | Activ/GatPoly/Metal1 differ from every kit cell |
+| lef | KLayout | every LEF pin rectangle on its own Metal1 net; SIZE equals the boundary |
+| vectors_v | Icarus | the Verilog model gives the description's vectors |
+| vectors_s | ngspice | the parasitic (R and C) netlist gives the same vectors at typ_1p20V_25C and slow_1p08V_125C |
+
+and the negative controls, each a damaged copy made at test time that its
+check must fail: a Metal1 spacing below M1.b (drc), a poly contact removed
+(lvs), two inputs swapped (lvs, vectors_s), an inner node cut (lvs,
+vectors_s), a LEF pin moved (lef), the boundary off the site grid
+(template), the pSD bands dropped (abutment), a kit cell under a SARF name
+(xor), and bad inputs (no PDK_ROOT, no kit, missing or broken layout).
+
+Tool note: the XOR uses KLayout's `strmxor` once per kit cell.
