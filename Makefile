@@ -12,7 +12,7 @@ DAMAGES := m1space nocontact swap cut lefpin boundary nohints
 MAKEFLAGS += -j$(shell nproc) --no-print-directory
 
 .PHONY: all views test results kit clean
-all: views lef/sarf.lef
+all: views lef/sarf.lef doc/cells.md
 
 # One clear line, and no build, when the kit is not there.
 kit:
@@ -57,6 +57,11 @@ lef/sarf.lef: $(foreach c,$(CELLS),$(B)/$(c)/$(c).lef) scripts/merge_lef.tcl
 $(B)/sarf.lef: $(foreach c,$(CELLS),$(B)/$(c)/$(c).lef) scripts/merge_lef.tcl
 	@tclsh scripts/merge_lef.tcl $@ $(filter %.lef,$^)
 
+doc/cells.md: lef/sarf.lef scripts/area_table.tcl $(foreach c,$(CELLS),cells/$(c)/$(c).tcl)
+	@tclsh scripts/area_table.tcl lef/sarf.lef $@
+$(B)/cells.md: $(B)/sarf.lef scripts/area_table.tcl $(foreach c,$(CELLS),cells/$(c)/$(c).tcl)
+	@tclsh scripts/area_table.tcl $(B)/sarf.lef $@
+
 # Library-wide checks.
 $(R)/abutment/array.txt: views scripts/abut_array.py
 	@mkdir -p $(B)/abutment
@@ -64,6 +69,8 @@ $(R)/abutment/array.txt: views scripts/abut_array.py
 	@tclsh scripts/record.tcl $@ tclsh scripts/drc.tcl $(B)/abutment/sarf_abut.gds sarf_abut $(B)/abutment/drc abutment
 $(R)/lef/sarf_lef.txt: $(B)/sarf.lef
 	@tclsh scripts/record.tcl $@ tclsh scripts/same_file.tcl lef lef/sarf.lef $(B)/sarf.lef
+$(R)/doc/cells_md.txt: $(B)/cells.md
+	@tclsh scripts/record.tcl $@ tclsh scripts/same_file.tcl doc doc/cells.md $(B)/cells.md
 $(R)/negative/xor-kitcopy.txt: scripts/kit_copy.py scripts/xor_kit.tcl
 	@mkdir -p $(B)/kitcopy
 	@$(KLAYOUT) scripts/kit_copy.py -rd cell=sg13g2_inv_1 -rd name=sarf_kitcopy_1 -rd out=$(B)/kitcopy/sarf_kitcopy_1.gds
@@ -75,7 +82,7 @@ PER_CELL := template drc lvs xor lef verilog
 RESULTS := $(foreach s,$(PER_CELL),$(foreach c,$(CELLS),$(R)/$(s)/$(c).txt)) \
   $(foreach k,$(TEST_CORNERS),$(foreach c,$(CELLS),$(R)/spice/$(c)-$(k).txt)) \
   $(foreach d,$(DAMAGES),$(foreach c,$(CELLS),$(R)/negative/$(c)-$(d).txt)) \
-  $(R)/abutment/array.txt $(R)/lef/sarf_lef.txt $(R)/negative/xor-kitcopy.txt $(R)/input/bad_inputs.txt
+  $(R)/abutment/array.txt $(R)/lef/sarf_lef.txt $(R)/doc/cells_md.txt $(R)/negative/xor-kitcopy.txt $(R)/input/bad_inputs.txt
 
 results: $(RESULTS)
 
