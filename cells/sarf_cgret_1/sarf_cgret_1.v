@@ -1,5 +1,5 @@
 // sarf_cgret_1 - latch-based integrated clock gate with a retention-control
-// output (drive 1).  A latch, transparent while CLK is low, holds GATE:
+// output (GCLK and RETB drive 1).  A latch, transparent while CLK is low, holds GATE:
 // GCLK = CLK & L, RETB = L.  RETB is 1 while the gated clock runs and 0 while
 // GATE is low and the clock is parked low, enabling the retention loop of
 // the TSPC flops fed by GCLK.
