@@ -1,0 +1,27 @@
+# SARF transmission-gate 4:1 routing mux (eFPGA), restoring output, drive 1:
+# X = A[{S1,S0}].  S0/S0N and S1/S1N are the complementary outputs (Q, QN) of
+# configuration bits, so only complementary select vectors are meaningful.
+# Two levels of transmission gates (S0: A0/A1 -> M01, A2/A3 -> M23; S1:
+# M01/M23 -> M), then M -> MB -> X.  15 sites (7.20 um).
+set cell(inputs)   {A0 A1 A2 A3 S0 S0N S1 S1N}
+set cell(outputs)  {X}
+set cell(function) {X = (!S1 & !S0 & A0) | (!S1 & S0 & A1) | (S1 & !S0 & A2) | (S1 & S0 & A3)}
+set cell(clock)    {}
+set cell(nearest)  sg13g2_mux4_1
+# each select combination with the selected input 0 and then 1, all other
+# data inputs opposite
+set cell(vectors) {
+    {A0 0 A1 1 A2 1 A3 1 S0 0 S0N 1 S1 0 S1N 1}  {X 0}
+    {A0 1 A1 0 A2 0 A3 0 S0 0 S0N 1 S1 0 S1N 1}  {X 1}
+    {A0 1 A1 0 A2 1 A3 1 S0 1 S0N 0 S1 0 S1N 1}  {X 0}
+    {A0 0 A1 1 A2 0 A3 0 S0 1 S0N 0 S1 0 S1N 1}  {X 1}
+    {A0 1 A1 1 A2 0 A3 1 S0 0 S0N 1 S1 1 S1N 0}  {X 0}
+    {A0 0 A1 0 A2 1 A3 0 S0 0 S0N 1 S1 1 S1N 0}  {X 1}
+    {A0 1 A1 1 A2 1 A3 0 S0 1 S0N 0 S1 1 S1N 0}  {X 0}
+    {A0 0 A1 0 A2 0 A3 1 S0 1 S0N 0 S1 1 S1N 0}  {X 1}
+}
+set cell(swap_pair) {S0 S1}
+# metal1 strap (y 1.55-1.81) from the MB drain column (x 1.20-1.36) to the
+# output stage's gate contact (x 0.535-0.695); erasing this piece splits MB
+# (first-stage drains vs output-stage gate)
+set cell(inner_cut) {metal1 1.10 1.55 1.18 1.81}
