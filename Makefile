@@ -75,6 +75,10 @@ $(R)/negative/xor-kitcopy.txt: scripts/kit_copy.py scripts/xor_kit.tcl
 	@mkdir -p $(B)/kitcopy
 	@$(KLAYOUT) scripts/kit_copy.py -rd cell=sg13g2_inv_1 -rd name=sarf_kitcopy_1 -rd out=$(B)/kitcopy/sarf_kitcopy_1.gds
 	@tclsh scripts/record.tcl $@ tclsh scripts/expect_fail.tcl xor sarf_kitcopy_1/renamed-kit-cell tclsh scripts/xor_kit.tcl $(B)/kitcopy/sarf_kitcopy_1.gds sarf_kitcopy_1
+# Planted faults: tests/cases/planted_*.tcl, each a damage its checks must catch.
+PLANTED := $(sort $(basename $(notdir $(wildcard tests/cases/planted_*.tcl))))
+$(R)/planted/%.txt: tests/cases/%.tcl scripts/planted.tcl scripts/negative.tcl scripts/damage.tcl
+	@tclsh scripts/record.tcl $@ tclsh scripts/planted.tcl $< $(B)/planted/$*
 $(R)/input/bad_inputs.txt: scripts/bad_inputs.tcl scripts/views.tcl
 	@tclsh scripts/record.tcl $@ tclsh scripts/bad_inputs.tcl $(B)/bad_inputs
 
@@ -82,7 +86,8 @@ PER_CELL := template drc lvs xor lef verilog
 RESULTS := $(foreach s,$(PER_CELL),$(foreach c,$(CELLS),$(R)/$(s)/$(c).txt)) \
   $(foreach k,$(TEST_CORNERS),$(foreach c,$(CELLS),$(R)/spice/$(c)-$(k).txt)) \
   $(foreach d,$(DAMAGES),$(foreach c,$(CELLS),$(R)/negative/$(c)-$(d).txt)) \
-  $(R)/abutment/array.txt $(R)/lef/sarf_lef.txt $(R)/doc/cells_md.txt $(R)/negative/xor-kitcopy.txt $(R)/input/bad_inputs.txt
+  $(R)/abutment/array.txt $(R)/lef/sarf_lef.txt $(R)/doc/cells_md.txt $(R)/negative/xor-kitcopy.txt $(R)/input/bad_inputs.txt \
+  $(foreach p,$(PLANTED),$(R)/planted/$(p).txt)
 
 results: $(RESULTS)
 

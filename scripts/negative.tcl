@@ -1,12 +1,13 @@
 # One negative control: damage a copy of a cell, rebuild its views, and run
 # the checks that must catch the damage.  Prints one line per check:
 #   caught <cell>/<damage> by <check>      or      MISSED <cell>/<damage> by <check>
-#   tclsh scripts/negative.tcl <cell> <damage> <work dir>
+#   tclsh scripts/negative.tcl <cell> <damage> <work dir> [pinA pinB]
+# (two pins override the description's swap_pair, for planted faults)
 # Damages: m1space (drc), nocontact (lvs), swap (lvs, vectors), cut (lvs,
 # vectors), lefpin (lef), boundary (template), nohints (drc of the abutment
 # array: pSD bands that pass alone but not beside kit cells).  Exit status 1 when any check missed its damage.
 source [file join [file dirname [info script]] common.tcl]
-lassign $argv name damage work
+lassign $argv name damage work swap_a swap_b
 set kit [kit_root negative]
 array set cell [read_description negative cells/$name/$name.tcl]
 set work [file normalize $work]
@@ -46,6 +47,7 @@ switch -- $damage {
     }
     swap - cut {
         if {$damage eq "swap"} {
+            if {$swap_a ne ""} { set cell(swap_pair) [list $swap_a $swap_b] }
             if {[llength $cell(swap_pair)] != 2} { puts "n/a $name/swap: symmetric cell, no swap_pair"; exit 0 }
             build_damaged [list DAMAGE=swap "SWAP=$cell(swap_pair)"]
         } else {
@@ -53,6 +55,10 @@ switch -- $damage {
             build_damaged [list DAMAGE=cut "CUT=$cell(inner_cut)"]
         }
         set ok [expect_fail lvs tclsh $here/lvs.tcl ${v}_lvs.spice cells/$name/$name.spice $name $work/lvs.out $name/$damage]
+        if {$damage eq "swap"} {
+            set ok [expr {[expect_fail vectors_v tclsh $here/vectors_verilog.tcl cells/$name/$name.tcl cells/$name/$name.v \
+                $work/verilog $name/swap {*}$cell(swap_pair)] && $ok}]
+        }
         set ok [expr {[expect_fail vectors_s tclsh $here/vectors_spice.tcl cells/$name/$name.tcl ${v}_pex.spice typ_1p20V_25C $work/spice $name/$damage] && $ok}]
     }
     boundary {

@@ -1,9 +1,11 @@
 # Icarus gate-level test of a cell's Verilog model against its vectors.
-#   tclsh scripts/vectors_verilog.tcl <description.tcl> <model.v> <work dir> [label]
+#   tclsh scripts/vectors_verilog.tcl <description.tcl> <model.v> <work dir> [label] [pinA pinB]
+# With two pins given, the model is wired with them exchanged: the gate-level
+# view of a layout whose two pin labels were swapped.
 # Each vector is one 10 ns step: inputs change at its start, outputs are
 # compared at its end (x: not compared, z: high impedance).
 source [file join [file dirname [info script]] common.tcl]
-lassign $argv desc model work label
+lassign $argv desc model work label swap_a swap_b
 array set cell [read_description vectors_v $desc]
 if {$label eq ""} { set label $cell(name) }
 if {![file readable $model]} { fail vectors_v "$model: no such model" }
@@ -13,7 +15,12 @@ set tb "`timescale 1ns/1ps\nmodule tb;\n"
 foreach p $cell(inputs)  { append tb "  reg $p;\n" }
 foreach p $cell(outputs) { append tb "  wire $p;\n" }
 append tb "  integer errors = 0;\n"
-append tb "  $cell(name) dut ([join [lmap p [concat $cell(inputs) $cell(outputs)] {string cat .$p ($p)}] {, }]);\n"
+set wiring {}
+foreach p [concat $cell(inputs) $cell(outputs)] {
+    set net [expr {$p eq $swap_a ? $swap_b : ($p eq $swap_b ? $swap_a : $p)}]
+    lappend wiring ".$p ($net)"
+}
+append tb "  $cell(name) dut ([join $wiring {, }]);\n"
 append tb "  initial begin\n"
 set step 0
 foreach {ins outs} $cell(vectors) {
