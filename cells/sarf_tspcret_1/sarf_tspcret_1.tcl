@@ -1,0 +1,43 @@
+# sarf_tspcret_1 - TSPC D flip-flop with retention mode (19 T): the 11-T
+# Yuan-Svensson TSPC plus a two-inverter loop on the retention node N3
+# (inverter N3 -> N3B, tri-state inverter N3B -> N3 enabled while RETB = 0,
+# RET = !RETB made inside).  RETB = 1: clock running, loop off (no contention
+# on the N3 write).  RETB = 0: clock parked low, loop on, N3 held statically.
+# Internal nodes: N1 pre-charge, N2 transfer, N3 retention, N3B, RET.
+set cell(inputs)   {D CLK RETB}
+set cell(outputs)  {Q}
+set cell(function) {Q = IQ; IQ <= D at posedge CLK}
+set cell(clock)    {CLK}
+set cell(nearest)  sg13g2_dfrbp_1
+# D, CLK and RETB each change in a step of their own; D and RETB change only
+# while CLK is low; a capture is CLK 0 -> 1 between steps.
+set cell(vectors) {
+    {D 0 CLK 0 RETB 1}  {Q x}
+    {D 0 CLK 1 RETB 1}  {Q 0}
+    {D 0 CLK 0 RETB 1}  {Q 0}
+    {D 1 CLK 0 RETB 1}  {Q 0}
+    {D 1 CLK 1 RETB 1}  {Q 1}
+    {D 1 CLK 0 RETB 1}  {Q 1}
+    {D 0 CLK 0 RETB 1}  {Q 1}
+    {D 0 CLK 1 RETB 1}  {Q 0}
+    {D 0 CLK 0 RETB 1}  {Q 0}
+    {D 0 CLK 0 RETB 0}  {Q 0}
+    {D 1 CLK 0 RETB 0}  {Q 0}
+    {D 1 CLK 0 RETB 0}  {Q 0}
+    {D 1 CLK 0 RETB 1}  {Q 0}
+    {D 1 CLK 1 RETB 1}  {Q 1}
+    {D 1 CLK 0 RETB 1}  {Q 1}
+    {D 1 CLK 0 RETB 0}  {Q 1}
+    {D 0 CLK 0 RETB 0}  {Q 1}
+    {D 0 CLK 0 RETB 0}  {Q 1}
+    {D 0 CLK 0 RETB 1}  {Q 1}
+    {D 0 CLK 1 RETB 1}  {Q 0}
+    {D 0 CLK 0 RETB 1}  {Q 0}
+    {D 1 CLK 0 RETB 1}  {Q 0}
+    {D 1 CLK 1 RETB 1}  {Q 1}
+}
+set cell(swap_pair) {D CLK}
+# Metal1 bar of N3 (track y 1.60-1.76) between the stage-3/tri-state drain
+# wall (x 2.74-3.31) and the poly contact of the N3 gates (x 5.78); erasing
+# this stretch leaves the output inverter and the loop inverter cut from N3.
+set cell(inner_cut) {metal1 4.30 1.60 4.45 1.76}

@@ -1,0 +1,22 @@
+// sarf_tspcret_1 - TSPC D flip-flop with retention mode (19 T)
+// Q takes D at the rising edge of CLK.  RETB = 0 (clock parked low) turns on
+// a keeper loop on the retention node; it does not change the logic function.
+`timescale 1ns/1ps
+module sarf_tspcret_1 (D, CLK, RETB, Q);
+  input  D;
+  input  CLK;
+  input  RETB;
+  output Q;
+  reg    Q;
+  reg    notifier;
+
+  always @(posedge CLK) Q <= D;
+  always @(notifier) Q <= 1'bx;
+
+  specify
+    (posedge CLK => (Q +: D)) = (0.1, 0.1);
+    $setup(D, posedge CLK, 0.1, notifier);
+    $hold(posedge CLK, D, 0.05, notifier);
+    $setup(RETB, posedge CLK, 0.1, notifier);
+  endspecify
+endmodule
