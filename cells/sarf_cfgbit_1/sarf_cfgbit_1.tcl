@@ -1,0 +1,44 @@
+# sarf_cfgbit_1 - configuration bit: the retention TSPC flop of sarf_tspcret_1
+# with both polarities, drive 1 on Q and on QN (QN drives mux selects).
+# Node reuse: the loop inverter N3 -> N3B is sized for drive 1 and is the Q
+# output (N3B = Q); the tri-state inverter Q -> N3 (on while RETB = 0, RET = !RETB
+# made inside) closes the loop; QN comes from an inverter of Q.  19 T.
+# RETB = 1: clock running, loop off.  RETB = 0: clock parked low, loop on.
+# Internal nodes: N1 pre-charge, N2 transfer, N3 retention, RET.
+set cell(inputs)   {D CLK RETB}
+set cell(outputs)  {Q QN}
+set cell(function) {Q = IQ; QN = !IQ; IQ <= D at posedge CLK}
+set cell(clock)    {CLK}
+set cell(nearest)  sg13g2_dfrbp_1
+# D, CLK and RETB each change in a step of their own; D and RETB change only
+# while CLK is low; a capture is CLK 0 -> 1 between steps.
+set cell(vectors) {
+    {D 0 CLK 0 RETB 1}  {Q x QN x}
+    {D 0 CLK 1 RETB 1}  {Q 0 QN 1}
+    {D 0 CLK 0 RETB 1}  {Q 0 QN 1}
+    {D 1 CLK 0 RETB 1}  {Q 0 QN 1}
+    {D 1 CLK 1 RETB 1}  {Q 1 QN 0}
+    {D 1 CLK 0 RETB 1}  {Q 1 QN 0}
+    {D 0 CLK 0 RETB 1}  {Q 1 QN 0}
+    {D 0 CLK 1 RETB 1}  {Q 0 QN 1}
+    {D 0 CLK 0 RETB 1}  {Q 0 QN 1}
+    {D 0 CLK 0 RETB 0}  {Q 0 QN 1}
+    {D 1 CLK 0 RETB 0}  {Q 0 QN 1}
+    {D 1 CLK 0 RETB 0}  {Q 0 QN 1}
+    {D 1 CLK 0 RETB 1}  {Q 0 QN 1}
+    {D 1 CLK 1 RETB 1}  {Q 1 QN 0}
+    {D 1 CLK 0 RETB 1}  {Q 1 QN 0}
+    {D 1 CLK 0 RETB 0}  {Q 1 QN 0}
+    {D 0 CLK 0 RETB 0}  {Q 1 QN 0}
+    {D 0 CLK 0 RETB 0}  {Q 1 QN 0}
+    {D 0 CLK 0 RETB 1}  {Q 1 QN 0}
+    {D 0 CLK 1 RETB 1}  {Q 0 QN 1}
+    {D 0 CLK 0 RETB 1}  {Q 0 QN 1}
+    {D 1 CLK 0 RETB 1}  {Q 0 QN 1}
+    {D 1 CLK 1 RETB 1}  {Q 1 QN 0}
+}
+set cell(swap_pair) {D CLK}
+# Metal1 bar of N3 (track y 1.60-1.76) between the stage-3/tri-state drain
+# wall (x 2.74-3.31) and the poly contact of the N3 wire (x 4.94); erasing
+# this stretch leaves the Q inverter gate cut from N3.
+set cell(inner_cut) {metal1 4.30 1.60 4.45 1.76}
