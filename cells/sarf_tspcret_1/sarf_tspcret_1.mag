@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797387470
+timestamp 1797388789
 << nwell >>
 rect -48 350 1392 834
 << nmos >>
@@ -165,7 +165,7 @@ rect 1109 660 1135 696
 rect 1211 660 1237 696
 rect 628 508 654 600
 rect 89 450 115 486
-rect 151 380 177 486
+rect 151 378 177 486
 rect 253 394 279 486
 rect 499 482 525 500
 rect 465 468 525 482
@@ -183,9 +183,9 @@ rect 849 536 863 568
 rect 803 522 863 536
 rect 707 420 767 434
 rect 236 380 296 394
-rect 134 366 194 380
-rect 134 334 148 366
-rect 180 334 194 366
+rect 134 364 194 378
+rect 134 332 148 364
+rect 180 332 194 364
 rect 236 348 250 380
 rect 282 360 296 380
 rect 707 388 721 420
@@ -193,8 +193,8 @@ rect 753 388 767 420
 rect 707 374 767 388
 rect 282 348 607 360
 rect 236 334 607 348
-rect 134 320 194 334
-rect 151 224 177 320
+rect 134 318 194 332
+rect 151 224 177 318
 rect 253 224 279 334
 rect 315 284 375 298
 rect 315 252 329 284
@@ -247,7 +247,7 @@ rect 1211 60 1237 96
 rect 479 436 511 468
 rect 625 462 657 494
 rect 817 536 849 568
-rect 148 334 180 366
+rect 148 332 180 364
 rect 250 348 282 380
 rect 721 388 753 420
 rect 329 252 361 284
@@ -274,11 +274,11 @@ rect 435 514 445 646
 rect 477 514 487 646
 rect 301 468 333 500
 rect 479 468 511 478
-rect 103 366 181 454
+rect 103 364 181 454
 rect 301 436 479 468
-rect 103 334 148 366
-rect 180 334 181 366
-rect 103 320 181 334
+rect 103 332 148 364
+rect 180 332 181 364
+rect 103 320 181 332
 rect 217 380 374 400
 rect 217 348 250 380
 rect 282 348 374 380
@@ -358,7 +358,7 @@ flabel metal1 410 320 442 360 0 FreeSans 160 0 0 0 N2
 flabel metal1 860 320 890 352 0 FreeSans 160 0 0 0 N3
 flabel metal1 860 388 890 420 0 FreeSans 160 0 0 0 N3B
 flabel metal1 890 184 910 216 0 FreeSans 160 0 0 0 RET
-flabel metal1 103 376 181 454 0 FreeSans 160 0 0 0 D
+flabel metal1 103 374 181 454 0 FreeSans 160 0 0 0 D
 port 3 nsew signal input
 flabel metal1 292 320 374 400 0 FreeSans 160 0 0 0 CLK
 port 4 nsew signal input
