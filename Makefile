@@ -100,3 +100,6 @@ test: kit
 
 clean:
 	rm -rf $(B)
+
+# Routed structures (issue 6): structures/structures.mk adds its checks to make test.
+include structures/structures.mk

@@ -1,8 +1,11 @@
 # Kit DRC on one GDS: run_drc.py without density, then count every item in
 # the report database (run_drc.py's stdout counts only part of the deck).
-#   tclsh scripts/drc.tcl <file.gds> <topcell> <run_dir> [label]
+#   tclsh scripts/drc.tcl <file.gds> <topcell> <run_dir> [label] [mp]
+# mp: run_drc.py's --mp (1 by default, make runs cells in parallel); 'all'
+# omits --mp so that one large layout uses every core.
 source [file join [file dirname [info script]] common.tcl]
-lassign $argv gds top run label
+lassign $argv gds top run label mp
+if {$mp eq ""} { set mp 1 }
 if {$label eq ""} { set label $top }
 set kit [kit_root drc]
 if {![file readable $gds]} { fail drc "$gds: no such GDS" }
@@ -10,7 +13,7 @@ file delete -force $run
 file mkdir $run
 set py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
 set deck [file join $kit libs.tech/klayout/tech/drc/run_drc.py]
-catch {exec $py $deck --path=$gds --topcell=$top --run_dir=$run --no_density --mp=1 > $run/run_drc.log 2>@1}
+catch {exec $py $deck --path=$gds --topcell=$top --run_dir=$run --no_density {*}[expr {$mp eq "all" ? {} : "--mp=$mp"}] > $run/run_drc.log 2>@1}
 set dbs [glob -nocomplain -directory $run *.lyrdb]
 if {[llength $dbs] != 1} { fail drc "$label: run_drc.py wrote no report (see $run/run_drc.log)" }
 set fh [open [lindex $dbs 0]]; set db [read $fh]; close $fh
