@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797388775
+timestamp 1797389251
 << nwell >>
 rect -48 350 1392 834
 << nmos >>
@@ -147,19 +147,19 @@ rect 971 614 1003 646
 rect 1073 526 1105 646
 rect 1175 526 1207 646
 rect 1277 450 1309 646
-<< ptapdiff >>
+<< psubdiff >>
 rect 0 16 1344 30
 rect 0 -16 14 16
 rect 1330 -16 1344 16
 rect 0 -30 1344 -16
-<< ntapdiff >>
+<< nsubdiff >>
 rect 0 772 1344 786
 rect 0 740 14 772
 rect 1330 740 1344 772
 rect 0 726 1344 740
-<< ptapdiffcont >>
+<< psubdiffcont >>
 rect 14 -16 1330 16
-<< ntapdiffcont >>
+<< nsubdiffcont >>
 rect 14 740 1330 772
 << poly >>
 rect 89 660 115 696
@@ -377,9 +377,9 @@ port 4 nsew signal input
 flabel metal1 1251 100 1311 656 0 FreeSans 160 0 0 0 Q
 port 5 nsew signal output
 flabel metal1 0 712 1344 800 0 FreeSans 160 0 0 0 VDD
-port 6 nsew power bidirectional
+port 6 nsew power bidirectional abutment
 flabel metal1 0 -44 1344 44 0 FreeSans 160 0 0 0 VSS
-port 7 nsew ground bidirectional
+port 7 nsew ground bidirectional abutment
 flabel metal1 35 460 67 500 0 FreeSans 160 0 0 0 N1
 flabel metal1 301 460 333 500 0 FreeSans 160 0 0 0 N2
 flabel metal1 567 400 599 440 0 FreeSans 160 0 0 0 N3

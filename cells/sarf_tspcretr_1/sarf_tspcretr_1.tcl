@@ -61,3 +61,8 @@ set cell(swap_pair) {D CLK}
 # N2 Metal1 track from the N2 strap (stage-2 output) to the stage-3 N2 gate contact:
 # erasing it leaves the stage-3 N2 gate floating, apart from the N2 drains.
 set cell(inner_cut) {metal1 1.80 1.81 2.20 1.97}
+# --- characterization (issue 4; read by scripts/characterize.tcl) ---
+set cell(kind)   flop
+set cell(ff)     {IQ IQN clocked_on CLK next_state D clear !RESET_B}
+set cell(rest)   {RETB 1}       ;# clock running: loop off
+set cell(checks) {{RETB 1}}     ;# capture needs RETB = 1: setup/hold of RETB to CLK
