@@ -82,12 +82,83 @@ $(R)/planted/%.txt: tests/cases/%.tcl scripts/planted.tcl scripts/negative.tcl s
 $(R)/input/bad_inputs.txt: scripts/bad_inputs.tcl scripts/views.tcl
 	@tclsh scripts/record.tcl $@ tclsh scripts/bad_inputs.tcl $(B)/bad_inputs
 
+# Benches (benches/, issue 5): which cells each covers is in the descriptions
+# (cell(benches)); nothing here names a cell.  make test: bench 1 (retention
+# with RETB) and bench 6 (GATE edges at the worst allowed moment) on every
+# retention flop, bench 1 on the flops without a loop (must FAIL), planted
+# fault 1 (must FAIL bench 1), bench 6 with the GATE edges just outside the
+# allowed moment (must FAIL), at every BENCH_CORNERS corner.  make report:
+# benches 2 and 4 too, and reports/retention.md, reports/energy.md.
+BENCH_CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
+BB := $(B)/benches
+RET_CELLS := $(shell tclsh benches/cells.tcl retention)
+CTL_CELLS := $(shell tclsh benches/cells.tcl retention_control)
+LOSS_CELLS := $(shell tclsh benches/cells.tcl loss)
+ENERGY_CELLS := $(shell tclsh benches/cells.tcl energy)
+PLANT_CELLS := $(shell tclsh benches/cells.tcl planted)
+GATE_CELL := $(firstword $(shell tclsh benches/cells.tcl gate))
+BENCH_LIB := benches/lib.tcl scripts/common.tcl scripts/corners.tcl
+GATE_DEPS := cells/$(GATE_CELL)/$(GATE_CELL).tcl $(B)/$(GATE_CELL)/$(GATE_CELL).gds
+bench_args = cells/$(1)/$(1).tcl $(B)/$(1)/$(1)_pex.spice cells/$(GATE_CELL)/$(GATE_CELL).tcl $(B)/$(GATE_CELL)/$(GATE_CELL)_pex.spice $(2) $(BB)/fo4/$(2).txt
+
+$(BB)/fo4/%.txt: benches/fo4.tcl $(BENCH_LIB) | kit
+	@mkdir -p $(BB)/fo4
+	@tclsh benches/fo4.tcl $* $@ > $(BB)/fo4/$*.out || { cat $(BB)/fo4/$*.out; exit 1; }
+
+define bench_rules
+$(R)/retention/$(1)-$(2).txt: cells/$(1)/$(1).tcl $(B)/$(1)/$(1).gds $(GATE_DEPS) $(BB)/fo4/$(2).txt benches/retention.tcl $(BENCH_LIB)
+	@tclsh scripts/record.tcl $$@ tclsh benches/retention.tcl $(call bench_args,$(1),$(2)) $(BB)/retention/$(1)-$(2)
+$(R)/entry/$(1)-$(2).txt: cells/$(1)/$(1).tcl $(B)/$(1)/$(1).gds $(GATE_DEPS) $(BB)/fo4/$(2).txt benches/entry.tcl $(BENCH_LIB)
+	@tclsh scripts/record.tcl $$@ tclsh benches/entry.tcl $(call bench_args,$(1),$(2)) $(BB)/entry/$(1)-$(2)
+$(R)/negative/entry-$(1)-$(2).txt: cells/$(1)/$(1).tcl $(B)/$(1)/$(1).gds $(GATE_DEPS) $(BB)/fo4/$(2).txt benches/entry.tcl $(BENCH_LIB)
+	@tclsh scripts/record.tcl $$@ tclsh scripts/expect_fail.tcl entry $(1)/gate-outside-window tclsh benches/entry.tcl $(call bench_args,$(1),$(2)) $(BB)/entry-outside/$(1)-$(2) $(1)/outside -0.1
+endef
+# a flop without a loop: bench 1 must FAIL it at one corner at least
+define control_rules
+$(R)/negative/retention-$(1).txt: cells/$(1)/$(1).tcl $(B)/$(1)/$(1).gds $(GATE_DEPS) $(foreach k,$(BENCH_CORNERS),$(BB)/fo4/$(k).txt) benches/control.tcl benches/retention.tcl $(BENCH_LIB)
+	@tclsh scripts/record.tcl $$@ tclsh benches/control.tcl $(1) $(GATE_CELL) $(BB)/fo4 $(BB)/retention $(BENCH_CORNERS)
+endef
+define loss_rules
+$(BB)/loss/$(1)-$(2)/figures.txt: cells/$(1)/$(1).tcl $(B)/$(1)/$(1).gds $(GATE_DEPS) $(BB)/fo4/$(2).txt benches/loss.tcl $(BENCH_LIB)
+	@tclsh benches/loss.tcl $(call bench_args,$(1),$(2)) $(BB)/loss/$(1)-$(2)
+endef
+define plant_build
+$(BB)/planted/$(1)/views/$(1)_pex.spice: cells/$(1)/$(1).tcl cells/$(1)/$(1).mag cells/$(1)/$(1).spice benches/planted.tcl scripts/damage.tcl scripts/views.tcl scripts/lvs.tcl | kit
+	@mkdir -p $(BB)
+	@tclsh benches/planted.tcl build $(1) $(BB)/planted/$(1) > $(BB)/planted-$(1).log 2>&1 || { cat $(BB)/planted-$(1).log; exit 1; }
+endef
+define plant_rules
+$(R)/planted/fault_1-$(1)-$(2).txt: $(BB)/planted/$(1)/views/$(1)_pex.spice $(GATE_DEPS) $(BB)/fo4/$(2).txt benches/retention.tcl $(BENCH_LIB)
+	@tclsh scripts/record.tcl $$@ tclsh benches/planted.tcl check $(1) $(BB)/planted/$(1) $(GATE_CELL) $(2) $(BB)/fo4/$(2).txt
+endef
+$(foreach k,$(BENCH_CORNERS),$(foreach c,$(RET_CELLS),$(eval $(call bench_rules,$(c),$(k)))))
+$(foreach c,$(CTL_CELLS),$(eval $(call control_rules,$(c))))
+$(foreach k,$(BENCH_CORNERS),$(foreach c,$(LOSS_CELLS),$(eval $(call loss_rules,$(c),$(k)))))
+$(foreach c,$(PLANT_CELLS),$(eval $(call plant_build,$(c))))
+$(foreach k,$(BENCH_CORNERS),$(foreach c,$(PLANT_CELLS),$(eval $(call plant_rules,$(c),$(k)))))
+$(BB)/energy/%/figures.txt: $(foreach c,$(ENERGY_CELLS),cells/$(c)/$(c).tcl $(B)/$(c)/$(c).gds) $(BB)/fo4/%.txt benches/energy.tcl $(BENCH_LIB)
+	@tclsh benches/energy.tcl $* $(BB)/fo4/$*.txt $(BB)/energy/$* $(foreach c,$(ENERGY_CELLS),cells/$(c)/$(c).tcl)
+
+BENCH_RESULTS := $(foreach k,$(BENCH_CORNERS),\
+  $(foreach c,$(RET_CELLS),$(R)/retention/$(c)-$(k).txt $(R)/entry/$(c)-$(k).txt $(R)/negative/entry-$(c)-$(k).txt) \
+  $(foreach c,$(PLANT_CELLS),$(R)/planted/fault_1-$(c)-$(k).txt)) \
+  $(foreach c,$(CTL_CELLS),$(R)/negative/retention-$(c).txt)
+# the report reads the figures each bench leaves in its work dir; the bench
+# results stand for them (record.tcl succeeds whatever the verdict)
+REPORT_FIGURES := $(BENCH_RESULTS) $(foreach k,$(BENCH_CORNERS),\
+  $(foreach c,$(LOSS_CELLS),$(BB)/loss/$(c)-$(k)/figures.txt) $(BB)/energy/$(k)/figures.txt)
+
+.PHONY: report
+report: $(REPORT_FIGURES) benches/report.tcl
+	@tclsh benches/report.tcl $(BB) reports $(BENCH_CORNERS)
+
 PER_CELL := template drc lvs xor lef verilog
 RESULTS := $(foreach s,$(PER_CELL),$(foreach c,$(CELLS),$(R)/$(s)/$(c).txt)) \
   $(foreach k,$(TEST_CORNERS),$(foreach c,$(CELLS),$(R)/spice/$(c)-$(k).txt)) \
   $(foreach d,$(DAMAGES),$(foreach c,$(CELLS),$(R)/negative/$(c)-$(d).txt)) \
   $(R)/abutment/array.txt $(R)/lef/sarf_lef.txt $(R)/doc/cells_md.txt $(R)/negative/xor-kitcopy.txt $(R)/input/bad_inputs.txt \
-  $(foreach p,$(PLANTED),$(R)/planted/$(p).txt)
+  $(foreach p,$(PLANTED),$(R)/planted/$(p).txt) \
+  $(BENCH_RESULTS)
 
 results: $(RESULTS)
 
@@ -103,3 +174,6 @@ clean:
 
 # Routed structures (issue 6): structures/structures.mk adds its checks to make test.
 include structures/structures.mk
+
+# Liberty (issue 4): scripts/characterize.mk adds lib/*.lib to make and its checks to make test.
+include scripts/characterize.mk

@@ -38,3 +38,6 @@ set cell(swap_pair) {CLK GATE}
 # and the gate contact of the RETB inverter (x 0.60); erasing this stretch
 # leaves that inverter's gate cut from the latch.
 set cell(inner_cut) {metal1 0.95 1.87 1.25 2.03}
+# Benches (benches/): the clock gate that drives the flops in benches 1, 2 and 6.
+set cell(benches) {gate}
+set cell(roles)   {clk CLK gate GATE gclk GCLK retb RETB}

@@ -29,3 +29,7 @@ set cell(swap_pair) {D CLK}
 # inverter (track y 1.62-1.78); erasing it leaves the output inverter gate
 # cut from the stage-3 drains.
 set cell(inner_cut) {metal1 3.25 1.62 3.55 1.78}
+# Benches (benches/): bench 1 must fail it (no retention loop), benches 2 and 4 measure it.
+set cell(benches) {retention_control loss energy}
+set cell(roles)   {d D clk CLK q Q}
+set cell(nearest_roles) {d D clk CLK resetb RESET_B q Q qn Q_N}

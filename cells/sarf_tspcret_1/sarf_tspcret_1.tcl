@@ -41,3 +41,13 @@ set cell(swap_pair) {D CLK}
 # wall (x 2.74-3.31) and the poly contact of the N3 gates (x 5.78); erasing
 # this stretch leaves the output inverter and the loop inverter cut from N3.
 set cell(inner_cut) {metal1 4.30 1.60 4.45 1.76}
+# Benches (benches/): bench 1 and 6 must pass it, benches 2 and 4 measure it,
+# planted fault 1 is made from it.
+set cell(benches) {retention loss energy planted}
+set cell(roles)   {d D clk CLK retb RETB q Q}
+set cell(nearest_roles) {d D clk CLK resetb RESET_B q Q qn Q_N}
+# Planted fault 1: the poly column (x 3.62-3.75) that carries N3B from its two
+# poly contacts (y 1.26-1.42 and 1.94-2.10) to the gates of the tri-state
+# feedback inverter (nmos below y 0.78, pmos above y 3.00); erasing it between
+# the devices leaves both gates floating, cut from N3B.
+set cell(planted_cut) {poly 3.62 0.78 3.75 3.00}

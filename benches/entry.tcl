@@ -1,0 +1,186 @@
+# Bench 6: entering and leaving retention with GATE edges at the worst
+# allowed moment.  First the clock gate's own limits are found (bisection,
+# 14 steps, on the gate alone): the least setup of a falling and of a rising
+# GATE before the CLK edge, and the least hold after it, such that the edge
+# is cleanly gated (GCLK below 10 % of VDD) or cleanly passed (GCLK above
+# 90 %, its delay within 10 % of, and its width at least 90 % of, those of an
+# edge with GATE long settled).  The allowed moment is that limit plus a
+# margin of FO4/10.  Then the flop, clocked by the gate as in bench 1, with
+# copies storing a 1 and a 0:
+#   setup side: GATE falls <setup> before edge 3 (gated), 20 cycles of
+#     running clock, GATE rises <setup> before edge 23, which captures the
+#     complement put on D after edge 3
+#   hold side: GATE falls <hold> after edge 3 (edge 3 passes), GATE rises
+#     <hold> after edge 23 (gated); edge 24 captures the complement
+# PASS when Q (and QN) stays within 10 % of its rail from the write to the
+# capturing edge, the complement is captured, and GCLK is clean.
+#   tclsh benches/entry.tcl <flop description> <flop netlist> <gate description> <gate netlist>
+#         <corner> <fo4 file> <work dir> [label] [margin in FO4, default 0.1]
+# (a negative margin puts the GATE edges just outside the allowed moment:
+# the negative control, which must FAIL)
+source [file join [file dirname [info script]] lib.tcl]
+set tool entry
+lassign $argv fdesc fnet gdesc gnet cornername fo4file work label mfac
+if {$mfac eq ""} { set mfac 0.1 }
+array set F [bench_description $tool $fdesc]
+array set G [bench_description $tool $gdesc]
+if {$label eq ""} { set label $F(name) }
+set kit [kit_root $tool]
+lassign [corner $tool $cornername] section vdd temp
+set fo4 [fo4_of $tool $fo4file]
+set T [expr {50 * $fo4}]
+set edge $fo4
+set h [expr {$vdd / 2.0}]
+set lo [expr {0.1 * $vdd}]; set hi [expr {0.9 * $vdd}]
+foreach r {clk gate gclk retb} { if {[role $tool [array get G] $r] eq ""} { fail $tool "$gdesc: cell(roles) has no $r" } }
+foreach r {d clk q} { if {[role $tool [array get F] $r] eq ""} { fail $tool "$fdesc: cell(roles) has no $r" } }
+proc pwl {points} {
+    set s "PWL("
+    foreach {t v} $points { append s " [fmt $t] [fmt $v]" }
+    return "$s )"
+}
+proc clock_pwl {tend} {
+    global T edge vdd
+    set p {0 0}
+    for {set k 1} {$k * $T < $tend} {incr k} {
+        set t [expr {$k * $T}]
+        lappend p [expr {$t - $edge/2}] 0 [expr {$t + $edge/2}] $vdd [expr {$t + $T/2 - $edge/2}] $vdd [expr {$t + $T/2 + $edge/2}] 0
+    }
+    return $p
+}
+# GATE from level a to b with its 50 % point at t
+proc step_pwl {a b t} { global vdd edge; return [list 0 [expr {$a*$vdd}] [expr {$t - $edge/2}] [expr {$a*$vdd}] [expr {$t + $edge/2}] [expr {$b*$vdd}]] }
+proc gate_inst {s gatenode} {
+    global tool gnet G
+    set m [dict create VDD VDD VSS VSS]
+    foreach {r n} [list clk clk gate $gatenode gclk gclk$s retb retb$s] { dict set m [role $tool [array get G] $r] $n }
+    return "[instance $tool XG$s $gnet $G(name) $m]\nXLG$s lg$s gclk$s VDD VSS sg13g2_inv_1\n"
+}
+set head [deck_head "bench 6 at $cornername" $section $temp]
+append head ".include [kit_cells $kit]\n.include [file normalize $fnet]\n.include [file normalize $gnet]\nVVDD VDD 0 $vdd\nVVSS VSS 0 0\n"
+
+set t0 [clock milliseconds]
+# ------------------------------------------------ the gate's limits
+# kinds: fs (fall, setup), rs (rise, setup), fh (fall, hold), rh (rise, hold);
+# edge 3 at 3T is the one judged; "ref" copies: GATE settled long before
+set npass 0
+proc gate_pass {sk} {
+    global head T edge vdd h fo4 tool kit work npass lo hi
+    set deck $head
+    append deck "VCLK clk 0 [pwl [clock_pwl [expr {4 * $T}]]]\n"
+    append deck "VGR gr 0 [pwl [step_pwl 0 1 [expr {1.75 * $T}]]]\n[gate_inst _ref gr]"
+    append deck ".meas tran dref WHEN v(gclk_ref)=[fmt $h] RISE=2\n.meas tran wref WHEN v(gclk_ref)=[fmt $h] FALL=2\n"
+    foreach k {fs rs fh rh} {
+        set s [dict get $sk $k]
+        set t [expr {[string index $k 1] eq "s" ? 3 * $T - $s : 3 * $T + $s}]
+        set fall [expr {[string index $k 0] eq "f"}]
+        append deck "VG$k g$k 0 [pwl [step_pwl $fall [expr {1 - $fall}] $t]]\n[gate_inst _$k g$k]"
+        append deck ".meas tran mx_$k MAX v(gclk_$k) FROM=[fmt [expr {3 * $T - $edge}]] TO=[fmt [expr {3.5 * $T + 2 * $edge}]]\n"
+        append deck ".meas tran ur_$k WHEN v(gclk_$k)=[fmt $h] RISE=1 TD=[fmt [expr {2.6 * $T}]]\n"
+        append deck ".meas tran uf_$k WHEN v(gclk_$k)=[fmt $h] FALL=1 TD=[fmt [expr {3 * $T}]]\n"
+    }
+    append deck ".tran [fmt [expr {$fo4/20}]] [fmt [expr {4 * $T}]] 0 [fmt [expr {$fo4/2}]]\n.end\n"
+    incr npass
+    set log [ngspice_run $tool $kit $work gate$npass $deck]
+    set dref [expr {[meas $log dref] - 3 * $T}]; set wref [expr {[meas $log wref] - [meas $log dref]}]
+    set out {}
+    foreach k {fs rs fh rh} {
+        set mx [meas $log mx_$k]
+        if {$mx eq ""} { fail $::tool "no GCLK measured (see $work/gate$npass.log)" }
+        # does edge 3 pass (full pulse) for rs and fh, stay gated for fs and rh
+        if {$k in {fs rh}} {
+            dict set out $k [expr {$mx < $lo}]
+        } else {
+            set ur [meas $log ur_$k]; set uf [meas $log uf_$k]
+            set ok [expr {$mx > $hi && $ur ne "" && $uf ne ""}]
+            if {$ok} { set ok [expr {($ur - 3 * $T) <= 1.1 * $dref && ($uf - $ur) >= 0.9 * $wref}] }
+            dict set out $k $ok
+        }
+    }
+    return $out
+}
+# bisection: pass at the high end, fail at the low end
+foreach k {fs rs fh rh} { set a($k) [expr {-5 * $fo4}]; set b($k) [expr {10 * $fo4}] }
+set ends [gate_pass [dict create fs $b(fs) rs $b(rs) fh $b(fh) rh $b(rh)]]
+foreach k {fs rs fh rh} { if {![dict get $ends $k]} { verdict $tool "$label $cornername" 0 "the gate fails its $k case even 10 FO4 from the edge (see $work)" } }
+set ends [gate_pass [dict create fs $a(fs) rs $a(rs) fh $a(fh) rh $a(rh)]]
+foreach k {fs rs fh rh} { if {[dict get $ends $k]} { set b($k) $a($k) } }
+for {set it 0} {$it < 14} {incr it} {
+    set sk {}
+    foreach k {fs rs fh rh} { dict set sk $k [expr {($a($k) + $b($k)) / 2}] }
+    set r [gate_pass $sk]
+    foreach k {fs rs fh rh} { if {[dict get $r $k]} { set b($k) [dict get $sk $k] } else { set a($k) [dict get $sk $k] } }
+}
+set margin [expr {$mfac * $fo4}]
+foreach k {fs rs fh rh} { set lim($k) $b($k); set at($k) [expr {$b($k) + $margin}] }
+
+# ------------------------------------------------ the flop at those moments
+set H 20
+set tend [expr {($H + 4.9) * $T}]
+set deck $head
+append deck "VCLK clk 0 [pwl [clock_pwl $tend]]\n"
+set saves {}
+set hasqn [expr {[role $tool [array get F] qn] ne ""}]
+foreach side {s h} {
+    # GATE: falls around edge 3, rises around edge 3+H
+    if {$side eq "s"} {
+        set tf [expr {3 * $T - $at(fs)}]; set tr [expr {(3 + $H) * $T - $at(rs)}]; set ecap [expr {(3 + $H) * $T}]
+        set gated [list 3 [expr {2 + $H}]]
+    } else {
+        set tf [expr {3 * $T + $at(fh)}]; set tr [expr {(3 + $H) * $T + $at(rh)}]; set ecap [expr {(4 + $H) * $T}]
+        set gated [list 4 [expr {3 + $H}]]
+    }
+    append deck "VG$side g$side 0 [pwl [list 0 $vdd [expr {$tf - $edge/2}] $vdd [expr {$tf + $edge/2}] 0 [expr {$tr - $edge/2}] 0 [expr {$tr + $edge/2}] $vdd]]\n"
+    foreach v {1 0} {
+        set nv [expr {1 - $v}]
+        set s _${side}$v
+        set d [list 0 [expr {$nv*$vdd}] [expr {1.75*$T}] [expr {$nv*$vdd}] [expr {1.75*$T+$edge}] [expr {$v*$vdd}] \
+                   [expr {3.75*$T}] [expr {$v*$vdd}] [expr {3.75*$T+$edge}] [expr {$nv*$vdd}]]
+        append deck "VD$s d$s 0 [pwl $d]\n[gate_inst $s g$side]"
+        set fm [dict create VDD VDD VSS VSS]
+        foreach {r n} [list d d$s clk gclk$s retb retb$s resetb VDD q q$s qn qn$s] {
+            set p [role $tool [array get F] $r]
+            if {$p ne ""} { dict set fm $p $n }
+        }
+        append deck "[instance $tool XF$s $fnet $F(name) $fm]\nXLQ$s lq$s q$s VDD VSS sg13g2_inv_1\n"
+        if {$hasqn} { append deck "XLQN$s lqn$s qn$s VDD VSS sg13g2_inv_1\n" }
+        set from [fmt [expr {2.5 * $T}]]; set to [fmt [expr {$ecap - $edge}]]
+        append deck ".meas tran qmin$s MIN v(q$s) FROM=$from TO=$to\n.meas tran qmax$s MAX v(q$s) FROM=$from TO=$to\n"
+        append deck ".meas tran qnew$s FIND v(q$s) AT=[fmt [expr {$ecap + 0.9 * $T}]]\n"
+        if {$hasqn} {
+            append deck ".meas tran qnmin$s MIN v(qn$s) FROM=$from TO=$to\n.meas tran qnmax$s MAX v(qn$s) FROM=$from TO=$to\n"
+            append deck ".meas tran qnnew$s FIND v(qn$s) AT=[fmt [expr {$ecap + 0.9 * $T}]]\n"
+        }
+        lassign $gated g1 g2
+        append deck ".meas tran gmax$s MAX v(gclk$s) FROM=[fmt [expr {$g1 * $T - $edge}]] TO=[fmt [expr {$g2 * $T + 0.5 * $T + $edge}]]\n"
+        append deck ".meas tran gcap$s MAX v(gclk$s) FROM=[fmt [expr {$ecap - $edge}]] TO=[fmt [expr {$ecap + 0.5 * $T}]]\n"
+        lappend saves v(q$s) v(gclk$s) v(retb$s)
+        if {$hasqn} { lappend saves v(qn$s) }
+    }
+}
+append deck ".save [join $saves]\n.tran [fmt [expr {$fo4/20}]] [fmt [expr {$ecap + $T}]] 0 [fmt [expr {$fo4/2}]]\n.end\n"
+set log [ngspice_run $tool $kit $work entry $deck]
+set bad {}
+foreach side {s h} {
+    foreach v {1 0} {
+        set s _${side}$v
+        set what "[dict get {s setup h hold} $side] side, stored $v"
+        foreach k {qmin qmax qnew gmax gcap} { set m($k) [meas $log $k$s]; if {$m($k) eq ""} { verdict $tool "$label $cornername" 0 "no measurement $k$s (see $work/entry.log)" } }
+        if {$m(gmax) > $lo} { lappend bad "$what: GCLK pulse [format %.2f $m(gmax)] V while gated" }
+        if {$m(gcap) < $hi} { lappend bad "$what: GCLK only [format %.2f $m(gcap)] V on the capturing edge" }
+        if {$v && $m(qmin) < $hi} { lappend bad "$what: Q fell to [format %.3f $m(qmin)] V" }
+        if {!$v && $m(qmax) > $lo} { lappend bad "$what: Q rose to [format %.3f $m(qmax)] V" }
+        if {abs($m(qnew) - (1 - $v) * $vdd) > 0.1 * $vdd} { lappend bad "$what: complement not captured (Q [format %.3f $m(qnew)] V)" }
+        if {$hasqn} {
+            foreach k {qnmin qnmax qnnew} { set m($k) [meas $log $k$s] }
+            if {$v && ($m(qnmax) > $lo || $m(qnnew) < $hi)} { lappend bad "$what: QN wrong" }
+            if {!$v && ($m(qnmin) < $hi || $m(qnnew) > $lo)} { lappend bad "$what: QN wrong" }
+        }
+    }
+}
+set figs [list pass [expr {![llength $bad]}] margin_s [fmt $margin] wall_s [expr {([clock milliseconds] - $t0) / 1000.0}]]
+foreach k {fs rs fh rh} { lappend figs limit_$k [fmt $lim($k)] at_$k [fmt $at($k)] }
+write_figures $work/figures.txt $figs
+proc ps {x} { format %.0f [expr {$x * 1e12}] }
+verdict $tool "$label $cornername" [expr {![llength $bad]}] \
+    [expr {[llength $bad] ? [join $bad {; }] : "GATE fall/rise [ps $at(fs)]/[ps $at(rs)] ps before the edge and [ps $at(fh)]/[ps $at(rh)] ps after it (limits [expr {$mfac < 0 ? "-" : "+"}] [expr {abs($mfac)}] FO4): nothing corrupted"}]
