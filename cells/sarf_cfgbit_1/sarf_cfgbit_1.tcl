@@ -42,3 +42,7 @@ set cell(swap_pair) {D CLK}
 # wall (x 2.74-3.31) and the poly contact of the N3 wire (x 4.94); erasing
 # this stretch leaves the Q inverter gate cut from N3.
 set cell(inner_cut) {metal1 4.30 1.60 4.45 1.76}
+# Benches (benches/): bench 1 and 6 must pass it, bench 4 measures it.
+set cell(benches) {retention energy}
+set cell(roles)   {d D clk CLK retb RETB q Q qn QN}
+set cell(nearest_roles) {d D clk CLK resetb RESET_B q Q qn Q_N}
