@@ -42,7 +42,9 @@ foreach p $cell(inputs) { append deck "V$p $p 0 PWL($pwl($p))\n" }
 foreach p $cell(outputs) { append deck "C$p $p 0 5f\nR$p $p MID 100k\n" }
 foreach p $ports { if {$p ni [concat $cell(inputs) $cell(outputs) VDD VSS]} { fail vectors_s "pin $p of the netlist is not in the description" } }
 append deck "XDUT $ports $cell(name)\n"
-append deck ".tran 5p [expr {$nsteps * $step}]\n"
+# Outputs are sampled at the ends of settled steps: let the time step grow
+# between edges (ngspice would otherwise cap it at the 5 ps print step).
+append deck ".tran 10p [expr {$nsteps * $step}] 0 100p\n"
 set k 0
 foreach {ins outs} $cell(vectors) {
     incr k
