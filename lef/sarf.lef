@@ -3,6 +3,181 @@ NOWIREEXTENSIONATPIN ON ;
 DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;
 
+MACRO sarf_cfgbit_1
+  CLASS CORE ;
+  FOREIGN sarf_cfgbit_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 6.720 BY 3.780 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 6.720 0.220 ;
+    END
+  END VSS
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 3.560 6.720 4.000 ;
+    END
+  END VDD
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.166400 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.515 1.870 0.905 2.270 ;
+    END
+  END D
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.332800 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.460 1.600 1.870 2.000 ;
+    END
+  END CLK
+  PIN RETB
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.117000 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.075 2.500 3.475 3.200 ;
+    END
+  END RETB
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.319800 ;
+    ANTENNADIFFAREA 0.632400 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 5.275 1.150 5.575 2.250 ;
+    END
+  END Q
+  PIN QN
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.632400 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 6.295 1.150 6.595 2.250 ;
+    END
+  END QN
+  OBS
+      LAYER GatPoly ;
+        RECT 0.445 3.430 1.395 3.560 ;
+        RECT 0.445 3.070 0.575 3.430 ;
+        RECT 0.755 3.070 0.885 3.250 ;
+        RECT 1.265 3.070 1.395 3.430 ;
+        RECT 2.495 3.300 2.625 3.480 ;
+        RECT 3.140 3.300 3.270 3.480 ;
+        RECT 3.620 3.300 3.750 3.480 ;
+        RECT 4.525 3.300 4.655 3.480 ;
+        RECT 5.545 3.300 5.675 3.480 ;
+        RECT 6.055 3.300 6.185 3.480 ;
+        RECT 3.140 2.540 3.270 3.000 ;
+        RECT 0.445 2.250 0.575 2.430 ;
+        RECT 0.755 1.890 0.885 2.430 ;
+        RECT 1.265 1.970 1.395 2.430 ;
+        RECT 2.495 2.410 2.625 2.500 ;
+        RECT 2.325 2.110 2.625 2.410 ;
+        RECT 3.055 2.240 3.355 2.540 ;
+        RECT 3.620 2.170 3.750 3.000 ;
+        RECT 4.015 2.610 4.315 2.910 ;
+        RECT 0.670 1.590 0.970 1.890 ;
+        RECT 1.180 1.800 1.480 1.970 ;
+        RECT 3.535 1.870 3.835 2.170 ;
+        RECT 1.180 1.670 3.035 1.800 ;
+        RECT 0.755 1.120 0.885 1.590 ;
+        RECT 1.265 1.120 1.395 1.670 ;
+        RECT 1.575 1.190 1.875 1.490 ;
+        RECT 2.425 1.190 2.725 1.490 ;
+        RECT 1.575 1.120 1.705 1.190 ;
+        RECT 2.595 1.120 2.725 1.190 ;
+        RECT 2.905 1.120 3.035 1.670 ;
+        RECT 3.620 0.780 3.750 1.870 ;
+        RECT 4.015 1.150 4.145 2.610 ;
+        RECT 4.525 2.540 4.655 3.000 ;
+        RECT 4.525 2.240 4.825 2.540 ;
+        RECT 4.015 0.850 4.315 1.150 ;
+        RECT 4.015 0.780 4.145 0.850 ;
+        RECT 4.525 0.780 4.655 2.240 ;
+        RECT 4.865 1.530 5.165 1.630 ;
+        RECT 5.545 1.530 5.675 2.180 ;
+        RECT 6.055 2.030 6.185 2.180 ;
+        RECT 5.885 1.730 6.185 2.030 ;
+        RECT 4.865 1.400 5.675 1.530 ;
+        RECT 4.865 1.330 5.165 1.400 ;
+        RECT 5.545 1.220 5.675 1.400 ;
+        RECT 6.055 1.220 6.185 1.730 ;
+        RECT 0.755 0.300 0.885 0.480 ;
+        RECT 1.265 0.300 1.395 0.480 ;
+        RECT 1.575 0.300 1.705 0.480 ;
+        RECT 2.595 0.300 2.725 0.480 ;
+        RECT 2.905 0.300 3.035 0.480 ;
+        RECT 3.620 0.300 3.750 0.480 ;
+        RECT 4.015 0.300 4.145 0.480 ;
+        RECT 4.525 0.300 4.655 0.480 ;
+        RECT 5.545 0.300 5.675 0.480 ;
+        RECT 6.055 0.300 6.185 0.480 ;
+      LAYER Metal1 ;
+        RECT 0.175 1.420 0.335 3.050 ;
+        RECT 0.995 2.450 1.155 3.560 ;
+        RECT 2.225 3.230 2.385 3.560 ;
+        RECT 1.505 2.340 1.665 3.050 ;
+        RECT 2.175 2.570 2.435 3.230 ;
+        RECT 2.395 2.340 2.555 2.390 ;
+        RECT 1.505 2.180 2.555 2.340 ;
+        RECT 0.515 1.600 0.905 1.870 ;
+        RECT 1.085 1.600 1.460 2.000 ;
+        RECT 2.050 1.420 2.210 2.180 ;
+        RECT 2.395 2.130 2.555 2.180 ;
+        RECT 2.735 1.760 2.895 3.280 ;
+        RECT 3.860 3.230 4.020 3.560 ;
+        RECT 3.810 3.070 4.070 3.230 ;
+        RECT 4.765 2.840 4.925 3.280 ;
+        RECT 4.035 2.680 4.925 2.840 ;
+        RECT 3.075 2.280 4.805 2.500 ;
+        RECT 5.275 2.250 5.575 3.280 ;
+        RECT 5.785 2.200 5.945 3.560 ;
+        RECT 6.295 2.250 6.595 3.280 ;
+        RECT 3.555 1.940 5.275 2.100 ;
+        RECT 5.955 1.960 6.115 2.010 ;
+        RECT 5.575 1.800 6.115 1.960 ;
+        RECT 2.735 1.600 5.095 1.760 ;
+        RECT 5.955 1.750 6.115 1.800 ;
+        RECT 0.175 1.260 1.855 1.420 ;
+        RECT 2.050 1.260 2.705 1.420 ;
+        RECT 0.485 0.500 0.645 1.260 ;
+        RECT 2.050 1.050 2.210 1.260 ;
+        RECT 0.945 0.550 1.205 1.050 ;
+        RECT 1.765 0.890 2.210 1.050 ;
+        RECT 2.275 0.550 2.535 0.710 ;
+        RECT 0.995 0.220 1.155 0.550 ;
+        RECT 2.325 0.220 2.485 0.550 ;
+        RECT 3.145 0.500 3.305 1.600 ;
+        RECT 4.935 1.350 5.095 1.600 ;
+        RECT 4.035 0.920 4.925 1.080 ;
+        RECT 4.205 0.550 4.465 0.710 ;
+        RECT 4.255 0.220 4.415 0.550 ;
+        RECT 4.765 0.500 4.925 0.920 ;
+        RECT 5.275 0.500 5.575 1.150 ;
+        RECT 5.785 0.220 5.945 1.200 ;
+        RECT 6.295 0.500 6.595 1.150 ;
+  END
+END sarf_cfgbit_1
+
 MACRO sarf_cgret_1
   CLASS CORE ;
   FOREIGN sarf_cgret_1 ;
@@ -349,6 +524,256 @@ MACRO sarf_chbuf_1
   END
 END sarf_chbuf_1
 
+MACRO sarf_tbuf_2
+  CLASS CORE ;
+  FOREIGN sarf_tbuf_2 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 4.800 BY 3.780 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 4.800 0.220 ;
+    END
+  END VSS
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 3.560 4.800 4.000 ;
+    END
+  END VDD
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.347100 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.250 1.330 3.650 1.630 ;
+    END
+  END A
+  PIN TE_B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.343200 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.120 1.570 1.660 2.030 ;
+    END
+  END TE_B
+  PIN Z
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.706800 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.930 0.500 4.230 3.260 ;
+    END
+  END Z
+  OBS
+      LAYER GatPoly ;
+        RECT 0.450 3.430 3.310 3.560 ;
+        RECT 0.450 3.060 0.580 3.430 ;
+        RECT 1.140 3.060 1.270 3.240 ;
+        RECT 1.650 3.060 1.780 3.240 ;
+        RECT 2.670 3.060 2.800 3.240 ;
+        RECT 3.180 3.060 3.310 3.430 ;
+        RECT 3.690 3.280 3.820 3.460 ;
+        RECT 4.200 3.280 4.330 3.460 ;
+        RECT 0.450 1.410 0.580 2.160 ;
+        RECT 1.140 1.850 1.270 2.160 ;
+        RECT 1.650 1.850 1.780 2.160 ;
+        RECT 2.670 1.980 2.800 2.160 ;
+        RECT 1.140 1.550 1.780 1.850 ;
+        RECT 2.500 1.680 2.800 1.980 ;
+        RECT 1.140 1.410 1.270 1.550 ;
+        RECT 1.650 1.410 1.780 1.550 ;
+        RECT 2.670 1.220 2.800 1.680 ;
+        RECT 3.180 1.610 3.310 2.160 ;
+        RECT 3.690 2.090 3.820 2.160 ;
+        RECT 4.200 2.090 4.330 2.160 ;
+        RECT 3.520 1.960 4.330 2.090 ;
+        RECT 3.520 1.790 3.820 1.960 ;
+        RECT 3.180 1.310 3.480 1.610 ;
+        RECT 3.180 1.220 3.310 1.310 ;
+        RECT 3.690 1.220 3.820 1.400 ;
+        RECT 4.200 1.220 4.330 1.400 ;
+        RECT 0.450 0.810 0.580 0.990 ;
+        RECT 1.140 0.810 1.270 0.990 ;
+        RECT 1.650 0.810 1.780 0.990 ;
+        RECT 0.710 0.350 1.010 0.680 ;
+        RECT 2.670 0.590 2.800 0.770 ;
+        RECT 3.180 0.590 3.310 0.770 ;
+        RECT 3.690 0.350 3.820 0.480 ;
+        RECT 4.200 0.350 4.330 0.480 ;
+        RECT 0.710 0.220 4.330 0.350 ;
+      LAYER Metal1 ;
+        RECT 0.180 1.760 0.340 3.040 ;
+        RECT 1.380 2.250 1.540 3.560 ;
+        RECT 1.890 1.910 2.050 3.040 ;
+        RECT 2.400 2.250 2.560 3.560 ;
+        RECT 2.910 2.020 3.070 3.040 ;
+        RECT 3.420 2.250 3.580 3.560 ;
+        RECT 4.440 2.250 4.600 3.560 ;
+        RECT 3.590 2.020 3.750 2.070 ;
+        RECT 2.570 1.910 2.730 1.960 ;
+        RECT 0.180 1.600 0.940 1.760 ;
+        RECT 0.180 0.220 0.340 1.340 ;
+        RECT 0.780 0.400 0.940 1.600 ;
+        RECT 1.890 1.750 2.730 1.910 ;
+        RECT 1.380 0.220 1.540 1.340 ;
+        RECT 1.890 1.010 2.050 1.750 ;
+        RECT 2.570 1.700 2.730 1.750 ;
+        RECT 2.910 1.860 3.750 2.020 ;
+        RECT 2.910 1.460 3.070 1.860 ;
+        RECT 3.590 1.810 3.750 1.860 ;
+        RECT 2.400 1.300 3.070 1.460 ;
+        RECT 2.400 0.790 2.560 1.300 ;
+        RECT 3.420 0.220 3.580 1.150 ;
+        RECT 4.440 0.220 4.600 1.150 ;
+  END
+END sarf_tbuf_2
+
+MACRO sarf_tbuf_4
+  CLASS CORE ;
+  FOREIGN sarf_tbuf_4 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 6.240 BY 3.780 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 6.240 0.220 ;
+    END
+  END VSS
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 3.560 6.240 4.000 ;
+    END
+  END VDD
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.347100 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.250 1.330 3.650 1.630 ;
+    END
+  END A
+  PIN TE_B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.343200 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.120 1.570 1.660 2.030 ;
+    END
+  END TE_B
+  PIN Z
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 1.413600 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.930 0.500 4.230 3.260 ;
+    END
+    PORT
+      LAYER Metal1 ;
+        RECT 4.230 1.550 4.950 1.850 ;
+    END
+    PORT
+      LAYER Metal1 ;
+        RECT 4.950 0.500 5.250 3.260 ;
+    END
+  END Z
+  OBS
+      LAYER GatPoly ;
+        RECT 0.450 3.430 3.310 3.560 ;
+        RECT 0.450 3.060 0.580 3.430 ;
+        RECT 1.140 3.060 1.270 3.240 ;
+        RECT 1.650 3.060 1.780 3.240 ;
+        RECT 2.670 3.060 2.800 3.240 ;
+        RECT 3.180 3.060 3.310 3.430 ;
+        RECT 3.690 3.280 3.820 3.460 ;
+        RECT 4.200 3.280 4.330 3.460 ;
+        RECT 4.710 3.280 4.840 3.460 ;
+        RECT 5.220 3.280 5.350 3.460 ;
+        RECT 0.450 1.410 0.580 2.160 ;
+        RECT 1.140 1.850 1.270 2.160 ;
+        RECT 1.650 1.850 1.780 2.160 ;
+        RECT 2.670 1.980 2.800 2.160 ;
+        RECT 1.140 1.550 1.780 1.850 ;
+        RECT 2.500 1.680 2.800 1.980 ;
+        RECT 1.140 1.410 1.270 1.550 ;
+        RECT 1.650 1.410 1.780 1.550 ;
+        RECT 2.670 1.220 2.800 1.680 ;
+        RECT 3.180 1.610 3.310 2.160 ;
+        RECT 3.690 2.090 3.820 2.160 ;
+        RECT 4.200 2.090 4.330 2.160 ;
+        RECT 4.710 2.090 4.840 2.160 ;
+        RECT 5.220 2.090 5.350 2.160 ;
+        RECT 3.520 1.960 5.350 2.090 ;
+        RECT 3.520 1.790 3.820 1.960 ;
+        RECT 3.180 1.310 3.480 1.610 ;
+        RECT 3.180 1.220 3.310 1.310 ;
+        RECT 3.690 1.220 3.820 1.400 ;
+        RECT 4.200 1.220 4.330 1.400 ;
+        RECT 4.710 1.220 4.840 1.400 ;
+        RECT 5.220 1.220 5.350 1.400 ;
+        RECT 0.450 0.810 0.580 0.990 ;
+        RECT 1.140 0.810 1.270 0.990 ;
+        RECT 1.650 0.810 1.780 0.990 ;
+        RECT 0.710 0.350 1.010 0.680 ;
+        RECT 2.670 0.590 2.800 0.770 ;
+        RECT 3.180 0.590 3.310 0.770 ;
+        RECT 3.690 0.350 3.820 0.480 ;
+        RECT 4.200 0.350 4.330 0.480 ;
+        RECT 4.710 0.350 4.840 0.480 ;
+        RECT 5.220 0.350 5.350 0.480 ;
+        RECT 0.710 0.220 5.350 0.350 ;
+      LAYER Metal1 ;
+        RECT 0.180 1.760 0.340 3.040 ;
+        RECT 1.380 2.250 1.540 3.560 ;
+        RECT 1.890 1.910 2.050 3.040 ;
+        RECT 2.400 2.250 2.560 3.560 ;
+        RECT 2.910 2.020 3.070 3.040 ;
+        RECT 3.420 2.250 3.580 3.560 ;
+        RECT 4.440 2.250 4.600 3.560 ;
+        RECT 5.460 2.250 5.620 3.560 ;
+        RECT 3.590 2.020 3.750 2.070 ;
+        RECT 2.570 1.910 2.730 1.960 ;
+        RECT 0.180 1.600 0.940 1.760 ;
+        RECT 0.180 0.220 0.340 1.340 ;
+        RECT 0.780 0.400 0.940 1.600 ;
+        RECT 1.890 1.750 2.730 1.910 ;
+        RECT 1.380 0.220 1.540 1.340 ;
+        RECT 1.890 1.010 2.050 1.750 ;
+        RECT 2.570 1.700 2.730 1.750 ;
+        RECT 2.910 1.860 3.750 2.020 ;
+        RECT 2.910 1.460 3.070 1.860 ;
+        RECT 3.590 1.810 3.750 1.860 ;
+        RECT 2.400 1.300 3.070 1.460 ;
+        RECT 2.400 0.790 2.560 1.300 ;
+        RECT 3.420 0.220 3.580 1.150 ;
+        RECT 4.440 0.220 4.600 1.150 ;
+        RECT 5.460 0.220 5.620 1.150 ;
+  END
+END sarf_tbuf_4
+
 MACRO sarf_tgmux2_1
   CLASS CORE ;
   FOREIGN sarf_tgmux2_1 ;
@@ -458,6 +883,312 @@ MACRO sarf_tgmux2_1
   END
 END sarf_tgmux2_1
 
+MACRO sarf_tgmux4_1
+  CLASS CORE ;
+  FOREIGN sarf_tgmux4_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 7.200 BY 3.780 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.374400 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.280 2.240 3.580 2.640 ;
+    END
+  END A0
+  PIN A1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.374400 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.380 2.240 4.680 2.640 ;
+    END
+  END A1
+  PIN A2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.374400 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 6.030 2.240 6.330 2.640 ;
+    END
+  END A2
+  PIN A3
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.374400 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.930 2.240 5.230 2.640 ;
+    END
+  END A3
+  PIN S0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.270400 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 5.825 2.980 6.125 3.380 ;
+    END
+  END S0
+  PIN S0N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.270400 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.090 2.820 4.390 3.220 ;
+    END
+  END S0N
+  PIN S1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.135200 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.660 2.820 2.960 3.220 ;
+    END
+  END S1
+  PIN S1N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.135200 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.550 1.000 1.850 1.400 ;
+    END
+  END S1N
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.632400 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.110 0.750 0.410 1.400 ;
+    END
+  END X
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 3.560 7.200 4.000 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 7.200 0.220 ;
+    END
+  END VSS
+  OBS
+      LAYER GatPoly ;
+        RECT 0.450 3.180 0.580 3.360 ;
+        RECT 0.960 3.110 1.315 3.410 ;
+        RECT 3.710 3.250 6.125 3.380 ;
+        RECT 0.960 2.700 1.090 3.110 ;
+        RECT 1.500 2.730 2.190 2.860 ;
+        RECT 0.450 1.830 0.580 2.060 ;
+        RECT 0.450 1.530 0.765 1.830 ;
+        RECT 0.450 1.440 0.580 1.530 ;
+        RECT 0.960 1.440 1.090 2.060 ;
+        RECT 1.500 1.350 1.630 2.730 ;
+        RECT 2.060 2.660 2.190 2.730 ;
+        RECT 2.610 2.770 2.960 3.070 ;
+        RECT 2.610 2.660 2.740 2.770 ;
+        RECT 3.710 2.660 3.840 3.250 ;
+        RECT 5.825 3.080 6.125 3.250 ;
+        RECT 4.090 2.860 4.390 3.070 ;
+        RECT 4.090 2.770 5.490 2.860 ;
+        RECT 4.260 2.730 5.490 2.770 ;
+        RECT 4.260 2.660 4.390 2.730 ;
+        RECT 5.360 2.660 5.490 2.730 ;
+        RECT 5.910 2.660 6.040 3.080 ;
+        RECT 2.060 1.880 2.190 2.060 ;
+        RECT 2.610 1.440 2.740 2.060 ;
+        RECT 3.710 1.880 3.840 2.060 ;
+        RECT 3.160 1.440 3.290 1.620 ;
+        RECT 4.260 1.440 4.390 2.060 ;
+        RECT 5.360 1.880 5.490 2.060 ;
+        RECT 4.810 1.440 4.940 1.620 ;
+        RECT 5.910 1.440 6.040 2.060 ;
+        RECT 6.460 1.440 6.590 1.620 ;
+        RECT 1.500 1.050 1.800 1.350 ;
+        RECT 0.960 0.820 1.090 1.000 ;
+        RECT 0.450 0.520 0.580 0.700 ;
+        RECT 1.500 0.580 1.630 1.050 ;
+        RECT 2.610 0.820 2.740 1.000 ;
+        RECT 3.160 0.580 3.290 1.000 ;
+        RECT 1.500 0.450 3.290 0.580 ;
+        RECT 4.260 0.620 4.390 1.000 ;
+        RECT 4.810 0.930 4.940 1.000 ;
+        RECT 5.910 0.930 6.040 1.000 ;
+        RECT 4.810 0.800 6.040 0.930 ;
+        RECT 6.460 0.620 6.590 1.000 ;
+        RECT 4.260 0.490 6.590 0.620 ;
+      LAYER Metal1 ;
+        RECT 0.110 1.960 0.410 3.020 ;
+        RECT 0.690 2.080 0.850 3.560 ;
+        RECT 1.035 3.180 2.480 3.340 ;
+        RECT 0.180 1.400 0.340 1.960 ;
+        RECT 1.200 1.810 1.360 2.680 ;
+        RECT 1.770 2.100 1.930 2.440 ;
+        POLYGON 1.770 2.100 1.815 2.100 1.815 2.055 ;
+        RECT 1.815 2.055 1.930 2.100 ;
+        POLYGON 1.930 2.170 2.045 2.055 1.930 2.055 ;
+        RECT 2.320 2.100 2.480 3.180 ;
+        POLYGON 2.320 2.100 2.365 2.100 2.365 2.055 ;
+        RECT 2.365 2.055 2.480 2.100 ;
+        POLYGON 2.480 2.170 2.595 2.055 2.480 2.055 ;
+        RECT 2.870 2.100 3.030 2.440 ;
+        POLYGON 2.870 2.100 2.915 2.100 2.915 2.055 ;
+        RECT 2.915 2.055 3.030 2.100 ;
+        POLYGON 3.030 2.170 3.145 2.055 3.030 2.055 ;
+        RECT 3.420 2.100 3.580 2.240 ;
+        POLYGON 3.420 2.100 3.465 2.100 3.465 2.055 ;
+        RECT 3.465 2.055 3.580 2.100 ;
+        POLYGON 3.580 2.170 3.695 2.055 3.580 2.055 ;
+        RECT 3.970 2.100 4.130 2.440 ;
+        POLYGON 3.970 2.100 4.015 2.100 4.015 2.055 ;
+        RECT 4.015 2.055 4.130 2.100 ;
+        POLYGON 4.130 2.170 4.245 2.055 4.130 2.055 ;
+        RECT 4.520 2.100 4.680 2.240 ;
+        POLYGON 4.520 2.100 4.565 2.100 4.565 2.055 ;
+        RECT 4.565 2.055 4.680 2.100 ;
+        POLYGON 4.680 2.170 4.795 2.055 4.680 2.055 ;
+        RECT 5.070 2.100 5.230 2.240 ;
+        POLYGON 5.070 2.100 5.115 2.100 5.115 2.055 ;
+        RECT 5.115 2.055 5.230 2.100 ;
+        POLYGON 5.230 2.170 5.345 2.055 5.230 2.055 ;
+        RECT 5.620 2.100 5.780 2.440 ;
+        POLYGON 5.620 2.100 5.665 2.100 5.665 2.055 ;
+        RECT 5.665 2.055 5.780 2.100 ;
+        POLYGON 5.780 2.170 5.895 2.055 5.780 2.055 ;
+        RECT 6.170 2.100 6.330 2.240 ;
+        POLYGON 6.170 2.100 6.215 2.100 6.215 2.055 ;
+        RECT 6.215 2.055 6.330 2.100 ;
+        POLYGON 6.330 2.170 6.445 2.055 6.330 2.055 ;
+        POLYGON 1.815 2.055 2.045 2.055 2.045 1.825 ;
+        POLYGON 2.045 2.055 2.205 1.895 2.045 1.895 ;
+        RECT 0.535 1.550 1.360 1.810 ;
+        RECT 2.045 1.775 2.205 1.895 ;
+        POLYGON 2.365 2.055 2.575 2.055 2.575 1.845 ;
+        RECT 2.575 1.895 2.595 2.055 ;
+        POLYGON 2.595 2.055 2.755 1.895 2.595 1.895 ;
+        RECT 2.575 1.845 2.755 1.895 ;
+        POLYGON 2.915 2.055 3.125 2.055 3.125 1.845 ;
+        RECT 3.125 1.895 3.145 2.055 ;
+        POLYGON 3.145 2.055 3.305 1.895 3.145 1.895 ;
+        RECT 3.125 1.845 3.305 1.895 ;
+        POLYGON 3.465 2.055 3.675 2.055 3.675 1.845 ;
+        RECT 3.675 1.895 3.695 2.055 ;
+        POLYGON 3.695 2.055 3.855 1.895 3.695 1.895 ;
+        RECT 3.675 1.845 3.855 1.895 ;
+        POLYGON 4.015 2.055 4.225 2.055 4.225 1.845 ;
+        RECT 4.225 1.895 4.245 2.055 ;
+        POLYGON 4.245 2.055 4.405 1.895 4.245 1.895 ;
+        RECT 4.225 1.845 4.405 1.895 ;
+        POLYGON 4.565 2.055 4.775 2.055 4.775 1.845 ;
+        RECT 4.775 1.895 4.795 2.055 ;
+        POLYGON 4.795 2.055 4.955 1.895 4.795 1.895 ;
+        RECT 4.775 1.845 4.955 1.895 ;
+        POLYGON 5.115 2.055 5.325 2.055 5.325 1.845 ;
+        RECT 5.325 1.895 5.345 2.055 ;
+        POLYGON 5.345 2.055 5.505 1.895 5.345 1.895 ;
+        RECT 5.325 1.845 5.505 1.895 ;
+        POLYGON 5.665 2.055 5.875 2.055 5.875 1.845 ;
+        RECT 5.875 1.895 5.895 2.055 ;
+        POLYGON 5.895 2.055 6.055 1.895 5.895 1.895 ;
+        RECT 5.875 1.845 6.055 1.895 ;
+        POLYGON 6.215 2.055 6.425 2.055 6.425 1.845 ;
+        RECT 6.425 1.895 6.445 2.055 ;
+        POLYGON 6.445 2.055 6.605 1.895 6.445 1.895 ;
+        RECT 6.425 1.845 6.605 1.895 ;
+        POLYGON 2.045 1.775 2.090 1.775 2.090 1.730 ;
+        RECT 2.090 1.730 2.205 1.775 ;
+        POLYGON 2.205 1.845 2.320 1.730 2.205 1.730 ;
+        POLYGON 2.575 1.845 2.595 1.845 2.595 1.825 ;
+        RECT 2.595 1.775 2.755 1.845 ;
+        POLYGON 2.595 1.775 2.640 1.775 2.640 1.730 ;
+        RECT 2.640 1.730 2.755 1.775 ;
+        POLYGON 2.755 1.845 2.870 1.730 2.755 1.730 ;
+        POLYGON 3.125 1.845 3.145 1.845 3.145 1.825 ;
+        RECT 3.145 1.775 3.305 1.845 ;
+        POLYGON 3.145 1.775 3.190 1.775 3.190 1.730 ;
+        RECT 3.190 1.730 3.305 1.775 ;
+        POLYGON 3.305 1.845 3.420 1.730 3.305 1.730 ;
+        POLYGON 3.675 1.845 3.695 1.845 3.695 1.825 ;
+        RECT 3.695 1.775 3.855 1.845 ;
+        POLYGON 3.695 1.775 3.740 1.775 3.740 1.730 ;
+        RECT 3.740 1.730 3.855 1.775 ;
+        POLYGON 3.855 1.845 3.970 1.730 3.855 1.730 ;
+        POLYGON 4.225 1.845 4.245 1.845 4.245 1.825 ;
+        RECT 4.245 1.775 4.405 1.845 ;
+        POLYGON 4.245 1.775 4.290 1.775 4.290 1.730 ;
+        RECT 4.290 1.730 4.405 1.775 ;
+        POLYGON 4.405 1.845 4.520 1.730 4.405 1.730 ;
+        POLYGON 4.775 1.845 4.795 1.845 4.795 1.825 ;
+        RECT 4.795 1.775 4.955 1.845 ;
+        POLYGON 4.795 1.775 4.840 1.775 4.840 1.730 ;
+        RECT 4.840 1.730 4.955 1.775 ;
+        POLYGON 4.955 1.845 5.070 1.730 4.955 1.730 ;
+        POLYGON 5.325 1.845 5.345 1.845 5.345 1.825 ;
+        RECT 5.345 1.775 5.505 1.845 ;
+        POLYGON 5.345 1.775 5.390 1.775 5.390 1.730 ;
+        RECT 5.390 1.730 5.505 1.775 ;
+        POLYGON 5.505 1.845 5.620 1.730 5.505 1.730 ;
+        POLYGON 5.875 1.845 5.895 1.845 5.895 1.825 ;
+        RECT 5.895 1.775 6.055 1.845 ;
+        POLYGON 5.895 1.775 5.940 1.775 5.940 1.730 ;
+        RECT 5.940 1.730 6.055 1.775 ;
+        POLYGON 6.055 1.845 6.170 1.730 6.055 1.730 ;
+        POLYGON 6.425 1.845 6.445 1.845 6.445 1.825 ;
+        RECT 6.445 1.775 6.605 1.845 ;
+        POLYGON 6.445 1.775 6.490 1.775 6.490 1.730 ;
+        RECT 6.490 1.730 6.605 1.775 ;
+        POLYGON 6.605 1.845 6.720 1.730 6.605 1.730 ;
+        RECT 0.690 0.220 0.850 1.350 ;
+        RECT 1.200 1.090 1.360 1.550 ;
+        POLYGON 2.090 1.730 2.320 1.730 2.320 1.500 ;
+        POLYGON 2.320 1.730 2.480 1.570 2.320 1.570 ;
+        RECT 2.320 0.600 2.480 1.570 ;
+        POLYGON 2.640 1.730 2.870 1.730 2.870 1.500 ;
+        POLYGON 2.870 1.730 3.030 1.570 2.870 1.570 ;
+        RECT 2.870 1.120 3.030 1.570 ;
+        POLYGON 3.190 1.730 3.420 1.730 3.420 1.500 ;
+        POLYGON 3.420 1.730 3.580 1.570 3.420 1.570 ;
+        RECT 3.420 0.940 3.580 1.570 ;
+        POLYGON 3.740 1.730 3.970 1.730 3.970 1.500 ;
+        POLYGON 3.970 1.730 4.130 1.570 3.970 1.570 ;
+        RECT 3.970 1.120 4.130 1.570 ;
+        POLYGON 4.290 1.730 4.520 1.730 4.520 1.500 ;
+        POLYGON 4.520 1.730 4.680 1.570 4.520 1.570 ;
+        RECT 4.520 0.940 4.680 1.570 ;
+        POLYGON 4.840 1.730 5.070 1.730 5.070 1.500 ;
+        POLYGON 5.070 1.730 5.230 1.570 5.070 1.570 ;
+        RECT 5.070 1.120 5.230 1.570 ;
+        POLYGON 5.390 1.730 5.620 1.730 5.620 1.500 ;
+        POLYGON 5.620 1.730 5.780 1.570 5.620 1.570 ;
+        RECT 5.620 1.120 5.780 1.570 ;
+        POLYGON 5.940 1.730 6.170 1.730 6.170 1.500 ;
+        POLYGON 6.170 1.730 6.330 1.570 6.170 1.570 ;
+        RECT 3.420 0.780 4.680 0.940 ;
+        RECT 6.170 0.600 6.330 1.570 ;
+        POLYGON 6.490 1.730 6.720 1.730 6.720 1.500 ;
+        POLYGON 6.720 1.730 6.880 1.570 6.720 1.570 ;
+        RECT 6.720 1.120 6.880 1.570 ;
+        RECT 2.320 0.440 6.330 0.600 ;
+  END
+END sarf_tgmux4_1
+
 MACRO sarf_tspc_1
   CLASS CORE ;
   FOREIGN sarf_tspc_1 ;
@@ -562,5 +1293,335 @@ MACRO sarf_tspc_1
         RECT 3.730 0.220 3.890 1.200 ;
   END
 END sarf_tspc_1
+
+MACRO sarf_tspcret_1
+  CLASS CORE ;
+  FOREIGN sarf_tspcret_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 6.720 BY 3.780 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 6.720 0.220 ;
+    END
+  END VSS
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 3.560 6.720 4.000 ;
+    END
+  END VDD
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.166400 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.515 1.870 0.905 2.270 ;
+    END
+  END D
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.332800 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.460 1.600 1.870 2.000 ;
+    END
+  END CLK
+  PIN RETB
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.117000 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.075 2.500 3.475 3.200 ;
+    END
+  END RETB
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.632400 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 6.205 1.150 6.505 2.250 ;
+    END
+  END Q
+  OBS
+      LAYER GatPoly ;
+        RECT 0.445 3.430 1.395 3.560 ;
+        RECT 0.445 3.070 0.575 3.430 ;
+        RECT 0.755 3.070 0.885 3.250 ;
+        RECT 1.265 3.070 1.395 3.430 ;
+        RECT 2.495 3.300 2.625 3.480 ;
+        RECT 3.140 3.300 3.270 3.480 ;
+        RECT 3.620 3.300 3.750 3.480 ;
+        RECT 4.525 3.300 4.655 3.480 ;
+        RECT 5.545 3.300 5.675 3.480 ;
+        RECT 6.055 3.300 6.185 3.480 ;
+        RECT 3.140 2.540 3.270 3.000 ;
+        RECT 0.445 2.250 0.575 2.430 ;
+        RECT 0.755 1.890 0.885 2.430 ;
+        RECT 1.265 1.970 1.395 2.430 ;
+        RECT 2.495 2.410 2.625 2.500 ;
+        RECT 2.325 2.110 2.625 2.410 ;
+        RECT 3.055 2.240 3.355 2.540 ;
+        RECT 3.620 2.170 3.750 3.000 ;
+        RECT 4.015 2.610 4.315 2.910 ;
+        RECT 0.670 1.590 0.970 1.890 ;
+        RECT 1.180 1.800 1.480 1.970 ;
+        RECT 3.535 1.870 3.835 2.170 ;
+        RECT 1.180 1.670 3.035 1.800 ;
+        RECT 0.755 1.120 0.885 1.590 ;
+        RECT 1.265 1.120 1.395 1.670 ;
+        RECT 1.575 1.190 1.875 1.490 ;
+        RECT 2.425 1.190 2.725 1.490 ;
+        RECT 1.575 1.120 1.705 1.190 ;
+        RECT 2.595 1.120 2.725 1.190 ;
+        RECT 2.905 1.120 3.035 1.670 ;
+        RECT 3.620 1.490 3.750 1.870 ;
+        RECT 3.535 1.190 3.835 1.490 ;
+        RECT 3.620 0.780 3.750 1.190 ;
+        RECT 4.015 1.150 4.145 2.610 ;
+        RECT 4.525 2.540 4.655 3.000 ;
+        RECT 4.525 2.240 4.825 2.540 ;
+        RECT 4.015 0.850 4.315 1.150 ;
+        RECT 4.015 0.780 4.145 0.850 ;
+        RECT 4.525 0.780 4.655 2.240 ;
+        RECT 5.545 1.830 5.675 3.000 ;
+        RECT 6.055 1.830 6.185 2.180 ;
+        RECT 5.545 1.530 6.185 1.830 ;
+        RECT 5.545 0.780 5.675 1.530 ;
+        RECT 6.055 1.220 6.185 1.530 ;
+        RECT 0.755 0.300 0.885 0.480 ;
+        RECT 1.265 0.300 1.395 0.480 ;
+        RECT 1.575 0.300 1.705 0.480 ;
+        RECT 2.595 0.300 2.725 0.480 ;
+        RECT 2.905 0.300 3.035 0.480 ;
+        RECT 3.620 0.300 3.750 0.480 ;
+        RECT 4.015 0.300 4.145 0.480 ;
+        RECT 4.525 0.300 4.655 0.480 ;
+        RECT 5.545 0.300 5.675 0.480 ;
+        RECT 6.055 0.300 6.185 0.480 ;
+      LAYER Metal1 ;
+        RECT 0.175 1.420 0.335 3.050 ;
+        RECT 0.995 2.450 1.155 3.560 ;
+        RECT 2.225 3.230 2.385 3.560 ;
+        RECT 1.505 2.340 1.665 3.050 ;
+        RECT 2.175 2.570 2.435 3.230 ;
+        RECT 2.395 2.340 2.555 2.390 ;
+        RECT 1.505 2.180 2.555 2.340 ;
+        RECT 0.515 1.600 0.905 1.870 ;
+        RECT 1.085 1.600 1.460 2.000 ;
+        RECT 2.050 1.420 2.210 2.180 ;
+        RECT 2.395 2.130 2.555 2.180 ;
+        RECT 2.735 1.760 2.895 3.280 ;
+        RECT 3.860 3.230 4.020 3.560 ;
+        RECT 3.810 3.070 4.070 3.230 ;
+        RECT 4.765 2.840 4.925 3.280 ;
+        RECT 4.035 2.680 4.925 2.840 ;
+        RECT 3.075 2.280 4.805 2.500 ;
+        RECT 5.275 2.100 5.435 3.280 ;
+        RECT 5.785 3.230 5.945 3.560 ;
+        RECT 5.735 3.070 5.995 3.230 ;
+        RECT 6.205 2.250 6.505 3.280 ;
+        RECT 3.555 1.940 5.435 2.100 ;
+        RECT 2.735 1.600 5.995 1.760 ;
+        RECT 0.175 1.260 1.855 1.420 ;
+        RECT 2.050 1.260 2.705 1.420 ;
+        RECT 0.485 0.500 0.645 1.260 ;
+        RECT 2.050 1.050 2.210 1.260 ;
+        RECT 0.945 0.550 1.205 1.050 ;
+        RECT 1.765 0.890 2.210 1.050 ;
+        RECT 2.275 0.550 2.535 0.710 ;
+        RECT 0.995 0.220 1.155 0.550 ;
+        RECT 2.325 0.220 2.485 0.550 ;
+        RECT 3.145 0.500 3.305 1.600 ;
+        RECT 3.555 1.260 5.435 1.420 ;
+        RECT 4.035 0.920 4.925 1.080 ;
+        RECT 4.205 0.550 4.465 0.710 ;
+        RECT 4.255 0.220 4.415 0.550 ;
+        RECT 4.765 0.500 4.925 0.920 ;
+        RECT 5.275 0.500 5.435 1.260 ;
+        RECT 5.735 0.550 5.995 0.710 ;
+        RECT 5.785 0.220 5.945 0.550 ;
+        RECT 6.205 0.500 6.505 1.150 ;
+  END
+END sarf_tspcret_1
+
+MACRO sarf_tspcretr_1
+  CLASS CORE ;
+  FOREIGN sarf_tspcretr_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 6.720 BY 3.780 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.192400 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.515 1.720 0.815 2.120 ;
+    END
+  END D
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.384800 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.025 1.720 1.325 2.120 ;
+    END
+  END CLK
+  PIN RESET_B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.192400 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.005 1.330 4.425 1.630 ;
+    END
+  END RESET_B
+  PIN RETB
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.288600 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.605 2.150 4.725 2.450 ;
+    END
+  END RETB
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.632400 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 6.255 0.500 6.555 3.280 ;
+    END
+  END Q
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 3.560 6.720 4.000 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 6.720 0.220 ;
+    END
+  END VSS
+  OBS
+      LAYER GatPoly ;
+        RECT 0.445 3.300 0.575 3.480 ;
+        RECT 0.755 3.300 0.885 3.480 ;
+        RECT 1.265 3.300 1.395 3.480 ;
+        RECT 2.595 3.300 2.725 3.480 ;
+        RECT 3.105 3.300 3.235 3.480 ;
+        RECT 3.595 3.300 3.725 3.480 ;
+        RECT 4.105 3.300 4.235 3.480 ;
+        RECT 4.615 3.300 4.745 3.480 ;
+        RECT 5.635 3.300 5.765 3.480 ;
+        RECT 6.145 3.300 6.275 3.480 ;
+        RECT 0.445 2.070 0.575 2.560 ;
+        RECT 0.755 2.490 0.885 2.560 ;
+        RECT 1.265 2.490 1.395 2.560 ;
+        RECT 0.755 2.360 1.395 2.490 ;
+        RECT 1.265 2.070 1.395 2.360 ;
+        RECT 0.445 1.770 0.745 2.070 ;
+        RECT 1.095 1.770 1.395 2.070 ;
+        RECT 2.595 2.040 2.725 2.560 ;
+        RECT 0.445 1.220 0.575 1.770 ;
+        RECT 0.765 1.290 1.085 1.590 ;
+        RECT 0.955 1.220 1.085 1.290 ;
+        RECT 1.265 1.420 1.395 1.770 ;
+        RECT 2.425 1.740 2.725 2.040 ;
+        RECT 1.265 1.290 2.415 1.420 ;
+        RECT 1.265 1.220 1.395 1.290 ;
+        RECT 2.285 1.220 2.415 1.290 ;
+        RECT 2.595 1.220 2.725 1.740 ;
+        RECT 3.105 2.040 3.235 2.560 ;
+        RECT 3.595 2.450 3.725 2.560 ;
+        RECT 3.585 2.150 3.885 2.450 ;
+        RECT 3.105 1.740 3.405 2.040 ;
+        RECT 3.105 1.220 3.235 1.740 ;
+        RECT 4.105 1.590 4.235 2.560 ;
+        RECT 4.615 2.450 4.745 2.560 ;
+        RECT 4.445 2.150 4.745 2.450 ;
+        RECT 4.925 2.410 5.225 2.490 ;
+        RECT 5.635 2.410 5.765 2.560 ;
+        RECT 4.925 2.280 5.765 2.410 ;
+        RECT 4.925 2.190 5.225 2.280 ;
+        RECT 3.545 1.290 3.845 1.590 ;
+        RECT 4.065 1.290 4.365 1.590 ;
+        RECT 3.595 1.220 3.725 1.290 ;
+        RECT 4.105 1.220 4.235 1.290 ;
+        RECT 4.615 1.220 4.745 2.150 ;
+        RECT 5.635 1.730 5.765 2.280 ;
+        RECT 6.145 1.730 6.275 2.180 ;
+        RECT 5.635 1.600 6.275 1.730 ;
+        RECT 5.635 1.220 5.765 1.600 ;
+        RECT 6.145 1.220 6.275 1.600 ;
+        RECT 0.445 0.300 0.575 0.480 ;
+        RECT 0.955 0.300 1.085 0.480 ;
+        RECT 1.265 0.300 1.395 0.480 ;
+        RECT 2.285 0.300 2.415 0.480 ;
+        RECT 2.595 0.300 2.725 0.480 ;
+        RECT 3.105 0.300 3.235 0.480 ;
+        RECT 3.595 0.300 3.725 0.480 ;
+        RECT 4.105 0.300 4.235 0.480 ;
+        RECT 4.615 0.300 4.745 0.480 ;
+        RECT 5.635 0.300 5.765 0.480 ;
+        RECT 6.145 0.300 6.275 0.480 ;
+      LAYER Metal1 ;
+        RECT 0.175 1.520 0.335 3.280 ;
+        RECT 0.995 2.580 1.155 3.560 ;
+        RECT 1.505 1.970 1.665 3.280 ;
+        RECT 2.835 3.020 2.995 3.560 ;
+        RECT 4.345 3.020 4.505 3.560 ;
+        RECT 4.780 3.000 5.090 3.300 ;
+        RECT 2.275 2.630 5.155 2.790 ;
+        RECT 2.495 1.970 2.655 2.020 ;
+        RECT 1.505 1.810 2.655 1.970 ;
+        RECT 0.175 1.360 1.045 1.520 ;
+        RECT 0.175 0.500 0.335 1.360 ;
+        RECT 0.685 0.220 0.845 0.760 ;
+        RECT 1.505 0.500 1.665 1.810 ;
+        RECT 2.495 1.760 2.655 1.810 ;
+        RECT 2.835 0.940 2.995 2.630 ;
+        RECT 4.995 2.210 5.155 2.630 ;
+        RECT 3.175 1.970 3.335 2.020 ;
+        RECT 5.365 1.970 5.525 3.280 ;
+        RECT 5.875 2.580 6.035 3.560 ;
+        RECT 3.175 1.810 5.525 1.970 ;
+        RECT 3.175 1.760 3.335 1.810 ;
+        RECT 3.615 1.150 3.775 1.570 ;
+        RECT 4.780 1.150 5.090 1.220 ;
+        RECT 3.615 0.990 5.090 1.150 ;
+        RECT 4.780 0.920 5.090 0.990 ;
+        RECT 1.965 0.550 4.045 0.710 ;
+        RECT 4.345 0.220 4.505 0.760 ;
+        RECT 5.365 0.500 5.525 1.810 ;
+        RECT 5.875 0.220 6.035 1.200 ;
+      LAYER Metal2 ;
+        RECT 4.835 0.920 5.035 3.300 ;
+  END
+END sarf_tspcretr_1
 
 END LIBRARY
