@@ -46,3 +46,8 @@ set cell(inner_cut) {metal1 4.30 1.60 4.45 1.76}
 set cell(benches) {retention energy}
 set cell(roles)   {d D clk CLK retb RETB q Q qn QN}
 set cell(nearest_roles) {d D clk CLK resetb RESET_B q Q qn Q_N}
+# --- characterization (issue 4; read by scripts/characterize.tcl) ---
+set cell(kind)   flop
+set cell(ff)     {IQ IQN clocked_on CLK next_state D}
+set cell(rest)   {RETB 1}       ;# clock running: loop off
+set cell(checks) {{RETB 1}}     ;# capture needs RETB = 1: setup/hold of RETB to CLK

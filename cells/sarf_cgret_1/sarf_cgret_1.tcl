@@ -41,3 +41,6 @@ set cell(inner_cut) {metal1 0.95 1.87 1.25 2.03}
 # Benches (benches/): the clock gate that drives the flops in benches 1, 2 and 6.
 set cell(benches) {gate}
 set cell(roles)   {clk CLK gate GATE gclk GCLK retb RETB}
+# --- characterization (issue 4; read by scripts/characterize.tcl) ---
+set cell(kind)   clockgate      ;# latch transparent while CLK is low: latch_posedge
+set cell(enable) GATE

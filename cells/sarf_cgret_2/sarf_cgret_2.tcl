@@ -38,3 +38,6 @@ set cell(swap_pair) {CLK GATE}
 # and the gate contact of the RETB inverter (x 0.60); erasing this stretch
 # leaves that inverter's gate cut from the latch.
 set cell(inner_cut) {metal1 0.95 1.87 1.25 2.03}
+# --- characterization (issue 4; read by scripts/characterize.tcl) ---
+set cell(kind)   clockgate      ;# latch transparent while CLK is low: latch_posedge
+set cell(enable) GATE

@@ -14,3 +14,5 @@ set cell(swap_pair) {}
 # metal1 strap from the first stage's drain column to the output gate's
 # contact; erasing it splits the inner node (first-stage drains vs output gates)
 set cell(inner_cut) {metal1 0.80 1.31 1.30 1.57}
+# --- characterization (issue 4; read by scripts/characterize.tcl) ---
+set cell(kind) comb

@@ -23,3 +23,6 @@ set cell(swap_pair) {A0 A1}
 # poly contact (x 3.13-3.29); erasing this piece splits MB (first-stage
 # drains vs output-stage gates)
 set cell(inner_cut) {metal1 2.70 1.32 2.95 1.58}
+# --- characterization (issue 4; read by scripts/characterize.tcl) ---
+set cell(kind)       comb
+set cell(complement) {SN S}   ;# benches drive SN as !S

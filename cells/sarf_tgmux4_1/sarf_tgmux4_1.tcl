@@ -25,3 +25,6 @@ set cell(swap_pair) {S0 S1}
 # output stage's gate contact (x 0.535-0.695); erasing this piece splits MB
 # (first-stage drains vs output-stage gate)
 set cell(inner_cut) {metal1 1.10 1.55 1.18 1.81}
+# --- characterization (issue 4; read by scripts/characterize.tcl) ---
+set cell(kind)       comb
+set cell(complement) {S0N S0 S1N S1}   ;# benches drive S0N as !S0, S1N as !S1

@@ -33,3 +33,6 @@ set cell(inner_cut) {metal1 3.25 1.62 3.55 1.78}
 set cell(benches) {retention_control loss energy}
 set cell(roles)   {d D clk CLK q Q}
 set cell(nearest_roles) {d D clk CLK resetb RESET_B q Q qn Q_N}
+# --- characterization (issue 4; read by scripts/characterize.tcl) ---
+set cell(kind) flop
+set cell(ff)   {IQ IQN clocked_on CLK next_state D}

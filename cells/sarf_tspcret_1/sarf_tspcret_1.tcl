@@ -51,3 +51,8 @@ set cell(nearest_roles) {d D clk CLK resetb RESET_B q Q qn Q_N}
 # feedback inverter (nmos below y 0.78, pmos above y 3.00); erasing it between
 # the devices leaves both gates floating, cut from N3B.
 set cell(planted_cut) {poly 3.62 0.78 3.75 3.00}
+# --- characterization (issue 4; read by scripts/characterize.tcl) ---
+set cell(kind)   flop
+set cell(ff)     {IQ IQN clocked_on CLK next_state D}
+set cell(rest)   {RETB 1}       ;# clock running: loop off
+set cell(checks) {{RETB 1}}     ;# capture needs RETB = 1: setup/hold of RETB to CLK

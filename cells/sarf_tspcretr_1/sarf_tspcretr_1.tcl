@@ -66,6 +66,7 @@ set cell(kind)   flop
 set cell(ff)     {IQ IQN clocked_on CLK next_state D clear !RESET_B}
 set cell(rest)   {RETB 1}       ;# clock running: loop off
 set cell(checks) {{RETB 1}}     ;# capture needs RETB = 1: setup/hold of RETB to CLK
+set cell(removal) falling       ;# releasing RESET_B while CLK is high lets D through: removal to the falling CLK
 # Benches (benches/): bench 1 and 6 must pass it (RESET_B held high).
 set cell(benches) {retention}
 set cell(roles)   {d D clk CLK retb RETB resetb RESET_B q Q}

@@ -1,0 +1,58 @@
+# Liberty (issue 4), included by the Makefile: one ngspice session per
+# corner on the extracted netlists of every cell; nothing here names a cell.
+# Corners are data (scripts/corners.tcl).
+LIB_CORNERS := $(shell echo 'source scripts/corners.tcl; puts [dict keys $$corners]' | tclsh)
+LIB_K0 := $(firstword $(LIB_CORNERS))
+LIB_DESCS := $(foreach c,$(CELLS),cells/$(c)/$(c).tcl)
+LIB_DEPS := scripts/characterize.tcl scripts/arcs.tcl scripts/liberty.tcl scripts/liberty_write.tcl \
+  scripts/corners.tcl scripts/common.tcl $(LIB_DESCS) $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds)
+
+# make copies the regenerated files into lib/ (not a file target: make test
+# must compare the committed files, never refresh them)
+.PHONY: liberty
+all: liberty
+liberty: $(foreach k,$(LIB_CORNERS),$(B)/lib/sarf_$(k).lib)
+	@mkdir -p lib; for k in $(LIB_CORNERS); do cmp -s $(B)/lib/sarf_$$k.lib lib/sarf_$$k.lib || cp $(B)/lib/sarf_$$k.lib lib/sarf_$$k.lib; done
+
+# The time each corner takes goes to build/lib/<corner>.time.
+$(B)/lib/sarf_%.lib: $(LIB_DEPS) | kit
+	@mkdir -p $(B)/lib
+	@start=$$(date +%s); tclsh scripts/characterize.tcl $* $@.tmp $(B)/lib/$* $(B) $(LIB_DESCS) > $(B)/lib/$*.log 2>&1 \
+	  || { tail -3 $(B)/lib/$*.log; exit 1; }; \
+	mv $@.tmp $@; echo "$$(( $$(date +%s) - start )) s" > $(B)/lib/$*.time; echo "liberty    $* ($$(cat $(B)/lib/$*.time))"
+
+LIB_RESULTS := $(foreach k,$(LIB_CORNERS),$(R)/liberty/sarf_$(k).txt $(R)/sta/sarf_$(k).txt $(R)/negative/sta-$(k).txt \
+    $(foreach c,$(CELLS),$(R)/resim/$(c)-$(k).txt)) \
+  $(foreach c,$(CELLS),$(R)/negative/resim-$(c).txt $(R)/specify/$(c).txt) $(R)/negative/specify.txt
+results: $(LIB_RESULTS)
+RESULTS += $(LIB_RESULTS)
+
+# committed = regenerated; OpenSTA reads it with no warning (and not a damaged copy)
+$(R)/liberty/sarf_%.txt: $(B)/lib/sarf_%.lib
+	@tclsh scripts/record.tcl $@ tclsh scripts/same_file.tcl liberty lib/sarf_$*.lib $(B)/lib/sarf_$*.lib
+$(R)/sta/sarf_%.txt: $(B)/lib/sarf_%.lib scripts/sta_lib.tcl
+	@tclsh scripts/record.tcl $@ tclsh scripts/sta_lib.tcl $< $(B)/sta/$* $(LIB_DESCS)
+$(R)/negative/sta-%.txt: $(B)/lib/sarf_%.lib scripts/sta_lib.tcl scripts/lib_damage.tcl
+	@tclsh scripts/lib_damage.tcl $< $(B)/sta/bad-$*.lib
+	@tclsh scripts/record.tcl $@ tclsh scripts/expect_fail.tcl sta sarf_$*/unknown-related-pin tclsh scripts/sta_lib.tcl $(B)/sta/bad-$*.lib $(B)/sta/bad-$* $(LIB_DESCS)
+
+# one arc per cell and corner re-simulated by its own bench; a copy with
+# that delay halved must fail; the Verilog specify arcs are the Liberty's
+define lib_cell_rules
+$(foreach k,$(LIB_CORNERS),
+$(R)/resim/$(1)-$(k).txt: $(B)/lib/sarf_$(k).lib cells/$(1)/$(1).tcl scripts/resim_arc.tcl
+	@tclsh scripts/record.tcl $$@ tclsh scripts/resim_arc.tcl $(B)/lib/sarf_$(k).lib cells/$(1)/$(1).tcl $(B)/$(1)/$(1)_pex.spice $(k) $(B)/resim/$(1)-$(k))
+$(R)/negative/resim-$(1).txt: $(B)/lib/sarf_$(LIB_K0).lib cells/$(1)/$(1).tcl scripts/resim_arc.tcl
+	@tclsh scripts/resim_arc.tcl $(B)/lib/sarf_$(LIB_K0).lib cells/$(1)/$(1).tcl $(B)/$(1)/$(1)_pex.spice $(LIB_K0) $(B)/resim/bad-$(1) -damage $(B)/resim/bad-$(1).lib > /dev/null
+	@tclsh scripts/record.tcl $$@ tclsh scripts/expect_fail.tcl resim $(1)/delay-halved tclsh scripts/resim_arc.tcl $(B)/resim/bad-$(1).lib cells/$(1)/$(1).tcl $(B)/$(1)/$(1)_pex.spice $(LIB_K0) $(B)/resim/bad-$(1)
+$(R)/specify/$(1).txt: $(B)/lib/sarf_$(LIB_K0).lib cells/$(1)/$(1).v cells/$(1)/$(1).tcl scripts/specify_check.tcl
+	@tclsh scripts/record.tcl $$@ tclsh scripts/specify_check.tcl $(B)/lib/sarf_$(LIB_K0).lib cells/$(1)/$(1).v cells/$(1)/$(1).tcl
+endef
+$(foreach c,$(CELLS),$(eval $(call lib_cell_rules,$(c))))
+
+# the first cell's model with its first specify line dropped must fail
+LIB_C0 := $(firstword $(CELLS))
+$(R)/negative/specify.txt: $(B)/lib/sarf_$(LIB_K0).lib cells/$(LIB_C0)/$(LIB_C0).v scripts/specify_check.tcl
+	@mkdir -p $(B)/specify
+	@awk '/specify/ && !/endspecify/ {s=1; print; next} s && !d && /;/ {d=1; next} {print}' cells/$(LIB_C0)/$(LIB_C0).v > $(B)/specify/$(LIB_C0).v
+	@tclsh scripts/record.tcl $@ tclsh scripts/expect_fail.tcl specify $(LIB_C0)/specify-line-dropped tclsh scripts/specify_check.tcl $(B)/lib/sarf_$(LIB_K0).lib $(B)/specify/$(LIB_C0).v cells/$(LIB_C0)/$(LIB_C0).tcl

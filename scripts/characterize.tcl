@@ -1,0 +1,415 @@
+# Characterizes every cell at one corner in one ngspice batch session, from
+# the extracted (C+R) netlists, and writes the Liberty file.
+#   tclsh scripts/characterize.tcl <corner> <out.lib> <work dir> <build dir> <description.tcl ...>
+#
+# Indices, units, thresholds and operating conditions are read from the kit's
+# own Liberty file for the corner.  What a cell does comes from its
+# description (cells/<name>/<name>.tcl): cell(kind) is comb, tristate, flop or
+# clockgate; see doc/characterization.md for the fields and the benches.
+#
+# One deck per corner: every bench of every cell is a separate instance with
+# its own supply in one circuit, swept over the 7x7 (slew, load) points with
+# alterparam/reset; leakage and the constraint bisections are two more
+# circuits sourced in the same session.
+source [file join [file dirname [info script]] common.tcl]
+source [file join [file dirname [info script]] liberty.tcl]
+source [file join [file dirname [info script]] arcs.tcl]
+
+set tool characterize
+if {[llength $argv] < 5} { fail $tool "usage: characterize.tcl <corner> <out.lib> <work dir> <build dir> <description.tcl ...>" }
+set argv [lassign $argv cornername outlib work builddir]
+set descs $argv
+set kit [kit_root $tool]
+lassign [corner $tool $cornername] section vdd temp
+file mkdir $work
+
+# ---------------------------------------------------------------- the kit
+set khead [kit_header $tool $kit $cornername]
+set kbody [lindex $khead 3]
+set oc [lindex [lib_groups $kbody operating_conditions] 0]
+set ocv [lib_attr [lindex $oc 3] voltage]; set oct [lib_attr [lindex $oc 3] temperature]
+if {abs($ocv - $vdd) > 1e-9 || abs($oct - $temp) > 1e-9} {
+    fail $tool "corner $cornername: scripts/corners.tcl says $vdd V $temp C, the kit's Liberty file $ocv V $oct C"
+}
+proc template {kind name} {
+    set g [lindex [lib_groups $::kbody $kind $name] 0]
+    if {$g eq ""} { fail $::tool "the kit's Liberty file has no $kind $name" }
+    return $g
+}
+set tdelay [template lu_table_template TIMING_DELAY_7x7ds1]
+set slews [lib_numbers [lib_complex [lindex $tdelay 3] index_1]]
+set loads [lib_numbers [lib_complex [lindex $tdelay 3] index_2]]
+set tcons [template lu_table_template CONSTRAINT_4x4]
+set cslews [lib_numbers [lib_complex [lindex $tcons 3] index_1]]
+set tmpw [template lu_table_template mpw_CONSTRAINT_4x4]
+template power_lut_template POWER_7x7ds1
+template power_lut_template passive_POWER_7x1ds1
+# units: the tables are written in the kit's units, converted from SI here
+proc unit_scale {text} {
+    if {![regexp {^"?([0-9.]+)\s*([a-zA-Z]+)"?$} [string trim $text] -> n u]} { fail $::tool "unit '$text'?" }
+    set p [dict create f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3]
+    set pre [string range $u 0 end-1]; set base [string index $u end]
+    if {[string length $u] == 1} { set pre ""; set base $u }
+    if {[string tolower $u] eq "kohm"} { return [expr {$n * 1e3}] }
+    set s [expr {$pre eq "" ? 1.0 : [dict get $p [string tolower $pre]]}]
+    return [expr {$n * $s}]
+}
+set tu [unit_scale [lib_attr $kbody time_unit]]
+set vu [unit_scale [lib_attr $kbody voltage_unit]]
+lassign [split [lib_complex $kbody capacitive_load_unit] ,] cn cun
+set cu [expr {[string trim $cn] * [unit_scale "1[string trim $cun]"]}]
+set lu [unit_scale [lib_attr $kbody leakage_power_unit]]
+set eu [expr {$vu * $vu * $cu}]   ;# internal power (energy) unit: voltage^2 * capacitance
+foreach k {input_threshold_pct_rise input_threshold_pct_fall output_threshold_pct_rise output_threshold_pct_fall
+           slew_lower_threshold_pct_rise slew_upper_threshold_pct_rise slew_lower_threshold_pct_fall slew_upper_threshold_pct_fall} {
+    set th($k) [lib_attr $kbody $k]
+    if {$th($k) eq ""} { fail $tool "the kit's Liberty file has no $k" }
+}
+foreach k {input_threshold_pct_rise input_threshold_pct_fall output_threshold_pct_rise output_threshold_pct_fall} {
+    if {$th($k) != 50} { fail $tool "$k is $th($k): the benches measure delay at 50 %" }
+}
+set vmid [expr {$vdd * 0.5}]
+set vlo_r [expr {$vdd * $th(slew_lower_threshold_pct_rise) / 100.0}]
+set vhi_r [expr {$vdd * $th(slew_upper_threshold_pct_rise) / 100.0}]
+set vlo_f [expr {$vdd * $th(slew_lower_threshold_pct_fall) / 100.0}]
+set vhi_f [expr {$vdd * $th(slew_upper_threshold_pct_fall) / 100.0}]
+set slewfrac [expr {($th(slew_upper_threshold_pct_rise) - $th(slew_lower_threshold_pct_rise)) / 100.0}]
+set derate [lib_attr $kbody slew_derate_from_library 1]
+# a table slew s (library units) is a linear ramp whose 0-100 % time is:
+proc ramp_of {s} { return [expr {$s * $::tu * $::derate / $::slewfrac}] }
+
+# ---------------------------------------------------------------- benches
+# A bench is one instance of one cell with its own supply, input sources
+# and loads.  Inputs are piece-wise linear: an event starts a ramp at a time
+# (a SPICE expression of the circuit's parameters) towards a new level.
+set nbench 0
+proc bench_new {cellname circuit} {
+    global B nbench
+    set id b[incr nbench]
+    set B($id,cell) $cellname
+    set B($id,circuit) $circuit
+    set B($id,events) {}
+    set B($id,meas) {}
+    set B($id,extra) {}
+    set B($id,nphases) 1
+    set B($id,sticky) {}
+    lappend ::benches($circuit) $id
+    return $id
+}
+# pin takes value v at time texpr with ramp rexpr (complement partners follow)
+proc ev {id pin texpr v rexpr} {
+    global B C
+    set cn $B($id,cell)
+    lappend B($id,events) [list $pin $texpr $v $rexpr]
+    foreach {slave master} $C($cn,complement) {
+        if {$pin eq $master} { lappend B($id,events) [list $slave $texpr [expr {!$v}] $rexpr] }
+        if {$pin eq $slave} { lappend B($id,events) [list $master $texpr [expr {!$v}] $rexpr] }
+    }
+}
+# phases: a list of dicts {pin value ...}; phase k starts at k*w; a value is
+# applied only where it changes.  Returns the bench's values after the last.
+proc phases {id plist {ramp rmp} {w w}} {
+    global B
+    set cur [dict create]
+    set k 0
+    foreach ph $plist {
+        dict for {p v} $ph {
+            if {$k == 0} { ev $id $p 0 $v $ramp } elseif {![dict exists $cur $p] || [dict get $cur $p] != $v} {
+                ev $id $p "$k*$w" $v $ramp
+            }
+            dict set cur $p $v
+        }
+        incr k
+    }
+    set B($id,nphases) [expr {max($B($id,nphases), $k + 1)}]
+    return $cur
+}
+proc meas {id args} { lappend ::B($id,meas) $args }
+
+# Netlist text of one bench.
+proc bench_netlist {id} {
+    global B C vdd
+    set cn $B($id,cell)
+    set out "* bench $id: $cn\nV${id}_vdd ${id}_vdd 0 $vdd\n"
+    # per pin: sorted events -> PWL
+    set bypin [dict create]
+    foreach e $B($id,events) { dict lappend bypin [lindex $e 0] [lrange $e 1 end] }
+    foreach p $C($cn,inputs) {
+        if {![dict exists $bypin $p]} { fail $::tool "bench $id ($cn): input $p is never set" }
+        set evs [dict get $bypin $p]
+        lassign [lindex $evs 0] t0 v0
+        if {$t0 ne "0"} { fail $::tool "bench $id ($cn): $p has no initial value" }
+        set level [expr {$v0 ? $vdd : 0}]
+        set pwl "0 $level"
+        foreach e [lrange $evs 1 end] {
+            lassign $e t v r
+            set new [expr {$v ? $vdd : 0}]
+            append pwl " \{$t\} $level \{$t+$r\} $new"
+            set level $new
+        }
+        append out "V${id}_$p ${id}_$p 0 PWL($pwl)\n"
+    }
+    foreach p $C($cn,outputs) {
+        if {![dict exists $B($id,extra) $p]} { append out "C${id}_$p ${id}_$p 0 \{cl\}\n" }
+    }
+    dict for {p line} $B($id,extra) { append out [string map [list @ ${id}_ @VDD ${id}_vdd] $line]\n }
+    set nodes {}
+    foreach p $C($cn,ports) {
+        if {$p eq $C($cn,vdd)} { lappend nodes ${id}_vdd } elseif {$p eq $C($cn,vss)} { lappend nodes 0 } else { lappend nodes ${id}_$p }
+    }
+    append out "X$id $nodes $cn\n"
+    return $out
+}
+
+# ---------------------------------------------------------------- cells
+# Each cell's model: pins, functions, arcs, and the benches that measure them.
+proc pex_ports {cn} {
+    set f [file join $::builddir $cn ${cn}_pex.spice]
+    if {![file readable $f]} { fail $::tool "$f: no extracted netlist (make $::builddir/$cn/$cn.gds)" }
+    set fh [open $f]; set text [read $fh]; close $fh
+    if {![regexp -line "^\\.subckt\\s+$cn\\s+(.*)$" $text -> ports]} { fail $::tool "$f has no subcircuit $cn" }
+    return [list [file normalize $f] $ports]
+}
+proc lef_area {cn} {
+    set f [file join $::builddir $cn $cn.lef]
+    if {![file readable $f]} { fail $::tool "$f: no LEF" }
+    set fh [open $f]; set text [read $fh]; close $fh
+    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $text -> w h]} { fail $::tool "$f has no SIZE" }
+    return [format %.4f [expr {$w * $h}]]
+}
+
+set cells {}
+foreach desc $descs {
+    array unset cell
+    array set cell [read_description $tool $desc]
+    set cn $cell(name)
+    lappend cells $cn
+    cell_model $cn [array get cell]
+}
+
+# ---------------------------------------------------------------- decks
+proc fmt {x} { return [format %.6g $x] }
+# a circuit file: the given benches, with the netlists of their cells and
+# its own simulator options
+proc circuit_text {title ids params opts} {
+    global B C
+    set t "* SARF $::cornername: $title\n.lib cornerMOSlv.lib $::section\n.temp $::temp\n.option $opts\n"
+    set cns {}
+    foreach id $ids { if {$B($id,cell) ni $cns} { lappend cns $B($id,cell) } }
+    foreach cn $cns { append t ".include $C($cn,netlist)\n" }
+    append t ".param $params\n"
+    foreach id $ids { append t [bench_netlist $id] }
+    append t ".end\n"
+    return $t
+}
+proc saves {ids} {
+    global B
+    set v {}
+    foreach id $ids {
+        foreach m $B($id,meas) {
+            foreach {k val} [lrange $m 1 end] {
+                if {$k in {from out}} { lappend v "v(${id}_$val)" }
+                if {$k eq "charge"} { lappend v "i(v${id}_$val)" }
+                if {$k eq "current"} { lappend v "i(v${id}_$val)" }
+            }
+        }
+        if {[info exists B($id,constr)]} { lappend v "v(${id}_[dict get $B($id,constr) out])" } else { lappend v "i(v${id}_vdd)" }
+    }
+    return "save [lsort -unique $v]"
+}
+proc write_file {name text} { set fh [open $name w]; puts -nonewline $fh $text; close $fh }
+# accurate enough for 2 % at the fastest points (checked against 0.5 ps steps)
+set sweep_opts "method=gear trtol=1 reltol=1e-5"
+# the bisection looks at crossings tens of ps apart
+set constr_opts "method=gear trtol=1 reltol=1e-3"
+
+# measure statements for the sweep and leakage circuits; W = phase width (s)
+set nmeas 0
+proc meas_lines {ids W tag} {
+    global B M nmeas vmid vlo_r vhi_r vlo_f vhi_f
+    set lines {}
+    foreach id $ids {
+        foreach m $B($id,meas) {
+            set d [dict create {*}[lrange $m 1 end]]
+            set what [lindex $m 0]
+            set key [dict get $d key]
+            set k [dict get $d phase]
+            set ts [expr {$k * $W}]; set te [expr {($k + 1) * $W}]
+            set n m[incr nmeas]
+            set M($n) [list $tag $id $key]
+            switch $what {
+                delay {
+                    set fd [dict get $d fdir]; set od [dict get $d odir]
+                    lappend lines "meas tran $n TRIG v(${id}_[dict get $d from]) VAL=$vmid $fd=1 TD=[fmt $ts] TARG v(${id}_[dict get $d out]) VAL=$vmid $od=1 TD=[fmt $ts]"
+                }
+                slew {
+                    set o v(${id}_[dict get $d out])
+                    if {[dict get $d odir] eq "RISE"} {
+                        lappend lines "meas tran $n TRIG $o VAL=$vlo_r RISE=1 TD=[fmt $ts] TARG $o VAL=$vhi_r RISE=1 TD=[fmt $ts]"
+                    } else {
+                        lappend lines "meas tran $n TRIG $o VAL=$vhi_f FALL=1 TD=[fmt $ts] TARG $o VAL=$vlo_f FALL=1 TD=[fmt $ts]"
+                    }
+                }
+                energy {
+                    # charge drawn from the bench's supply during the phase, and
+                    # the static current just before it (to take leakage out)
+                    lappend lines "meas tran $n INTEG i(v${id}_vdd) FROM=[fmt $ts] TO=[fmt $te]"
+                    set n2 m[incr nmeas]; set M($n2) [list $tag $id $key.static]
+                    lappend lines "meas tran $n2 AVG i(v${id}_vdd) FROM=[fmt [expr {$ts - 0.2*$W}]] TO=[fmt [expr {$ts - 0.02*$W}]]"
+                }
+                charge {
+                    lappend lines "meas tran $n INTEG i(v${id}_[dict get $d charge]) FROM=[fmt $ts] TO=[fmt $te]"
+                }
+                level {
+                    lappend lines "meas tran $n FIND v(${id}_[dict get $d out]) AT=[fmt [expr {$te - 0.01*$W}]]"
+                }
+                static {
+                    lappend lines "meas tran $n AVG i(v${id}_vdd) FROM=[fmt [expr {$te - 0.2*$W}]] TO=[fmt [expr {$te - 0.01*$W}]]"
+                }
+                disable {
+                    # load-independent: the output is held at VDD/2 by a source;
+                    # the delay runs to 10 % of the current it carried, the
+                    # transition is that current's fall from 80 % to 20 %
+                    set src v${id}_[dict get $d current]
+                    set M($n) [list $tag $id $key.d]
+                    set n2 m[incr nmeas]; set M($n2) [list $tag $id $key.t]
+                    lappend lines "meas tran ${n}i FIND i($src) AT=[fmt [expr {$ts - 0.02*$W}]]"
+                    lappend lines "let ${n}t = 0.1*${n}i" "let ${n}a = 0.8*${n}i" "let ${n}b = 0.2*${n}i"
+                    lappend lines "meas tran $n TRIG v(${id}_[dict get $d from]) VAL=$vmid [dict get $d fdir]=1 TD=[fmt $ts] TARG i($src) VAL=\$&${n}t CROSS=1 TD=[fmt $ts]"
+                    lappend lines "meas tran $n2 TRIG i($src) VAL=\$&${n}a CROSS=1 TD=[fmt $ts] TARG i($src) VAL=\$&${n}b CROSS=1 TD=[fmt $ts]"
+                }
+            }
+        }
+    }
+    return [join $lines \n]
+}
+
+# The sweep: 7x7 points.  The phase is long enough for the slowest edge the
+# point can have; every measured output is also checked to have settled.
+proc sweep_width {s c} { return [expr {1.5 * [ramp_of $s] + 1.0e-9 + 30.0e3 * $c * $::cu}] }
+# The main deck is the leakage circuit; the session then sources one circuit
+# per bench (a combined circuit would make every device pay for every other
+# bench's time points: a third slower on the 2:1 mux alone).
+set ctl {}
+lappend ctl "set noaskquit" "shell date +@T%s"
+# leakage: each state held 10 ns, fast edges; one circuit per cell
+set LW 10e-9
+set maindeck ""
+foreach id $benches(leak) {
+    set text [circuit_text "$B($id,cell) leakage bench" [list $id] "w=[fmt $LW] rmp=20p cl=[fmt [expr {[lindex $loads 0] * $cu}]]" $sweep_opts]
+    if {$maindeck eq ""} { set maindeck $text } else { write_file $work/l_$id.cir $text; lappend ctl "source l_$id.cir" }
+    lappend ctl [saves [list $id]] "tran 10p [fmt [expr {$B($id,nphases) * $LW}]] 0 200p" "echo @L" [meas_lines [list $id] $LW L] "destroy all"
+}
+
+# The sweep: 7x7 points per bench.  The phase is long enough for the slowest
+# edge the point can have; every measured output is also checked to have settled.
+proc sweep_width {s c} { return [expr {1.5 * [ramp_of $s] + 1.0e-9 + 30.0e3 * $c * $::cu}] }
+foreach id $benches(sweep) {
+    set ids [list $id]
+    write_file $work/s_$id.cir [circuit_text "$B($id,cell) sweep bench" $ids "w=1n rmp=0.1n cl=1f" $sweep_opts]
+    lappend ctl "source s_$id.cir" [saves $ids] "shell date +@T%s"
+    set maxph 1
+    foreach id $ids { set maxph [expr {max($maxph, $B($id,nphases))}] }
+    set i 0
+    foreach s $slews {
+        set j 0
+        foreach c $loads {
+            # capacitance and passive power need the smallest load only
+            if {[info exists B($id,caponly)] && $j > 0} { incr j; continue }
+            set W [sweep_width $s $c]
+            lappend ctl "alterparam w = [fmt $W]" "alterparam rmp = [fmt [ramp_of $s]]" "alterparam cl = [fmt [expr {$c * $cu}]]"
+            lappend ctl "reset" "tran [fmt [expr {$W / 200.0}]] [fmt [expr {$maxph * $W}]] 0 [fmt [expr {$W / 20.0}]]"
+            lappend ctl "echo @P $i $j" [meas_lines $ids $W "P $i $j"] "destroy all"
+            incr j
+        }
+        incr i
+    }
+}
+
+# constraints: bisection on the bench's parameter sk; a bench passes when its
+# observed output does what it must (changes, with its delay from the clock
+# no more than 10 % above the one at the safe end, or stays) and holds that
+# level at the end.
+set NBIS 7
+if {[info exists benches(constr)]} {
+    foreach id $benches(constr) {
+        set d $B($id,constr)
+        write_file $work/c_$id.cir [circuit_text "$B($id,cell) constraint bench" [list $id] \
+            "wp=1n tk=5n wh=1n rmpc=0.1n rmpr=0.1n sk_$id=1n cl=[fmt [expr {[lindex $loads 1] * $cu}]]" $constr_opts]
+        lappend ctl "source c_$id.cir" [saves [list $id]] "shell date +@T%s"
+        set ci 0
+        foreach sc $cslews {
+            set cj 0
+            foreach sr $cslews {
+                # min_pulse_width has the constrained slew only: the diagonal
+                if {[dict get $d type] eq "mpw" && $ci != $cj} { incr cj; continue }
+                set L [constr_layout $id $sc $sr]
+                set W [dict get $L width]
+                set tran "tran [fmt [expr {$W / 200.0}]] [fmt [dict get $L tstop]] 0 [fmt [expr {$W / 20.0}]]"
+                foreach k {wp tk wh} { lappend ctl "alterparam $k = [fmt [dict get $L $k]]" }
+                lappend ctl "alterparam rmpc = [fmt [dict get $L rc]]" "alterparam rmpr = [fmt [dict get $L rr]]" "alterparam sk_$id = [fmt [dict get $L hi]]"
+                # the safe end: the reference delay
+                lappend ctl "reset" $tran {*}[constr_meas $id $L]
+                lappend ctl "echo @R $ci $cj $id \$&q_$id \$&f_$id"
+                lappend ctl "let d0 = q_$id - [constr_clock $id $L [dict get $L hi]]" "set d0_$id = \"\$&d0\""
+                lappend ctl "set lo_$id = [fmt [dict get $L lo]]" "set hi_$id = [fmt [dict get $L hi]]" "destroy all"
+                lappend ctl "repeat $NBIS"
+                lappend ctl "let mid = (\$lo_$id + \$hi_$id) / 2" "set mid_$id = \"\$&mid\"" "alterparam sk_$id = \$mid_$id"
+                lappend ctl "reset" $tran {*}[constr_meas $id $L]
+                lappend ctl "let ok = [constr_pass $id $L]"
+                lappend ctl "if ok" "set hi_$id = \$mid_$id" "else" "set lo_$id = \$mid_$id" "end"
+                lappend ctl "destroy all" "end"
+                lappend ctl "echo @C $ci $cj $id \$hi_$id \$lo_$id"
+                incr cj
+            }
+            incr ci
+        }
+    }
+}
+lappend ctl "shell date +@T%s" "echo @END" "quit"
+write_file $work/char.cir [string map [list ".end\n" ".control\n[join $ctl \n]\n.endc\n.end\n"] $maindeck]
+
+# ---------------------------------------------------------------- run
+file copy -force [file join $kit libs.tech/ngspice/.spiceinit] $work/.spiceinit
+set ::env(PDK) ihp-sg13g2
+# one thread: the corners run side by side instead (make -j)
+set ::env(OMP_NUM_THREADS) 1
+set ::env(OMP_WAIT_POLICY) PASSIVE
+set here [pwd]; cd $work
+set t0 [clock seconds]
+# CHARACTERIZE_REUSE=1 re-reads an existing log (for work on the writer only)
+if {![info exists ::env(CHARACTERIZE_REUSE)] || ![file exists char.log]} {
+    set rc [catch {exec ngspice -b char.cir > char.log 2>@1} err]
+}
+cd $here
+set fh [open $work/char.log]; set log [read $fh]; close $fh
+if {![string match "*@END*" $log]} { fail $tool "ngspice did not finish at $cornername (see $work/char.log)" }
+puts "characterize $cornername: ngspice [expr {[clock seconds] - $t0}] s, [llength $cells] cells"
+
+# results: R(<tag> <bench> <key>) = value
+set tag ""
+foreach line [split $log \n] {
+    if {[regexp {^@P (\d+) (\d+)} $line -> a b]} { set tag "P $a $b"; continue }
+    if {[regexp {^@L} $line]} { set tag L; continue }
+    if {[regexp {^@C (\d+) (\d+) (\S+) (\S+) (\S+)} $line -> a b id vhi vlo]} { set k "C $a $b $id"; set RES($k) [list $vhi $vlo]; continue }
+    if {[regexp {^@R (\d+) (\d+) (\S+) (\S+) (\S+)} $line -> a b id q f]} { set k "REF $a $b $id"; set RES($k) [list $q $f]; continue }
+    if {[regexp {^(m\d+)\s+=\s+(\S+)} $line -> n v] && [info exists M($n)]} {
+        set k "[lindex $M($n) 0] [lrange $M($n) 1 end]"
+        set RES($k) $v
+    }
+}
+proc res {tag id key} {
+    global RES
+    set k "$tag $id $key"
+    if {![info exists RES($k)]} {
+        fail $::tool "no result for $key of bench $id ($::B($id,cell)) at '$tag' (see $::work/char.log)"
+    }
+    return $RES($k)
+}
+
+# ---------------------------------------------------------------- Liberty
+source [file join [file dirname [info script]] liberty_write.tcl]
+set fh [open $outlib w]
+puts -nonewline $fh [library_text]
+close $fh
+puts "characterize $cornername: wrote $outlib"

@@ -1,0 +1,98 @@
+# Characterization
+
+`make` writes `lib/sarf_<corner>.lib` for every corner of `scripts/corners.tcl`
+(the kit's names: typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C; adding a
+corner the kit ships is adding a line there). `make test` regenerates them into
+`build/lib/` and checks them (below).
+
+    tclsh scripts/characterize.tcl <corner> <out.lib> <work dir> <build dir> <description.tcl ...>
+
+## What it does
+
+- **Source netlists**: the extracted (C+R) netlists
+  `build/<cell>/<cell>_pex.spice`, never the hand schematic; the area is the
+  LEF SIZE of `build/<cell>/<cell>.lef`.
+- **From the kit** (`$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_<corner>.lib`,
+  read where it lies): the units, the delay (50 %) and slew (20-80 %)
+  thresholds, the slew derate, the operating conditions (checked against
+  `scripts/corners.tcl`), and the templates with their indices
+  (`TIMING_DELAY_7x7ds1`, `POWER_7x7ds1`, `passive_POWER_7x1ds1`,
+  `CONSTRAINT_4x4`, `mpw_CONSTRAINT_4x4`).
+- **One ngspice batch session per corner.** The main deck is the leakage
+  circuit; its `.control` block then `source`s one small circuit per bench
+  and sweeps it with `alterparam`/`reset`. (One circuit holding every bench
+  was tried first: every device then pays for every other bench's time
+  points, a third slower on the 2:1 mux alone.) Simulator options: gear,
+  `trtol=1 reltol=1e-5` for the delay tables (within 2 % of 0.5 ps steps at
+  the fastest points; the default options were 60 % off there), `reltol=1e-3`
+  for the bisections.
+- An input table slew *s* is a linear ramp of 0-100 % time *s* / 0.6 (slew
+  derate 1, 20-80 % thresholds).
+
+## Benches
+
+A bench is one instance of the cell with its own supply source, piece-wise
+linear inputs and a load `cl` on every output. It runs as phases: each
+phase starts with some inputs moving; its width is
+1.5 ramp + 1 ns + 30 ns/pF x load, and every measured output is checked to
+have settled within 10 % of its rail at the phase's end (the run fails
+otherwise).
+
+| measured | how |
+|---|---|
+| cell_rise/fall | 50 % of the related input to 50 % of the output, in the phase |
+| rise/fall_transition | 20-80 % (80-20 %) of the output |
+| internal_power | charge drawn from the bench's supply over the phase x VDD, minus the leakage current before it x the phase, minus C_load VDD^2 per rising output; shared equally by the outputs that switch in the phase (flop Q/QN) |
+| pin capacitance | charge through the input's source over its edge / VDD, at the smallest load, for each of the 7 slews (mean; `_range` min, max) |
+| passive internal_power (inputs) | supply energy of an input edge that changes no output (7 slews); written only where the bench shows every output unchanged |
+| leakage_power | mean supply current at the end of each state held 10 ns; comb/tri-state: every input state; flops and gates: the states of the description's vectors, with the outputs in `when` |
+| three_state_disable | the output held at VDD/2 by a source: from the enable's 50 % to the output current falling to 10 % of what it carried (load-independent, as the kit's tables); the transition is that current's fall from 80 % to 20 % |
+| setup/hold, recovery/removal | bisection (7 steps + the reference) on the skew of the constrained pin to the clock's 50 %, over +-(0.3 ns + 0.4 (ramp_c + ramp_r)), for each of the 4x4 (constrained, related) slews of `CONSTRAINT_4x4`; pass: the output changes as it must with its delay from the clock no more than 10 % above the one at the safe end, or stays where it must stay, and holds the right level at the end |
+| min_pulse_width | the same bisection on the clock's pulse width (high: rise_constraint, low: fall_constraint), for the 4 slews of `mpw_CONSTRAINT_4x4`; the smallest width searched is the ramp itself, so a value equal to the ramp means "no limit above a full-swing pulse" |
+
+## Description fields (cells/<name>/<name>.tcl)
+
+Appended as a marked block `# --- characterization ---`:
+
+| field | meaning |
+|---|---|
+| `cell(kind)` | `comb`, `tristate`, `flop` or `clockgate` |
+| `cell(function)` | already there: `OUT = expr; ...`, Liberty syntax (`! & | ^`, parentheses); other parts (e.g. `IQ <= D at posedge CLK`) are ignored |
+| `cell(complement)` | `{SLAVE MASTER ...}`: the benches drive SLAVE as !MASTER (mux selects from a configuration bit's Q/QN); both get arcs |
+| `cell(three_state)` | `{OUT EXPR}`: OUT is high impedance while EXPR (one pin) is true |
+| `cell(ff)` | `{IQ IQN clocked_on CLK next_state D ?clear EXPR? ?preset EXPR?}`: the Liberty ff group |
+| `cell(rest)` | levels of the other inputs of a flop in its benches, e.g. `{RETB 1}` |
+| `cell(checks)` | `{{PIN level} ...}`: the pin lets the flop capture at that level: setup (moving to it before the clock) and hold (leaving it after) to the rising clock |
+| `cell(removal)` | `falling`: removal of the clear/preset pin to the falling clock (a flop that lets D through when released with the clock high); default rising |
+| `cell(enable)` | enable pin of a clock gate (its clock is `cell(clock)`) |
+
+Arcs come from the kind:
+
+- **comb / tristate**: for every output and input that changes it under some
+  state of the other inputs (complements follow their masters), one arc;
+  the sense from all such states (positive, negative or non_unate); the
+  bench uses the first such state. Tri-state: the data arcs with the output
+  enabled, `three_state_enable` (the output floats at the other level, then
+  is driven: rise and fall) and `three_state_disable`.
+- **flop**: clock -> every output (`rising_edge`); clear/preset -> outputs
+  (`clear`/`preset`); setup/hold of D (rise and fall), recovery/removal of
+  clear/preset, setup/hold of the `cell(checks)` pins, min_pulse_width of
+  the clock; the `ff` group. Liberty `function` of each output from
+  `cell(function)`.
+- **clockgate**: `clock_gating_integrated_cell : "latch_posedge"` (latch
+  transparent while the clock is low), a statetable on the internal state
+  (IQ in `GCLK = CLK & IQ`), the gated output (`clock_gate_out_pin`,
+  `state_function`) with clock -> gated output, each other output
+  (`RETB = IQ`) with enable -> output (latch transparent) and clock falling
+  -> output (the latch opening on an enable changed while the clock was
+  high), setup/hold of the enable to the rising clock seen on the gated
+  output.
+
+## Checks in make test
+
+| check | passes when | negative control |
+|---|---|---|
+| liberty | `lib/sarf_<corner>.lib` equals the regenerated `build/lib/` one | (the file comparison of `same_file.tcl`) |
+| sta | OpenSTA reads the file with no warning or error and knows every cell | a copy whose first `related_pin` names no pin must FAIL |
+| resim | one arc per cell and corner, re-simulated by `scripts/resim_arc.tcl` (its own deck: the description's vectors replayed to the first step where one input alone moves the first output; that edge with the table's slew, the table's load), at a point midway between grid points (slew 0.2517 ns, load 0.0519 pF), within 10 % of the table interpolated there | a copy with that table halved must FAIL (every cell, first corner) |
+| specify | the Verilog `specify` delay paths and setup/hold/recovery/removal checks are the Liberty's (`$width` compared only when the model has one) | the first cell's model with its first specify line dropped must FAIL |
