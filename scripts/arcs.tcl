@@ -271,18 +271,19 @@ proc model_flop {cn cellarr} {
     set outs0 [ff_outputs $cn 0]; set outs1 [ff_outputs $cn 1]
     # clock -> outputs; the clock's quiet toggles after them
     set id [bench_new $cn sweep]
-    # D moves with the clock's fall, a whole phase before the next rise
-    phases $id [list [dict merge $rest [dict create $d 0 $clk 0]] [dict create $clk 1] [dict create $clk 0 $d 1] \
-                     [dict create $clk 1] [dict create $clk 0 $d 0] [dict create $clk 1]]
-    meas $id energy key er phase 3
-    meas $id energy key ef phase 5
+    # D moves in a phase of its own (with slow edges, moving it with the
+    # clock's fall lets it through)
+    phases $id [list [dict merge $rest [dict create $d 0 $clk 0]] [dict create $clk 1] [dict create $clk 0] [dict create $d 1] \
+                     [dict create $clk 1] [dict create $clk 0] [dict create $d 0] [dict create $clk 1]]
+    meas $id energy key er phase 4
+    meas $id energy key ef phase 7
     set n [llength $cell(outputs)]
     set nr1 [llength [lsearch -all [dict values $outs1] 1]]
     set nr0 [llength [lsearch -all [dict values $outs0] 1]]
     foreach o $cell(outputs) {
         set up [dict get $outs1 $o]
-        edge_meas $id $clk RISE $o $up 3 r.$o
-        edge_meas $id $clk RISE $o [expr {!$up}] 5 f.$o
+        edge_meas $id $clk RISE $o $up 4 r.$o
+        edge_meas $id $clk RISE $o [expr {!$up}] 7 f.$o
         arc $cn out $o from $clk type rising_edge sense non_unate bench $id \
             edges [list r.$o [expr {$up ? "rise" : "fall"}] f.$o [expr {$up ? "fall" : "rise"}]] \
             energy [list [list er [expr {$up ? "rise" : "fall"}] $nr1 $n] [list ef [expr {$up ? "fall" : "rise"}] $nr0 $n]]
@@ -523,5 +524,19 @@ proc leak_bench {cn} {
         incr k
     }
     phases $id $plist
+    # a tri-state output is held at its function's value (a bus keeping the
+    # last level): floating, it drifts for microseconds and the supply
+    # current with it
+    if {$C($cn,kind) eq "tristate"} {
+        set zout [lindex $C($cn,three_state) 0]
+        set f [dict get $C($cn,function) $zout]
+        set pwl ""; set prev ""; set k 0
+        foreach st $states {
+            set lv [expr {[fn_eval $f $st] ? $::vdd : 0}]
+            if {$prev eq ""} { set pwl "0 $lv" } elseif {$lv != $prev} { append pwl " \{$k*w\} $prev \{$k*w+rmp\} $lv" }
+            set prev $lv; incr k
+        }
+        set ::B($id,extra) [dict create $zout "V@$zout @$zout 0 PWL($pwl)"]
+    }
     set C($cn,leak) [list $id $states]
 }

@@ -56,3 +56,27 @@ $(R)/negative/specify.txt: $(B)/lib/sarf_$(LIB_K0).lib cells/$(LIB_C0)/$(LIB_C0)
 	@mkdir -p $(B)/specify
 	@awk '/specify/ && !/endspecify/ {s=1; print; next} s && !d && /;/ {d=1; next} {print}' cells/$(LIB_C0)/$(LIB_C0).v > $(B)/specify/$(LIB_C0).v
 	@tclsh scripts/record.tcl $@ tclsh scripts/expect_fail.tcl specify $(LIB_C0)/specify-line-dropped tclsh scripts/specify_check.tcl $(B)/lib/sarf_$(LIB_K0).lib $(B)/specify/$(LIB_C0).v cells/$(LIB_C0)/$(LIB_C0).tcl
+
+# Datasheets (doc/datasheets/<cell>.md) and doc/compare.md from lib/; the
+# layout pictures stay in build/datasheets/.  make test regenerates them from
+# build/lib/ and compares.
+DS_DEPS := scripts/datasheet.tcl scripts/liberty.tcl scripts/corners.tcl $(LIB_DESCS)
+.PHONY: datasheets
+all: datasheets
+datasheets: liberty $(foreach c,$(CELLS),$(B)/datasheets/$(c).png) $(DS_DEPS)
+	@tclsh scripts/datasheet.tcl doc lib $(B)/datasheets $(LIB_DESCS)
+$(B)/doc/compare.md: $(foreach k,$(LIB_CORNERS),$(B)/lib/sarf_$(k).lib) $(DS_DEPS)
+	@tclsh scripts/datasheet.tcl $(B)/doc $(B)/lib $(B)/datasheets $(LIB_DESCS)
+$(R)/doc/compare_md.txt: $(B)/doc/compare.md
+	@tclsh scripts/record.tcl $@ tclsh scripts/same_file.tcl doc doc/compare.md $(B)/doc/compare.md
+define ds_rule
+$(B)/datasheets/$(1).png: $(B)/$(1)/$(1).gds scripts/layout_png.py
+	@mkdir -p $(B)/datasheets
+	@$(KLAYOUT) scripts/layout_png.py -rd gds=$$< -rd out=$$@ > /dev/null
+$(R)/doc/datasheet-$(1).txt: $(B)/doc/compare.md
+	@tclsh scripts/record.tcl $$@ tclsh scripts/same_file.tcl doc doc/datasheets/$(1).md $(B)/doc/datasheets/$(1).md
+endef
+$(foreach c,$(CELLS),$(eval $(call ds_rule,$(c))))
+DS_RESULTS := $(R)/doc/compare_md.txt $(foreach c,$(CELLS),$(R)/doc/datasheet-$(c).txt)
+results: $(DS_RESULTS)
+RESULTS += $(DS_RESULTS)

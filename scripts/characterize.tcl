@@ -292,13 +292,15 @@ proc sweep_width {s c} { return [expr {1.5 * [ramp_of $s] + 1.0e-9 + 30.0e3 * $c
 # bench's time points: a third slower on the 2:1 mux alone).
 set ctl {}
 lappend ctl "set noaskquit" "shell date +@T%s"
-# leakage: each state held 10 ns, fast edges; one circuit per cell
-set LW 10e-9
+# leakage: each state held 1 us (the supply current still falls for
+# hundreds of ns after an edge: at 10 ns it is up to 20 times its DC value),
+# fast edges; one circuit per cell; idle, the steps grow large
+set LW 1e-6
 set maindeck ""
 foreach id $benches(leak) {
     set text [circuit_text "$B($id,cell) leakage bench" [list $id] "w=[fmt $LW] rmp=20p cl=[fmt [expr {[lindex $loads 0] * $cu}]]" $sweep_opts]
     if {$maindeck eq ""} { set maindeck $text } else { write_file $work/l_$id.cir $text; lappend ctl "source l_$id.cir" }
-    lappend ctl [saves [list $id]] "tran 10p [fmt [expr {$B($id,nphases) * $LW}]] 0 200p" "echo @L" [meas_lines [list $id] $LW L] "destroy all"
+    lappend ctl [saves [list $id]] "tran [fmt [expr {$LW / 1000}]] [fmt [expr {$B($id,nphases) * $LW}]] 0 [fmt [expr {$LW / 20}]]" "echo @L" [meas_lines [list $id] $LW L] "destroy all"
 }
 
 # The sweep: 7x7 points per bench.  The phase is long enough for the slowest

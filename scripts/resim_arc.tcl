@@ -103,7 +103,7 @@ if {$damage ne ""} {
     while {1} {
         set ts [string first "timing ()" $text $pos]
         if {$ts < 0} { fail $tool "$cn: cannot find the table to damage" }
-        set te [string first "      \}\n" $text $ts]
+        set te [string first "\n      \}\n" $text $ts]
         set grp [string range $text $ts $te]
         if {[regexp "related_pin : \"$rel\";" $grp] && ![string match *three_state_disable* $grp] && [string first "$table (" $grp] >= 0} break
         set pos [expr {$te + 1}]

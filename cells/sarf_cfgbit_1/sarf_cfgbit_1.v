@@ -21,5 +21,6 @@ module sarf_cfgbit_1 (D, CLK, RETB, Q, QN);
     $setup(D, posedge CLK, 0.1, notifier);
     $hold(posedge CLK, D, 0.05, notifier);
     $setup(RETB, posedge CLK, 0.1, notifier);
+    $hold(posedge CLK, RETB, 0.05, notifier);
   endspecify
 endmodule

@@ -21,6 +21,7 @@ module sarf_cgret_2 (CLK, GATE, GCLK, RETB);
   specify
     (CLK => GCLK) = (0.1, 0.1);
     (GATE => RETB) = (0.1, 0.1);
+    (negedge CLK => (RETB +: GATE)) = (0.1, 0.1);
     $setup(GATE, posedge CLK, 0.1, notifier);
     $hold(posedge CLK, GATE, 0.05, notifier);
   endspecify

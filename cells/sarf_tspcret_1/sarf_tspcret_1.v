@@ -18,5 +18,6 @@ module sarf_tspcret_1 (D, CLK, RETB, Q);
     $setup(D, posedge CLK, 0.1, notifier);
     $hold(posedge CLK, D, 0.05, notifier);
     $setup(RETB, posedge CLK, 0.1, notifier);
+    $hold(posedge CLK, RETB, 0.05, notifier);
   endspecify
 endmodule

@@ -21,6 +21,7 @@ module sarf_tspcretr_1 (D, CLK, RETB, RESET_B, Q);
     $setup(D, posedge CLK, 0.10, notifier);
     $hold(posedge CLK, D, 0.05, notifier);
     $setup(RETB, posedge CLK, 0.10, notifier);
+    $hold(posedge CLK, RETB, 0.05, notifier);
     $recovery(posedge RESET_B, posedge CLK, 0.10, notifier);
     $removal(posedge RESET_B, posedge CLK, 0.05, notifier);
   endspecify

@@ -33,6 +33,12 @@ PATH; `PYTHON_EXE` is the Python that runs the kit's `run_drc.py`.
   `doc/drawing.md`: how to reach it in Magic.
 - `lef/sarf.lef`: the library LEF (committed; `make test` fails when it
   differs from the regenerated one).
+- `lib/sarf_<corner>.lib`: the Liberty files, one per corner of
+  `scripts/corners.tcl`, characterized from the extracted netlists by
+  `scripts/characterize.tcl` (one ngspice session per corner; see
+  `doc/characterization.md`); committed, and `make test` fails when they
+  differ from the regenerated ones. `doc/datasheets/<cell>.md` and
+  `doc/compare.md` are generated from them.
 - `build/`: everything generated (never committed).
 
 ## What `make test` checks, per cell
@@ -47,12 +53,18 @@ PATH; `PYTHON_EXE` is the Python that runs the kit's `run_drc.py`.
 | lef | KLayout | every LEF pin rectangle on its own Metal1 net; SIZE equals the boundary |
 | vectors_v | Icarus | the Verilog model gives the description's vectors |
 | vectors_s | ngspice | the parasitic (R and C) netlist gives the same vectors at typ_1p20V_25C and slow_1p08V_125C |
+| liberty | tclsh | each `lib/sarf_<corner>.lib` equals the regenerated one |
+| sta | OpenSTA | each Liberty file reads with no warning and holds every cell |
+| resim | ngspice | one arc per cell and corner, re-simulated by a bench of its own (`resim_arc.tcl`), within 10 % of the table between grid points |
+| specify | tclsh | the Verilog model's specify paths and timing checks are the Liberty's |
 
 and the negative controls, each a damaged copy made at test time that its
 check must fail: a Metal1 spacing below M1.b (drc), a poly contact removed
 (lvs), two inputs swapped (lvs, vectors_s), an inner node cut (lvs,
 vectors_s), a LEF pin moved (lef), the boundary off the site grid
 (template), the pSD bands dropped (abutment), a kit cell under a SARF name
-(xor), and bad inputs (no PDK_ROOT, no kit, missing or broken layout).
+(xor), bad inputs (no PDK_ROOT, no kit, missing or broken layout), a
+Liberty file with one delay table halved (resim), one whose related_pin
+names no pin (sta), and a model with a specify line dropped (specify).
 
 Tool note: the XOR uses KLayout's `strmxor` once per kit cell.

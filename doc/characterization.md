@@ -45,7 +45,7 @@ otherwise).
 | internal_power | charge drawn from the bench's supply over the phase x VDD, minus the leakage current before it x the phase, minus C_load VDD^2 per rising output; shared equally by the outputs that switch in the phase (flop Q/QN) |
 | pin capacitance | charge through the input's source over its edge / VDD, at the smallest load, for each of the 7 slews (mean; `_range` min, max) |
 | passive internal_power (inputs) | supply energy of an input edge that changes no output (7 slews); written only where the bench shows every output unchanged |
-| leakage_power | mean supply current at the end of each state held 10 ns; comb/tri-state: every input state; flops and gates: the states of the description's vectors, with the outputs in `when` |
+| leakage_power | mean supply current over the end of each state held 1 us (after an edge the current takes hundreds of ns to fall to its DC value); comb/tri-state: every input state; flops and gates: the states of the description's vectors, with the outputs in `when` |
 | three_state_disable | the output held at VDD/2 by a source: from the enable's 50 % to the output current falling to 10 % of what it carried (load-independent, as the kit's tables); the transition is that current's fall from 80 % to 20 % |
 | setup/hold, recovery/removal | bisection (7 steps + the reference) on the skew of the constrained pin to the clock's 50 %, over +-(0.3 ns + 0.4 (ramp_c + ramp_r)), for each of the 4x4 (constrained, related) slews of `CONSTRAINT_4x4`; pass: the output changes as it must with its delay from the clock no more than 10 % above the one at the safe end, or stays where it must stay, and holds the right level at the end |
 | min_pulse_width | the same bisection on the clock's pulse width (high: rise_constraint, low: fall_constraint), for the 4 slews of `mpw_CONSTRAINT_4x4`; the smallest width searched is the ramp itself, so a value equal to the ramp means "no limit above a full-swing pulse" |
