@@ -41,7 +41,8 @@ foreach inst [get_cells *] {
 set n 0; set untimed {}
 foreach inst [get_cells *] {
     if {![string match sarf_* [get_property $inst ref_name]]} continue
-    foreach pin [get_pins -of_objects $inst -filter "direction == output"] {
+    foreach pin [get_pins -of_objects $inst] {
+        if {[get_property $pin direction] ni {output tristate}} continue
         incr n
         set s [get_property $pin slack_max]
         if {$s eq "" || [string match -nocase *inf* $s] || abs($s) > 1e20} { lappend untimed [get_full_name $pin] }
