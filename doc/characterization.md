@@ -96,3 +96,22 @@ Arcs come from the kind:
 | sta | OpenSTA reads the file with no warning or error and knows every cell | a copy whose first `related_pin` names no pin must FAIL |
 | resim | one arc per cell and corner, re-simulated by `scripts/resim_arc.tcl` (its own deck: the description's vectors replayed to the first step where one input alone moves the first output; that edge with the table's slew, the table's load), at a point midway between grid points (slew 0.2517 ns, load 0.0519 pF), within 10 % of the table interpolated there | a copy with that table halved must FAIL (every cell, first corner) |
 | specify | the Verilog `specify` delay paths and setup/hold/recovery/removal checks are the Liberty's (`$width` compared only when the model has one) | the first cell's model with its first specify line dropped must FAIL |
+
+## Time
+
+Measured on the shared 8-core development machine while other work kept its
+load average near 40 (so these are upper bounds):
+
+| run | wall | CPU |
+|---|---|---|
+| typ_1p20V_25C alone | 762 s | 750 s user + 76 s system |
+| `make liberty`, the three corners side by side | 881 s (slow), 937 s (typ), 964 s (fast) | |
+
+Per corner the session spends about 4 % on leakage, 40 % on the 7x7 sweeps
+and 56 % on the constraint bisections; the retention flop with reset alone
+takes about a quarter. Each ngspice runs one thread (`OMP_NUM_THREADS=1`,
+`OMP_WAIT_POLICY=PASSIVE`: the default spinning threads burnt 30 % more CPU
+for no gain), so on the CI's 2 cores the three corners take about
+3 x 13 min / 2, some 20 minutes of the 60-minute budget, when no file they
+depend on is unchanged in build/ (a fresh clone). The regenerated files are
+byte-identical from run to run on the same machine.
