@@ -174,10 +174,12 @@ test: kit
 clean:
 	rm -rf $(B)
 
-# Routed structures (issue 6) and Liberty (issue 4) are not in make test
-# yet: both need the characterized lib/sarf_<corner>.lib, which is not
-# committed.  Their makefiles join this one when the Liberty lands:
+# Routed structures (issue 6) are not in make test yet: they need the
+# characterized lib/sarf_<corner>.lib (now committed); their makefile joins
+# this one when its owner turns it on:
 #   include structures/structures.mk
-#   include scripts/characterize.mk
+
+# Liberty (issue 4): scripts/characterize.mk adds lib/*.lib to make and its checks to make test.
+include scripts/characterize.mk
 
 
