@@ -223,6 +223,19 @@ set sweep_opts "method=gear trtol=1 reltol=1e-5"
 # the bisection looks at crossings tens of ps apart
 set constr_opts "method=gear trtol=1 reltol=1e-3"
 
+# A transient run that ngspice aborts ("timestep too small") leaves a short
+# plot whose measures fail: read as a cell that does not switch, it would
+# bend a bisection or fail a safe end.  So every run is checked to have
+# reached its stop time, run again once with a maximum step ten times
+# smaller if not, and reported (@ABORT, a failure of the corner) if it still
+# stops short.
+proc tran_lines {step tstop maxstep tag} {
+    set t [fmt $tstop]
+    return [list "tran [fmt $step] $t 0 [fmt $maxstep]" \
+        "let tend_ = time\[length(time) - 1\]" "if tend_ lt [fmt [expr {0.999 * $tstop}]]" \
+        "tran [fmt $step] $t 0 [fmt [expr {$maxstep / 10.0}]]" "let tend_ = time\[length(time) - 1\]" \
+        "if tend_ lt [fmt [expr {0.999 * $tstop}]]" "echo @ABORT $tag" "end" "end"]
+}
 # measure statements for the sweep and leakage circuits; W = phase width (s)
 set nmeas 0
 proc meas_lines {ids W tag} {
@@ -300,7 +313,7 @@ set maindeck ""
 foreach id $benches(leak) {
     set text [circuit_text "$B($id,cell) leakage bench" [list $id] "w=[fmt $LW] rmp=20p cl=[fmt [expr {[lindex $loads 0] * $cu}]]" $sweep_opts]
     if {$maindeck eq ""} { set maindeck $text } else { write_file $work/l_$id.cir $text; lappend ctl "source l_$id.cir" }
-    lappend ctl [saves [list $id]] "tran [fmt [expr {$LW / 1000}]] [fmt [expr {$B($id,nphases) * $LW}]] 0 [fmt [expr {$LW / 20}]]" "echo @L" [meas_lines [list $id] $LW L] "destroy all"
+    lappend ctl [saves [list $id]] {*}[tran_lines [expr {$LW / 1000}] [expr {$B($id,nphases) * $LW}] [expr {$LW / 20}] "L $id"] "echo @L" [meas_lines [list $id] $LW L] "destroy all"
 }
 
 # The sweep: 7x7 points per bench.  The phase is long enough for the slowest
@@ -320,7 +333,7 @@ foreach id $benches(sweep) {
             if {[info exists B($id,caponly)] && $j > 0} { incr j; continue }
             set W [sweep_width $s $c]
             lappend ctl "alterparam w = [fmt $W]" "alterparam rmp = [fmt [ramp_of $s]]" "alterparam cl = [fmt [expr {$c * $cu}]]"
-            lappend ctl "reset" "tran [fmt [expr {$W / 200.0}]] [fmt [expr {$maxph * $W}]] 0 [fmt [expr {$W / 20.0}]]"
+            lappend ctl "reset" {*}[tran_lines [expr {$W / 200.0}] [expr {$maxph * $W}] [expr {$W / 20.0}] "P $id $i $j"]
             lappend ctl "echo @P $i $j" [meas_lines $ids $W "P $i $j"] "destroy all"
             incr j
         }
@@ -347,17 +360,17 @@ if {[info exists benches(constr)]} {
                 if {[dict get $d type] eq "mpw" && $ci != $cj} { incr cj; continue }
                 set L [constr_layout $id $sc $sr]
                 set W [dict get $L width]
-                set tran "tran [fmt [expr {$W / 200.0}]] [fmt [dict get $L tstop]] 0 [fmt [expr {$W / 20.0}]]"
+                set tran [tran_lines [expr {$W / 200.0}] [dict get $L tstop] [expr {$W / 20.0}] "C $id $ci $cj"]
                 foreach k {wp tk wh} { lappend ctl "alterparam $k = [fmt [dict get $L $k]]" }
                 lappend ctl "alterparam rmpc = [fmt [dict get $L rc]]" "alterparam rmpr = [fmt [dict get $L rr]]" "alterparam sk_$id = [fmt [dict get $L hi]]"
                 # the safe end: the reference delay
-                lappend ctl "reset" $tran {*}[constr_meas $id $L]
+                lappend ctl "reset" {*}$tran {*}[constr_meas $id $L]
                 lappend ctl "echo @R $ci $cj $id \$&q_$id \$&f_$id"
                 lappend ctl "let d0 = q_$id - [constr_clock $id $L [dict get $L hi]]" "set d0_$id = \"\$&d0\""
                 lappend ctl "set lo_$id = [fmt [dict get $L lo]]" "set hi_$id = [fmt [dict get $L hi]]" "destroy all"
                 lappend ctl "repeat $NBIS"
                 lappend ctl "let mid = (\$lo_$id + \$hi_$id) / 2" "set mid_$id = \"\$&mid\"" "alterparam sk_$id = \$mid_$id"
-                lappend ctl "reset" $tran {*}[constr_meas $id $L]
+                lappend ctl "reset" {*}$tran {*}[constr_meas $id $L]
                 lappend ctl "let ok = [constr_pass $id $L]"
                 lappend ctl "if ok" "set hi_$id = \$mid_$id" "else" "set lo_$id = \$mid_$id" "end"
                 lappend ctl "destroy all" "end"
@@ -386,6 +399,8 @@ if {![info exists ::env(CHARACTERIZE_REUSE)] || ![file exists char.log]} {
 cd $here
 set fh [open $work/char.log]; set log [read $fh]; close $fh
 if {![string match "*@END*" $log]} { fail $tool "ngspice did not finish at $cornername (see $work/char.log)" }
+set aborts [regexp -all -inline -line {^@ABORT .*$} $log]
+if {[llength $aborts]} { fail $tool "ngspice stopped short of the stop time [llength $aborts] times at $cornername, even with a 10x smaller step (first: [lindex $aborts 0]; see $work/char.log)" }
 puts "characterize $cornername: ngspice [expr {[clock seconds] - $t0}] s, [llength $cells] cells"
 
 # results: R(<tag> <bench> <key>) = value

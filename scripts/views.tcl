@@ -3,6 +3,7 @@
 #   CELL=<name> SRC=<dir with name.mag> OUT=<dir> magic -dnull -noconsole -rcfile <kit rc> scripts/views.tcl
 # Each view is written under a temporary name and renamed only when all are
 # written, so a failed run never leaves a view that looks valid.
+set scripts [file dirname [file normalize [info script]]]
 proc fail {msg} { puts stderr "views: $msg"; exit 1 }
 
 foreach var {CELL SRC OUT} {
@@ -45,6 +46,9 @@ ext2spice lvs
 ext2spice cthresh 0
 ext2spice extresist on
 ext2spice -o ${cell}_pex.spice
+# the same bytes from every run (see pex_canon.tcl)
+source [file join $scripts pex_canon.tcl]
+if {[catch {pex_canonical ${cell}_pex.spice ${cell}_pex.spice} err]} { fail "$cell: parasitic netlist: $err" }
 
 # Pins are the Metal1 label rectangles; the rest of each net is obstruction.
 lef write $cell.lef -pinonly
