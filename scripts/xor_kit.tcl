@@ -12,8 +12,25 @@ set fh [open $lib/lef/sg13g2_stdcell.lef]; set lef [read $fh]; close $fh
 set kitcells [regexp -all -inline -line {^MACRO\s+(\S+)} $lef]
 set kitcells [lmap {- c} $kitcells {set c}]
 set map 1/0//5/0//8/0
-set equal {}
+# strmxor on the kit cells whose layer extents equal this cell's (an empty
+# XOR needs equal extents); the others differ already
+proc extents {gds} {
+    set d [dict create]
+    foreach line [split [exec klayout -b -r [file join [file dirname [info script]] xor_extents.py] -rd gds=$gds 2>@1] \n] {
+        if {[regexp {^(\S+) (\d+/\d+:.*)$} $line -> c e]} { dict set d $c $e }
+    }
+    return $d
+}
+set ours [extents $gds]
+if {![dict exists $ours $top]} { verdict xor $label 0 "$gds has no top cell $top" }
+set theirs [extents $lib/gds/sg13g2_stdcell.gds]
+set same {}
 foreach k $kitcells {
+    if {![dict exists $theirs $k]} { verdict xor $label 0 "the kit GDS has no cell $k" }
+    if {[dict get $theirs $k] eq [dict get $ours $top]} { lappend same $k }
+}
+set equal {}
+foreach k $same {
     # strmxor exits 0 when the chosen layers are identical and 1 when they
     # differ, but also 1 on a bad input: its message tells them apart.
     set rc [catch {exec strmxor -s --top-a=$top --top-b=$k --a-layer-map=$map -as --b-layer-map=$map -bs $gds $lib/gds/sg13g2_stdcell.gds 2>@1} out]
@@ -21,4 +38,4 @@ foreach k $kitcells {
     if {!$rc} { lappend equal $k }
 }
 verdict xor $label [expr {[llength $equal] == 0}] \
-    [expr {[llength $equal] ? "equal to [join $equal {, }]" : "differs from all [llength $kitcells] kit cells"}]
+    [expr {[llength $equal] ? "equal to [join $equal {, }]" : "differs from all [llength $kitcells] kit cells ([llength $same] of equal extents by strmxor)"}]
