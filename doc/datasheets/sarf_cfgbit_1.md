@@ -19,9 +19,9 @@ Area 25.4016 um2.
 |---|---|---|---|
 | Q | output | - | IQ |
 | QN | output | - | !IQ |
-| D | input | 0.003995 |  |
+| D | input | 0.003994 |  |
 | CLK | input | 0.006704 |  |
-| RETB | input | 0.004563 |  |
+| RETB | input | 0.004564 |  |
 
 ## Figures per corner
 

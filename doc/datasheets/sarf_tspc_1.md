@@ -27,9 +27,9 @@ CLK -> Q at the third table point (input slew, load) of each corner's tables; en
 
 | corner | delay rise (ns) | delay fall (ns) | transition rise/fall (ns) | energy (pJ) | leakage (pW) | setup / hold (ns) |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | 0.2444 | 0.279 | 0.17 / 0.128 | 0.00766 | 2630 | D: 0.309 / 0.185 |
+| typ_1p20V_25C | 0.2444 | 0.279 | 0.17 / 0.128 | 0.00766 | 2629 | D: 0.309 / 0.185 |
 | slow_1p08V_125C | 0.3567 | 0.4238 | 0.263 / 0.211 | 0.0064 | 1164 | D: 0.432 / 0.232 |
-| fast_1p32V_m40C | 0.169 | 0.1932 | 0.111 / 0.0879 | 0.0093 | 6.528e+05 | D: 0.201 / 0.139 |
+| fast_1p32V_m40C | 0.169 | 0.1932 | 0.111 / 0.0879 | 0.0093 | 6.527e+05 | D: 0.201 / 0.139 |
 
 ## Against sg13g2_dfrbp_1 (typ_1p20V_25C)
 
@@ -38,5 +38,5 @@ CLK -> Q at the third table point (input slew, load) of each corner's tables; en
 | area (um2) | 18.14 | 52.62 | 0.34 |
 | delay CLK->Q / CLK->Q (ns) | 0.2617 | 0.3385 | 0.77 |
 | input capacitance CLK / CLK (pF) | 0.00594 | 0.002796 | 2.12 |
-| leakage (pW) | 2630 | 567 | 4.64 |
+| leakage (pW) | 2629 | 567 | 4.64 |
 | energy per transition (pJ) | 0.007663 | 0.05823 | 0.13 |

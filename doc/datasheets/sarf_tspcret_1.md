@@ -18,9 +18,9 @@ Area 25.4016 um2.
 | pin | direction | capacitance (pF) | Liberty function |
 |---|---|---|---|
 | Q | output | - | IQ |
-| D | input | 0.003995 |  |
+| D | input | 0.003994 |  |
 | CLK | input | 0.006704 |  |
-| RETB | input | 0.004576 |  |
+| RETB | input | 0.004575 |  |
 
 ## Figures per corner
 
@@ -28,7 +28,7 @@ CLK -> Q at the third table point (input slew, load) of each corner's tables; en
 
 | corner | delay rise (ns) | delay fall (ns) | transition rise/fall (ns) | energy (pJ) | leakage (pW) | setup / hold (ns) |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | 0.2844 | 0.3151 | 0.181 / 0.139 | 0.0152 | 748.1 | D: 0.324 / 0.185 |
+| typ_1p20V_25C | 0.2844 | 0.3151 | 0.181 / 0.139 | 0.0152 | 748 | D: 0.324 / 0.185 |
 | slow_1p08V_125C | 0.4138 | 0.4781 | 0.281 / 0.227 | 0.0124 | 960.3 | D: 0.463 / 0.247 |
 | fast_1p32V_m40C | 0.2037 | 0.2152 | 0.119 / 0.0949 | 0.0186 | 1.952e+05 | D: 0.232 / 0.154 |
 
@@ -39,5 +39,5 @@ CLK -> Q at the third table point (input slew, load) of each corner's tables; en
 | area (um2) | 25.4 | 52.62 | 0.48 |
 | delay CLK->Q / CLK->Q (ns) | 0.2997 | 0.3385 | 0.89 |
 | input capacitance CLK / CLK (pF) | 0.006704 | 0.002796 | 2.40 |
-| leakage (pW) | 748.1 | 567 | 1.32 |
+| leakage (pW) | 748 | 567 | 1.32 |
 | energy per transition (pJ) | 0.01521 | 0.05823 | 0.26 |

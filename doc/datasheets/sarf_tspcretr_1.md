@@ -21,7 +21,7 @@ Area 25.4016 um2.
 | D | input | 0.004194 |  |
 | CLK | input | 0.007099 |  |
 | RETB | input | 0.006044 |  |
-| RESET_B | input | 0.003289 |  |
+| RESET_B | input | 0.00329 |  |
 
 ## Figures per corner
 
