@@ -110,6 +110,10 @@ $(R)/retention/$(1)-$(2).txt: cells/$(1)/$(1).tcl $(B)/$(1)/$(1).gds $(GATE_DEPS
 	@tclsh scripts/record.tcl $$@ tclsh benches/retention.tcl $(call bench_args,$(1),$(2)) $(BB)/retention/$(1)-$(2)
 $(R)/entry/$(1)-$(2).txt: cells/$(1)/$(1).tcl $(B)/$(1)/$(1).gds $(GATE_DEPS) $(BB)/fo4/$(2).txt benches/entry.tcl $(BENCH_LIB)
 	@tclsh scripts/record.tcl $$@ tclsh benches/entry.tcl $(call bench_args,$(1),$(2)) $(BB)/entry/$(1)-$(2)
+endef
+# bench 6 with the GATE edges just outside the allowed moment must FAIL (one
+# flop, the first retention cell, is enough to show the check catches it)
+define entry_negative
 $(R)/negative/entry-$(1)-$(2).txt: cells/$(1)/$(1).tcl $(B)/$(1)/$(1).gds $(GATE_DEPS) $(BB)/fo4/$(2).txt benches/entry.tcl $(BENCH_LIB)
 	@tclsh scripts/record.tcl $$@ tclsh scripts/expect_fail.tcl entry $(1)/gate-outside-window tclsh benches/entry.tcl $(call bench_args,$(1),$(2)) $(BB)/entry-outside/$(1)-$(2) $(1)/outside -0.1
 endef
@@ -132,6 +136,7 @@ $(R)/planted/fault_1-$(1)-$(2).txt: $(BB)/planted/$(1)/views/$(1)_pex.spice $(GA
 	@tclsh scripts/record.tcl $$@ tclsh benches/planted.tcl check $(1) $(BB)/planted/$(1) $(GATE_CELL) $(2) $(BB)/fo4/$(2).txt
 endef
 $(foreach k,$(BENCH_CORNERS),$(foreach c,$(RET_CELLS),$(eval $(call bench_rules,$(c),$(k)))))
+$(foreach k,$(BENCH_CORNERS),$(foreach c,$(firstword $(RET_CELLS)),$(eval $(call entry_negative,$(c),$(k)))))
 $(foreach c,$(CTL_CELLS),$(eval $(call control_rules,$(c))))
 $(foreach k,$(BENCH_CORNERS),$(foreach c,$(LOSS_CELLS),$(eval $(call loss_rules,$(c),$(k)))))
 $(foreach c,$(PLANT_CELLS),$(eval $(call plant_build,$(c))))
@@ -139,15 +144,33 @@ $(foreach k,$(BENCH_CORNERS),$(foreach c,$(PLANT_CELLS),$(eval $(call plant_rule
 $(BB)/energy/%/figures.txt: $(foreach c,$(ENERGY_CELLS),cells/$(c)/$(c).tcl $(B)/$(c)/$(c).gds) $(BB)/fo4/%.txt benches/energy.tcl $(BENCH_LIB)
 	@tclsh benches/energy.tcl $* $(BB)/fo4/$*.txt $(BB)/energy/$* $(foreach c,$(ENERGY_CELLS),cells/$(c)/$(c).tcl)
 
-# Bench 6 (entry) is out of make test: it fails on sarf_cfgbit_1 at typ (GCLK pulse
-# while gated) and is not yet understood; issue 5 stays open for it.
 BENCH_RESULTS := $(foreach k,$(BENCH_CORNERS),\
-  $(foreach c,$(RET_CELLS),$(R)/retention/$(c)-$(k).txt) \
+  $(foreach c,$(RET_CELLS),$(R)/retention/$(c)-$(k).txt $(R)/entry/$(c)-$(k).txt) \
+  $(foreach c,$(firstword $(RET_CELLS)),$(R)/negative/entry-$(c)-$(k).txt) \
   $(foreach c,$(PLANT_CELLS),$(R)/planted/fault_1-$(c)-$(k).txt)) \
   $(foreach c,$(CTL_CELLS),$(R)/negative/retention-$(c).txt)
-# the report reads the figures each bench leaves in its work dir; the bench
-# results stand for them (record.tcl succeeds whatever the verdict)
-REPORT_FIGURES := $(BENCH_RESULTS) $(foreach k,$(BENCH_CORNERS),\
+# The report reads the figures each bench leaves in its work dir (under
+# build/benches, not build/results, which every make test starts by
+# deleting); a bench that make test ran already is not run again.
+define figure_rules
+$(BB)/retention/$(1)-$(2)/figures.txt: cells/$(1)/$(1).tcl $(B)/$(1)/$(1).gds $(GATE_DEPS) $(BB)/fo4/$(2).txt benches/retention.tcl $(BENCH_LIB)
+	@tclsh benches/retention.tcl $(call bench_args,$(1),$(2)) $(BB)/retention/$(1)-$(2) || test -f $$@
+endef
+define entry_figures
+$(BB)/entry/$(1)-$(2)/figures.txt: cells/$(1)/$(1).tcl $(B)/$(1)/$(1).gds $(GATE_DEPS) $(BB)/fo4/$(2).txt benches/entry.tcl $(BENCH_LIB)
+	@tclsh benches/entry.tcl $(call bench_args,$(1),$(2)) $(BB)/entry/$(1)-$(2) || test -f $$@
+endef
+define planted_figures
+$(BB)/planted/$(1)/retention-$(2)/figures.txt: $(BB)/planted/$(1)/views/$(1)_pex.spice $(GATE_DEPS) $(BB)/fo4/$(2).txt benches/retention.tcl $(BENCH_LIB)
+	@tclsh benches/planted.tcl check $(1) $(BB)/planted/$(1) $(GATE_CELL) $(2) $(BB)/fo4/$(2).txt || test -f $$@
+endef
+$(foreach k,$(BENCH_CORNERS),$(foreach c,$(RET_CELLS) $(CTL_CELLS),$(eval $(call figure_rules,$(c),$(k)))))
+$(foreach k,$(BENCH_CORNERS),$(foreach c,$(RET_CELLS),$(eval $(call entry_figures,$(c),$(k)))))
+$(foreach k,$(BENCH_CORNERS),$(foreach c,$(PLANT_CELLS),$(eval $(call planted_figures,$(c),$(k)))))
+REPORT_FIGURES := $(foreach k,$(BENCH_CORNERS),\
+  $(foreach c,$(RET_CELLS) $(CTL_CELLS),$(BB)/retention/$(c)-$(k)/figures.txt) \
+  $(foreach c,$(RET_CELLS),$(BB)/entry/$(c)-$(k)/figures.txt) \
+  $(foreach c,$(PLANT_CELLS),$(BB)/planted/$(c)/retention-$(k)/figures.txt) \
   $(foreach c,$(LOSS_CELLS),$(BB)/loss/$(c)-$(k)/figures.txt) $(BB)/energy/$(k)/figures.txt)
 
 .PHONY: report
@@ -174,12 +197,8 @@ test: kit
 clean:
 	rm -rf $(B)
 
-# Routed structures (issue 6) are not in make test yet: they need the
-# characterized lib/sarf_<corner>.lib (now committed); their makefile joins
-# this one when its owner turns it on:
-#   include structures/structures.mk
+# Routed structures (issue 6): structures/structures.mk adds its checks to make test.
+include structures/structures.mk
 
 # Liberty (issue 4): scripts/characterize.mk adds lib/*.lib to make and its checks to make test.
 include scripts/characterize.mk
-
-

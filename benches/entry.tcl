@@ -1,10 +1,12 @@
 # Bench 6: entering and leaving retention with GATE edges at the worst
 # allowed moment.  First the clock gate's own limits are found (bisection,
-# 14 steps, on the gate alone): the least setup of a falling and of a rising
+# 10 steps over -5..10 FO4, resolution 0.015 FO4): the least setup of a falling and of a rising
 # GATE before the CLK edge, and the least hold after it, such that the edge
 # is cleanly gated (GCLK below 10 % of VDD) or cleanly passed (GCLK above
 # 90 %, its delay within 10 % of, and its width at least 90 % of, those of an
-# edge with GATE long settled).  The allowed moment is that limit plus a
+# edge with GATE long settled), with the flop on GCLK and RETB (one flop: a
+# gate driving more flops loads RETB more and has a longer setup).
+# The allowed moment is that limit plus a
 # margin of FO4/10.  Then the flop, clocked by the gate as in bench 1, with
 # copies storing a 1 and a 0:
 #   setup side: GATE falls <setup> before edge 3 (gated), 20 cycles of
@@ -56,6 +58,17 @@ proc gate_inst {s gatenode} {
     foreach {r n} [list clk clk gate $gatenode gclk gclk$s retb retb$s] { dict set m [role $tool [array get G] $r] $n }
     return "[instance $tool XG$s $gnet $G(name) $m]\nXLG$s lg$s gclk$s VDD VSS sg13g2_inv_1\n"
 }
+# the flop on the gate's outputs (it loads GCLK and RETB, and the gate's
+# timing depends on both: RETB is the gate's latch node)
+proc flop_inst {s d} {
+    global tool fnet F
+    set fm [dict create VDD VDD VSS VSS]
+    foreach {r n} [list d $d clk gclk$s retb retb$s resetb VDD q q$s qn qn$s] {
+        set p [role $tool [array get F] $r]
+        if {$p ne ""} { dict set fm $p $n }
+    }
+    return "[instance $tool XF$s $fnet $F(name) $fm]\nXLQ$s lq$s q$s VDD VSS sg13g2_inv_1\n"
+}
 set head [deck_head "bench 6 at $cornername" $section $temp]
 append head ".include [kit_cells $kit]\n.include [file normalize $fnet]\n.include [file normalize $gnet]\nVVDD VDD 0 $vdd\nVVSS VSS 0 0\n"
 
@@ -68,13 +81,13 @@ proc gate_pass {sk} {
     global head T edge vdd h fo4 tool kit work npass lo hi
     set deck $head
     append deck "VCLK clk 0 [pwl [clock_pwl [expr {4 * $T}]]]\n"
-    append deck "VGR gr 0 [pwl [step_pwl 0 1 [expr {1.75 * $T}]]]\n[gate_inst _ref gr]"
+    append deck "VGR gr 0 [pwl [step_pwl 0 1 [expr {1.75 * $T}]]]\n[gate_inst _ref gr][flop_inst _ref VSS]"
     append deck ".meas tran dref WHEN v(gclk_ref)=[fmt $h] RISE=2\n.meas tran wref WHEN v(gclk_ref)=[fmt $h] FALL=2\n"
     foreach k {fs rs fh rh} {
         set s [dict get $sk $k]
         set t [expr {[string index $k 1] eq "s" ? 3 * $T - $s : 3 * $T + $s}]
         set fall [expr {[string index $k 0] eq "f"}]
-        append deck "VG$k g$k 0 [pwl [step_pwl $fall [expr {1 - $fall}] $t]]\n[gate_inst _$k g$k]"
+        append deck "VG$k g$k 0 [pwl [step_pwl $fall [expr {1 - $fall}] $t]]\n[gate_inst _$k g$k][flop_inst _$k VSS]"
         append deck ".meas tran mx_$k MAX v(gclk_$k) FROM=[fmt [expr {3 * $T - $edge}]] TO=[fmt [expr {3.5 * $T + 2 * $edge}]]\n"
         append deck ".meas tran ur_$k WHEN v(gclk_$k)=[fmt $h] RISE=1 TD=[fmt [expr {2.6 * $T}]]\n"
         append deck ".meas tran uf_$k WHEN v(gclk_$k)=[fmt $h] FALL=1 TD=[fmt [expr {3 * $T}]]\n"
@@ -105,7 +118,7 @@ set ends [gate_pass [dict create fs $b(fs) rs $b(rs) fh $b(fh) rh $b(rh)]]
 foreach k {fs rs fh rh} { if {![dict get $ends $k]} { verdict $tool "$label $cornername" 0 "the gate fails its $k case even 10 FO4 from the edge (see $work)" } }
 set ends [gate_pass [dict create fs $a(fs) rs $a(rs) fh $a(fh) rh $a(rh)]]
 foreach k {fs rs fh rh} { if {[dict get $ends $k]} { set b($k) $a($k) } }
-for {set it 0} {$it < 14} {incr it} {
+for {set it 0} {$it < 10} {incr it} {
     set sk {}
     foreach k {fs rs fh rh} { dict set sk $k [expr {($a($k) + $b($k)) / 2}] }
     set r [gate_pass $sk]
@@ -137,12 +150,7 @@ foreach side {s h} {
         set d [list 0 [expr {$nv*$vdd}] [expr {1.75*$T}] [expr {$nv*$vdd}] [expr {1.75*$T+$edge}] [expr {$v*$vdd}] \
                    [expr {3.75*$T}] [expr {$v*$vdd}] [expr {3.75*$T+$edge}] [expr {$nv*$vdd}]]
         append deck "VD$s d$s 0 [pwl $d]\n[gate_inst $s g$side]"
-        set fm [dict create VDD VDD VSS VSS]
-        foreach {r n} [list d d$s clk gclk$s retb retb$s resetb VDD q q$s qn qn$s] {
-            set p [role $tool [array get F] $r]
-            if {$p ne ""} { dict set fm $p $n }
-        }
-        append deck "[instance $tool XF$s $fnet $F(name) $fm]\nXLQ$s lq$s q$s VDD VSS sg13g2_inv_1\n"
+        append deck [flop_inst $s d$s]
         if {$hasqn} { append deck "XLQN$s lqn$s qn$s VDD VSS sg13g2_inv_1\n" }
         set from [fmt [expr {2.5 * $T}]]; set to [fmt [expr {$ecap - $edge}]]
         append deck ".meas tran qmin$s MIN v(q$s) FROM=$from TO=$to\n.meas tran qmax$s MAX v(q$s) FROM=$from TO=$to\n"

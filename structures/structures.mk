@@ -34,10 +34,14 @@ $(R)/structures/$(1)-sta-$(k).txt: $(R)/structures/$(1)-route.txt scripts/block_
 $(R)/negative/$(1)-lvs-cutpin.txt: $(ST)/$(1)/$(1)_lvs.cdl scripts/cut_pin.py scripts/block_lvs.tcl
 	@rm -f $(ST)/$(1)/cutpin.gds; $(KLAYOUT) scripts/cut_pin.py -rd gds=$(call ORFS_BASE,$(1))/6_final.gds -rd lef=$(SARF_LEF) -rd out=$(ST)/$(1)/cutpin.gds > $(ST)/$(1)/cutpin.log 2>&1 || true
 	@tclsh scripts/record.tcl $$@ tclsh scripts/expect_fail.tcl lvs "$(1)/$$$$(tail -1 $(ST)/$(1)/cutpin.log)" tclsh scripts/block_lvs.tcl $(ST)/$(1)/cutpin.gds $$< $(1) $(ST)/$(1)/lvs-cutpin $(1)-cutpin
+$(R)/negative/$(1)-drc-m2space.txt: $(R)/structures/$(1)-route.txt scripts/drc_damage.py scripts/drc.tcl
+	@rm -f $(ST)/$(1)/m2space.gds; $(KLAYOUT) scripts/drc_damage.py -rd gds=$(call ORFS_BASE,$(1))/6_final.gds -rd top=$(1) -rd out=$(ST)/$(1)/m2space.gds > $(ST)/$(1)/m2space.log 2>&1 || true
+	@tclsh scripts/record.tcl $$@ tclsh scripts/expect_fail.tcl drc $(1)/metal2-bars-0.10um-apart tclsh scripts/drc.tcl $(ST)/$(1)/m2space.gds $(1) $(ST)/$(1)/drc-m2space $(1)-m2space all
 $(R)/negative/$(1)-sta-fastclock.txt: $(R)/structures/$(1)-route.txt scripts/block_sta.tcl
 	@tclsh scripts/record.tcl $$@ tclsh scripts/expect_fail.tcl sta $(1)/clock-period-x0.01 tclsh scripts/block_sta.tcl $(call ORFS_BASE,$(1))/6_final.v $(call ORFS_BASE,$(1))/6_final.sdc $(call ORFS_BASE,$(1))/6_final.spef $(1) slow_1p08V_125C $(SARF_LIB_DIR) $(ST)/$(1)/sta-fastclock $(1) 0.01
 endef
-$(eval $(call structure_rules,every_cell))
+STRUCTURES := every_cell ring_osc shift_chain
+$(foreach s,$(STRUCTURES),$(eval $(call structure_rules,$(s))))
 
 $(R)/structures/every_cell-verilog.txt: $(ST)/every_cell.v
 	@tclsh scripts/record.tcl $@ tclsh scripts/same_file.tcl verilog structures/every_cell/every_cell.v $(ST)/every_cell.v
@@ -47,10 +51,58 @@ $(R)/negative/every_cell-cells-swapped.txt: $(R)/structures/every_cell-route.txt
 	@tclsh scripts/record.tcl $@ tclsh scripts/expect_fail.tcl cells every_cell/first-SARF-instance-swapped tclsh scripts/block_cells.tcl $(call ORFS_BASE,every_cell)/6_final.v every_cell $(CELLS) -damage
 
 STRUCT_RESULTS := $(foreach s,verilog route cells drc lvs $(foreach k,$(TEST_CORNERS),sta-$(k)),$(R)/structures/every_cell-$(s).txt) \
-  $(R)/negative/every_cell-lvs-cutpin.txt $(R)/negative/every_cell-sta-fastclock.txt $(R)/negative/every_cell-cells-swapped.txt
+  $(R)/negative/every_cell-lvs-cutpin.txt $(R)/negative/every_cell-drc-m2space.txt $(R)/negative/every_cell-sta-fastclock.txt $(R)/negative/every_cell-cells-swapped.txt
 RESULTS += $(STRUCT_RESULTS)
 results: $(STRUCT_RESULTS)
 
-.PHONY: structures
-structures: $(STRUCT_RESULTS)
-	@tclsh scripts/summary.tcl $(R) $(STRUCT_RESULTS)
+.PHONY: structures report
+
+# ---- make report: the two test structures measured on their extracted layout
+# (Magic, flat, C on every net and R where extresist finds it; supplies ideal).
+RR := $(B)/results/report
+MAGIC_PEX = $(MAGIC) scripts/block_pex.tcl
+define pex_rules
+$(ST)/$(1)/$(1)_pex.spice: $(R)/structures/$(1)-route.txt scripts/block_pex.tcl
+	@GDS=$(call ORFS_BASE,$(1))/6_final.gds TOP=$(1) OUT=$$@ $(MAGIC_PEX) > $(ST)/$(1)/pex.log 2>&1 || { tail -3 $(ST)/$(1)/pex.log; exit 1; }
+$(ST)/$(1)/$(1)_sim.spice: $(ST)/$(1)/$(1)_pex.spice scripts/ideal_supply.tcl
+	@tclsh scripts/ideal_supply.tcl $$< $$@ > $(ST)/$(1)/ideal_supply.log
+endef
+$(foreach s,ring_osc shift_chain,$(eval $(call pex_rules,$(s))))
+
+# Structure A: each ring in its own run (the others held off), 16 hops, divided by 16.
+RINGS := tg4 tg2 kit
+RING_SIM = tclsh scripts/ring_sim.tcl $(ST)/ring_osc/ring_osc_sim.spice ring_osc_flat
+define ring_rules
+$(RR)/ring_osc-$(1)-$(2).txt: $(ST)/ring_osc/ring_osc_sim.spice scripts/ring_sim.tcl
+	@tclsh scripts/record.tcl $$@ $(RING_SIM) $(2) 16 16 $(ST)/ring_osc/sim-$(1)-$(2) en_$(1):out_$(1)
+endef
+$(foreach k,$(TEST_CORNERS),$(foreach r,$(RINGS),$(eval $(call ring_rules,$(r),$(k)))))
+$(RR)/negative-ring_osc-stopped.txt: $(ST)/ring_osc/ring_osc_sim.spice scripts/ring_sim.tcl
+	@tclsh scripts/record.tcl $@ tclsh scripts/expect_fail.tcl ring ring_osc/enable-held-low $(RING_SIM) typ_1p20V_25C 16 16 $(ST)/ring_osc/sim-stopped en_tg4:out_tg4 -stopped
+
+# Structure B: the first 8-stage segment of each chain; retention on the SARF
+# chain (the whole chain gated, the first segment's 8 bits checked at tap_s;
+# 10,000 cycles of the block's 200 MHz clock = 50 us).
+CHAIN_SIM = tclsh scripts/chain_sim.tcl $(ST)/shift_chain/shift_chain_sim.spice shift_chain_flat
+CHAIN_SARF := clk_s si_s tap_s 8 gate_s=1 clk_k=0 si_k=0 rst_n=0
+CHAIN_KIT := clk_k si_k tap_k 8 rst_n=1 clk_s=0 gate_s=0 si_s=0
+RET_ARGS := clk_s gate_s si_s tap_s 8 200e6 10000 clk_k=0 si_k=0 rst_n=0
+$(RR)/shift_chain-sarf-%.txt: $(ST)/shift_chain/shift_chain_sim.spice scripts/chain_sim.tcl
+	@tclsh scripts/record.tcl $@ $(CHAIN_SIM) $* $(ST)/shift_chain/rate-sarf-$* sarf_cfgbit_1 rate $(CHAIN_SARF)
+$(RR)/shift_chain-kit-%.txt: $(ST)/shift_chain/shift_chain_sim.spice scripts/chain_sim.tcl
+	@tclsh scripts/record.tcl $@ $(CHAIN_SIM) $* $(ST)/shift_chain/rate-kit-$* sg13g2_dfrbp_1 rate $(CHAIN_KIT)
+$(RR)/shift_chain-retention-%.txt: $(ST)/shift_chain/shift_chain_sim.spice scripts/chain_sim.tcl
+	@tclsh scripts/record.tcl $@ $(CHAIN_SIM) $* $(ST)/shift_chain/retention-$* sarf_cfgbit_1 retention $(RET_ARGS)
+$(RR)/negative-shift_chain-running.txt: $(ST)/shift_chain/shift_chain_sim.spice scripts/chain_sim.tcl
+	@tclsh scripts/record.tcl $@ tclsh scripts/expect_fail.tcl chain shift_chain/clock-not-gated $(CHAIN_SIM) typ_1p20V_25C $(ST)/shift_chain/retention-running sarf_cfgbit_1 retention $(RET_ARGS) -running
+
+REPORT_STRUCT := $(foreach k,$(TEST_CORNERS),$(foreach r,$(RINGS),$(RR)/ring_osc-$(r)-$(k).txt) $(RR)/shift_chain-sarf-$(k).txt $(RR)/shift_chain-kit-$(k).txt $(RR)/shift_chain-retention-$(k).txt) \
+  $(RR)/negative-ring_osc-stopped.txt $(RR)/negative-shift_chain-running.txt
+STRUCT_ALL := $(STRUCT_RESULTS) $(foreach s,ring_osc shift_chain,$(foreach c,route drc lvs,$(R)/structures/$(s)-$(c).txt) $(R)/negative/$(s)-lvs-cutpin.txt)
+
+# make structures: every structure routed and checked (not only the CI block)
+structures: $(STRUCT_ALL)
+	@tclsh scripts/summary.tcl $(R) $(STRUCT_ALL)
+reports/structures.md: $(STRUCT_ALL) $(REPORT_STRUCT) scripts/structures_report.tcl
+	@tclsh scripts/structures_report.tcl $@ $(ST) $(R) $(RR) $(TEST_CORNERS)
+report: reports/structures.md

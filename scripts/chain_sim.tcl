@@ -1,0 +1,212 @@
+# ngspice on a routed block's extracted netlist (supplies ideal, see
+# ideal_supply.tcl): shift chains measured through their ports.
+#   tclsh scripts/chain_sim.tcl <netlist> <subckt> <corner> <work dir> <label> rate <clk> <si> <tap> <stages> <port=value ...>
+#     the highest clock frequency at which a 16-bit pseudo-random pattern
+#     (PRBS7) goes from si through <stages> flops to tap with no bit lost:
+#     each bit is sampled at tap 10 ps before the clock edge after the one
+#     that should bring it there.  Rounds of runs side by side: 0.25 to 4 GHz
+#     by octaves, then four frequencies evenly (geometric) inside the bracket,
+#     twice: 1.8 % resolution.  The lowest failing frequency is reported with
+#     it (the search's own negative control: a rate that loses bits must be
+#     found above the clean one).
+#   ... retention <clk> <gate> <si> <tap> <stages> <f nominal> <hold cycles> <port=value ...> [-running]
+#     loads a PRBS7 pattern of <stages> bits at f nominal into the segment
+#     that ends at tap, drops gate (the clock gate parks GCLK low and asserts
+#     RETB on the whole chain), parks the input clock for <hold cycles>
+#     nominal cycles, raises gate, shifts the pattern out through tap and
+#     compares every bit.  -running (negative control): the gate is never
+#     dropped and the clock runs on for 32 cycles; the pattern must not
+#     come out intact.
+# Ports not named are outputs, each loaded with 20 fF; named ports are held
+# at the given level (0 or 1).
+source [file join [file dirname [info script]] common.tcl]
+set running [expr {[lindex $argv end] eq "-running"}]
+if {$running} { set argv [lrange $argv 0 end-1] }
+set rest [lassign $argv netlist top cornername work label mode]
+set label "$label $cornername"
+set kit [kit_root chain]
+lassign [corner chain $cornername] section vdd temp
+if {![file readable $netlist]} { fail chain "$netlist: no such netlist" }
+set fh [open $netlist]; set text [read $fh]; close $fh
+if {![regexp -line "^\\.subckt\\s+$top\\s+(.*)$" $text -> ports]} { fail chain "$netlist has no subcircuit $top" }
+file mkdir $work
+file copy -force [file join $kit libs.tech/ngspice/.spiceinit] $work/.spiceinit
+set ::env(PDK) ihp-sg13g2
+
+proc prbs7 {n} {
+    set r 0x7f; set bits {}
+    for {set i 0} {$i < $n} {incr i} {
+        set b [expr {(($r >> 6) ^ ($r >> 5)) & 1}]
+        set r [expr {(($r << 1) | $b) & 0x7f}]
+        lappend bits $b
+    }
+    return $bits
+}
+# PWL text for a list of {time level} changes (levels 0/1), edges of width e
+proc pwl {changes e} {
+    global vdd
+    set v0 [expr {[lindex $changes 0 1] * $vdd}]
+    set s [expr {$v0 > 0 ? "0 0 0.5n $v0" : "0 0"}]; set prev $v0
+    foreach c [lrange $changes 1 end] {
+        lassign $c t lv
+        set v [expr {$lv * $vdd}]
+        if {$v == $prev} continue
+        append s " [expr {$t}] $prev [expr {$t + $e}] $v"
+        set prev $v
+    }
+    return "PWL($s)"
+}
+# One deck: sources (port -> PWL or level), samples {name port time want}.
+proc deck {name sources samples tend {tmax {}}} {
+    global netlist top section temp vdd ports work label
+    set deck "* $label $name\n.lib cornerMOSlv.lib $section\n.include [file normalize $netlist]\n.temp $temp\n"
+    # powered up from 0 V (uic, no operating point to find); static inputs
+    # rise with the supply, the first stimulus edge comes at 1 ns
+    append deck ".options klu rshunt=1e12\nVVDD VDD 0 PWL(0 0 0.5n $vdd)\nVVSS VSS 0 0\n"
+    foreach p $ports {
+        if {$p in {VDD VSS}} continue
+        if {[dict exists $sources $p]} { append deck "V$p $p 0 [dict get $sources $p]\n" } else { append deck "C$p $p 0 20f\n" }
+    }
+    append deck "X1 $ports $top\n.tran 10p $tend[expr {$tmax ne "" ? " 0 $tmax" : ""}] uic\n"
+    foreach s $samples { lassign $s n p t; append deck ".meas tran $n FIND v($p) AT=$t\n" }
+    append deck ".end\n"
+    set fh [open $work/$name.spice w]; puts -nonewline $fh $deck; close $fh
+    return [list $name $samples]
+}
+# Runs decks side by side (one ngspice each) and returns, per deck, the list
+# of wrong samples or {error <why>}.
+proc simulate {decks} {
+    global work
+    set here [pwd]; cd $work
+    set pids {}
+    foreach d $decks { lassign $d name; lappend pids [exec ngspice -b $name.spice > $name.log 2>@1 &] }
+    foreach pid $pids { while {[alive $pid]} { after 2000 } }
+    cd $here
+    set out {}
+    foreach d $decks { lassign $d name samples; lappend out [judge $name $samples] }
+    return $out
+}
+proc alive {pid} {
+    if {[catch {open /proc/$pid/stat} fh]} { return 0 }
+    set st [read $fh]; close $fh
+    return [expr {[lindex [regsub {^.*\) } $st {}] 0] ne "Z"}]
+}
+proc judge {name samples} {
+    global work vdd
+    set fh [open $work/$name.log]; set log [read $fh]; close $fh
+    set bad {}
+    foreach s $samples {
+        lassign $s n p t want
+        if {![regexp -line -nocase "^$n\\s*=\\s*(\[-+0-9.eE\]+)" $log -> v]} { return [list error "no sample $n (see $work/$name.log)"] }
+        if {abs($v - $want * $vdd) > 0.2 * $vdd} { lappend bad "$n=[format %.2f $v]" }
+    }
+    return $bad
+}
+proc statics {list} {
+    set d [dict create]
+    foreach pv $list {
+        lassign [split $pv =] p v
+        if {$p ni $::ports} { fail chain "$::top has no port $p" }
+        dict set d $p [expr {$v ? "PWL(0 0 0.5n $::vdd)" : 0}]
+    }
+    return $d
+}
+
+if {$mode eq "rate"} {
+    set statics [lassign $rest clk si tap stages]
+    foreach p [list $clk $si $tap] { if {$p ni $ports} { fail chain "$top has no port $p" } }
+    set nbits 16
+    set bits [prbs7 $nbits]
+    set tried {}
+    proc rate_deck {f} {
+        global clk si tap stages nbits bits statics
+        set T [expr {1.0 / $f}]
+        set e [expr {min(50e-12, $T / 10)}]
+        set t0 1e-9
+        set ncyc [expr {$nbits + $stages + 1}]
+        set cks {{0 0}}
+        for {set k 0} {$k < $ncyc} {incr k} { lappend cks [list [expr {$t0 + $k*$T}] 1] [list [expr {$t0 + ($k+0.5)*$T}] 0] }
+        set ds [list [list 0 [lindex $bits 0]]]
+        for {set j 1} {$j < $nbits} {incr j} { lappend ds [list [expr {$t0 + ($j-0.5)*$T}] [lindex $bits $j]] }
+        set src [statics $statics]
+        dict set src $clk [pwl $cks $e]
+        dict set src $si [pwl $ds $e]
+        set samples {}
+        for {set j 0} {$j < $nbits} {incr j} {
+            lappend samples [list b$j $tap [expr {$t0 + ($j + $stages)*$T - 10e-12}] [lindex $bits $j]]
+        }
+        return [deck [format "rate_%.0fMHz" [expr {$f/1e6}]] $src $samples [expr {$t0 + $ncyc*$T}] [expr {$T/20}]]
+    }
+    proc round {fs} {
+        global tried label
+        set res [simulate [lmap f $fs {rate_deck $f}]]
+        set ok {}
+        foreach f $fs r $res {
+            if {[lindex $r 0] eq "error"} { verdict chain $label 0 [lindex $r 1] }
+            lappend ok [expr {![llength $r]}]
+            lappend tried [format "%.0f:%s" [expr {$f/1e6}] [expr {[llength $r] ? "lost" : "clean"}]]
+        }
+        return $ok
+    }
+    # a bracket: the highest clean frequency below the lowest failing one
+    proc bracket {fs oks lo hi} {
+        foreach f $fs ok $oks { if {!$ok && $f < $hi} { set hi $f } }
+        foreach f $fs ok $oks { if {$ok && $f > $lo && $f < $hi} { set lo $f } }
+        return [list $lo $hi]
+    }
+    set fs {0.25e9 0.5e9 1e9 2e9 4e9}
+    lassign [bracket $fs [round $fs] 0 1e99] lo hi
+    if {$lo == 0} { verdict chain $label 0 "no clean shift at 250 MHz or above ([join $tried { }])" }
+    if {$hi > 1e98} { verdict chain $label 0 "still clean at 4 GHz: the check found no failing rate ([join $tried { }])" }
+    foreach r {1 2} {
+        set step [expr {pow($hi / $lo, 0.2)}]
+        set fs [lmap i {1 2 3 4} {expr {$lo * pow($step, $i)}}]
+        lassign [bracket $fs [round $fs] $lo $hi] lo hi
+    }
+    set fh [open $work/figures.txt w]; puts $fh "f_max_hz $lo\nf_fail_hz $hi\ntried $tried"; close $fh
+    verdict chain $label 1 [format "%d-stage segment shifts clean up to %.0f MHz, loses bits at %.0f MHz (%d runs: %s)" $stages [expr {$lo/1e6}] [expr {$hi/1e6}] [llength $tried] [join $tried { }]]
+}
+
+if {$mode eq "retention"} {
+    set statics [lassign $rest clk gate si so stages fnom hold]
+    foreach p [list $clk $gate $si $so] { if {$p ni $ports} { fail chain "$top has no port $p" } }
+    set bits [prbs7 $stages]
+    set T [expr {1.0 / $fnom}]
+    set e 50e-12
+    set t0 1e-9
+    # load: edges 0 .. stages-1 bring bit j to stage stages-1-j
+    set cks {{0 0}}
+    for {set k 0} {$k < $stages} {incr k} { lappend cks [list [expr {$t0 + $k*$T}] 1] [list [expr {$t0 + ($k+0.5)*$T}] 0] }
+    set ds [list [list 0 [lindex $bits 0]]]
+    for {set j 1} {$j < $stages} {incr j} { lappend ds [list [expr {$t0 + ($j-0.5)*$T}] [lindex $bits $j]] }
+    lappend ds [list [expr {$t0 + ($stages-0.5)*$T}] 0]
+    # hold: the gate drops with the clock low, the input clock is parked (or,
+    # -running, keeps going with the gate up) for the hold window
+    set th0 [expr {$t0 + $stages*$T}]
+    set th1 [expr {$th0 + $hold*$T}]
+    set gs [list {0 1}]
+    if {!$running} { lappend gs [list [expr {$th0 - 0.25*$T}] 0] [list [expr {$th1 - 0.25*$T}] 1] }
+    if {$running} {
+        # a running clock through the whole window would take hours to
+        # simulate; 32 cycles shift the pattern out of place just the same
+        set th1 [expr {$th0 + 32*$T}]
+        for {set k 0} {$k < 32} {incr k} { lappend cks [list [expr {$th0 + $k*$T}] 1] [list [expr {$th0 + ($k+0.5)*$T}] 0] }
+    }
+    # unload: stage stages-1 holds bit 0 at the start; each edge brings the next
+    set samples {}
+    for {set j 0} {$j < $stages} {incr j} {
+        lappend samples [list b$j $so [expr {$th1 + $j*$T + 0.25*$T}] [lindex $bits $j]]
+        lappend cks [list [expr {$th1 + ($j+0.5)*$T}] 1] [list [expr {$th1 + ($j+1)*$T}] 0]
+    }
+    set src [statics $statics]
+    dict set src $clk [pwl $cks $e]
+    dict set src $si [pwl $ds $e]
+    dict set src $gate [pwl $gs $e]
+    set tend [expr {$th1 + ($stages+1)*$T}]
+    set bad [lindex [simulate [list [deck [expr {$running ? "running" : "retention"}] $src $samples $tend]]] 0]
+    if {[lindex $bad 0] eq "error"} { verdict chain $label 0 [lindex $bad 1] }
+    set what [expr {$running ? "clock left running 32 cycles" : "clock gated $hold cycles at [format %.0f [expr {$fnom/1e6}]] MHz ([format %.1f [expr {$hold*$T*1e6}]] us)"}]
+    set fh [open $work/figures.txt w]; puts $fh "hold_cycles $hold\nf_nominal_hz $fnom\nbad [llength $bad]"; close $fh
+    verdict chain $label [expr {![llength $bad]}] "$stages-bit pattern, $what: [expr {[llength $bad] ? "[llength $bad] bits wrong ([join [lrange $bad 0 3] { }])" : "every bit intact"}]"
+}
+fail chain "unknown mode $mode (rate or retention)"

@@ -68,3 +68,26 @@ Liberty file with one delay table halved (resim), one whose related_pin
 names no pin (sta), and a model with a specify line dropped (specify).
 
 Tool note: the XOR uses KLayout's `strmxor` once per kit cell.
+
+## Routed structures (`structures/`)
+
+OpenROAD-flow-scripts (`FLOW_HOME`, platform ihp-sg13g2) places and routes
+each `structures/<name>/` (config.mk, Verilog, SDC) in `build/structures/<name>/`
+with `lef/sarf.lef`, `lib/sarf_<corner>.lib` and the cells' GDS as additional
+libraries (`structures/sarf.mk`; the POST_PDN hook `structures/hooks/post_pdn.tcl`
+keeps the hand-instantiated cells as drawn). `structures/structures.mk` holds the
+rules.
+
+- `every_cell` (in `make test`): every SARF cell once (the Verilog is generated
+  from the descriptions by `scripts/every_cell_v.tcl` and must equal the
+  committed one), fed and captured by kit flops. Checks: route, every cell
+  placed under its own master, kit DRC of the merged GDS (zero items), kit
+  KLayout LVS against OpenROAD's `write_cdl -include_fillers` (Status PASS),
+  OpenSTA with the SARF Liberty at typ and slow. Negative controls: a SARF
+  pin's Metal1 cut (LVS), two Metal2 bars 0.10 um apart (DRC), a SARF
+  instance swapped (cells), the clock period x0.01 (STA).
+- `ring_osc` (test structure A) and `shift_chain` (test structure B):
+  `make structures` routes and checks them; `make report` extracts them with
+  Magic (`scripts/block_pex.tcl`), simulates them with ngspice
+  (`scripts/ring_sim.tcl`, `scripts/chain_sim.tcl`) and writes
+  `reports/structures.md`.
