@@ -108,14 +108,18 @@ $(BB)/fo4/%.txt: benches/fo4.tcl $(BENCH_LIB) | kit
 define bench_rules
 $(R)/retention/$(1)-$(2).txt: cells/$(1)/$(1).tcl $(B)/$(1)/$(1).gds $(GATE_DEPS) $(BB)/fo4/$(2).txt benches/retention.tcl $(BENCH_LIB)
 	@tclsh scripts/record.tcl $$@ tclsh benches/retention.tcl $(call bench_args,$(1),$(2)) $(BB)/retention/$(1)-$(2)
-$(R)/entry/$(1)-$(2).txt: cells/$(1)/$(1).tcl $(B)/$(1)/$(1).gds $(GATE_DEPS) $(BB)/fo4/$(2).txt benches/entry.tcl $(BENCH_LIB)
-	@tclsh scripts/record.tcl $$@ tclsh benches/entry.tcl $(call bench_args,$(1),$(2)) $(BB)/entry/$(1)-$(2)
 endef
-# bench 6 with the GATE edges just outside the allowed moment must FAIL (one
-# flop, the first retention cell, is enough to show the check catches it)
-define entry_negative
-$(R)/negative/entry-$(1)-$(2).txt: cells/$(1)/$(1).tcl $(B)/$(1)/$(1).gds $(GATE_DEPS) $(BB)/fo4/$(2).txt benches/entry.tcl $(BENCH_LIB)
-	@tclsh scripts/record.tcl $$@ tclsh scripts/expect_fail.tcl entry $(1)/gate-outside-window tclsh benches/entry.tcl $(call bench_args,$(1),$(2)) $(BB)/entry-outside/$(1)-$(2) $(1)/outside -0.1
+# Bench 6: the gate's limits (bisection, loaded by the flop) once per flop and
+# corner; the check at the limits + 0.1 FO4 must PASS, its negative control
+# at the limits - 0.1 FO4 must FAIL; both read the same limits.
+define entry_rules
+$(BB)/entry/$(1)-$(2)/limits.txt: cells/$(1)/$(1).tcl $(B)/$(1)/$(1).gds $(GATE_DEPS) $(BB)/fo4/$(2).txt benches/entry.tcl $(BENCH_LIB)
+	@mkdir -p $(BB)/entry
+	@tclsh benches/entry.tcl limits $(call bench_args,$(1),$(2)) $$@ > $(BB)/entry/$(1)-$(2).limits.log 2>&1 || { cat $(BB)/entry/$(1)-$(2).limits.log; exit 1; }
+$(R)/entry/$(1)-$(2).txt: $(BB)/entry/$(1)-$(2)/limits.txt
+	@tclsh scripts/record.tcl $$@ tclsh benches/entry.tcl check $(call bench_args,$(1),$(2)) $$< $(BB)/entry/$(1)-$(2)
+$(R)/negative/entry-$(1)-$(2).txt: $(BB)/entry/$(1)-$(2)/limits.txt
+	@tclsh scripts/record.tcl $$@ tclsh scripts/expect_fail.tcl entry $(1)/gate-outside-window tclsh benches/entry.tcl check $(call bench_args,$(1),$(2)) $$< $(BB)/entry-outside/$(1)-$(2) $(1)/outside -0.1
 endef
 # a flop without a loop: bench 1 must FAIL it at one corner at least
 define control_rules
@@ -136,7 +140,7 @@ $(R)/planted/fault_1-$(1)-$(2).txt: $(BB)/planted/$(1)/views/$(1)_pex.spice $(GA
 	@tclsh scripts/record.tcl $$@ tclsh benches/planted.tcl check $(1) $(BB)/planted/$(1) $(GATE_CELL) $(2) $(BB)/fo4/$(2).txt
 endef
 $(foreach k,$(BENCH_CORNERS),$(foreach c,$(RET_CELLS),$(eval $(call bench_rules,$(c),$(k)))))
-$(foreach k,$(BENCH_CORNERS),$(foreach c,$(firstword $(RET_CELLS)),$(eval $(call entry_negative,$(c),$(k)))))
+$(foreach k,$(BENCH_CORNERS),$(foreach c,$(RET_CELLS),$(eval $(call entry_rules,$(c),$(k)))))
 $(foreach c,$(CTL_CELLS),$(eval $(call control_rules,$(c))))
 $(foreach k,$(BENCH_CORNERS),$(foreach c,$(LOSS_CELLS),$(eval $(call loss_rules,$(c),$(k)))))
 $(foreach c,$(PLANT_CELLS),$(eval $(call plant_build,$(c))))
@@ -146,7 +150,7 @@ $(BB)/energy/%/figures.txt: $(foreach c,$(ENERGY_CELLS),cells/$(c)/$(c).tcl $(B)
 
 BENCH_RESULTS := $(foreach k,$(BENCH_CORNERS),\
   $(foreach c,$(RET_CELLS),$(R)/retention/$(c)-$(k).txt $(R)/entry/$(c)-$(k).txt) \
-  $(foreach c,$(firstword $(RET_CELLS)),$(R)/negative/entry-$(c)-$(k).txt) \
+  $(foreach c,$(RET_CELLS),$(R)/negative/entry-$(c)-$(k).txt) \
   $(foreach c,$(PLANT_CELLS),$(R)/planted/fault_1-$(c)-$(k).txt)) \
   $(foreach c,$(CTL_CELLS),$(R)/negative/retention-$(c).txt)
 # The report reads the figures each bench leaves in its work dir (under
@@ -157,8 +161,8 @@ $(BB)/retention/$(1)-$(2)/figures.txt: cells/$(1)/$(1).tcl $(B)/$(1)/$(1).gds $(
 	@tclsh benches/retention.tcl $(call bench_args,$(1),$(2)) $(BB)/retention/$(1)-$(2) || test -f $$@
 endef
 define entry_figures
-$(BB)/entry/$(1)-$(2)/figures.txt: cells/$(1)/$(1).tcl $(B)/$(1)/$(1).gds $(GATE_DEPS) $(BB)/fo4/$(2).txt benches/entry.tcl $(BENCH_LIB)
-	@tclsh benches/entry.tcl $(call bench_args,$(1),$(2)) $(BB)/entry/$(1)-$(2) || test -f $$@
+$(BB)/entry/$(1)-$(2)/figures.txt: $(BB)/entry/$(1)-$(2)/limits.txt
+	@tclsh benches/entry.tcl check $(call bench_args,$(1),$(2)) $$< $(BB)/entry/$(1)-$(2) || test -f $$@
 endef
 define planted_figures
 $(BB)/planted/$(1)/retention-$(2)/figures.txt: $(BB)/planted/$(1)/views/$(1)_pex.spice $(GATE_DEPS) $(BB)/fo4/$(2).txt benches/retention.tcl $(BENCH_LIB)
