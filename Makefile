@@ -163,6 +163,8 @@ endef
 define entry_figures
 $(BB)/entry/$(1)-$(2)/figures.txt: $(BB)/entry/$(1)-$(2)/limits.txt
 	@tclsh benches/entry.tcl check $(call bench_args,$(1),$(2)) $$< $(BB)/entry/$(1)-$(2) || test -f $$@
+$(BB)/entry-outside/$(1)-$(2)/figures.txt: $(BB)/entry/$(1)-$(2)/limits.txt
+	@tclsh benches/entry.tcl check $(call bench_args,$(1),$(2)) $$< $(BB)/entry-outside/$(1)-$(2) $(1)/outside -0.1 || test -f $$@
 endef
 define planted_figures
 $(BB)/planted/$(1)/retention-$(2)/figures.txt: $(BB)/planted/$(1)/views/$(1)_pex.spice $(GATE_DEPS) $(BB)/fo4/$(2).txt benches/retention.tcl $(BENCH_LIB)
@@ -173,12 +175,14 @@ $(foreach k,$(BENCH_CORNERS),$(foreach c,$(RET_CELLS),$(eval $(call entry_figure
 $(foreach k,$(BENCH_CORNERS),$(foreach c,$(PLANT_CELLS),$(eval $(call planted_figures,$(c),$(k)))))
 REPORT_FIGURES := $(foreach k,$(BENCH_CORNERS),\
   $(foreach c,$(RET_CELLS) $(CTL_CELLS),$(BB)/retention/$(c)-$(k)/figures.txt) \
-  $(foreach c,$(RET_CELLS),$(BB)/entry/$(c)-$(k)/figures.txt) \
+  $(foreach c,$(RET_CELLS),$(BB)/entry/$(c)-$(k)/figures.txt $(BB)/entry-outside/$(c)-$(k)/figures.txt) \
   $(foreach c,$(PLANT_CELLS),$(BB)/planted/$(c)/retention-$(k)/figures.txt) \
   $(foreach c,$(LOSS_CELLS),$(BB)/loss/$(c)-$(k)/figures.txt) $(BB)/energy/$(k)/figures.txt)
 
-.PHONY: report
-report: $(REPORT_FIGURES) benches/report.tcl
+# report-benches: the bench part of make report alone (reports/retention.md, energy.md)
+.PHONY: report report-benches
+report: report-benches
+report-benches: $(REPORT_FIGURES) benches/report.tcl
 	@tclsh benches/report.tcl $(BB) reports $(BENCH_CORNERS)
 
 PER_CELL := template drc lvs xor lef verilog
