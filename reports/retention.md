@@ -75,10 +75,10 @@ Bench 4 (energy): in energy.md.
 
 | bench | wall s |
 |---|---|
-| 1 controls (no loop, planted fault 1) | 53.9 |
-| 1 retention | 120.3 |
+| 1 controls (no loop, planted fault 1) | 60.7 |
+| 1 retention | 306.5 |
 | 2 loss | 44.6 |
 | 3 fo4 | 146.3 |
-| 6 gate limits (bisection) | 1640.7 |
-| 6 inside | 385.8 |
-| 6 outside (control) | 351.8 |
+| 6 gate limits (bisection) | 1123.6 |
+| 6 inside | 171.7 |
+| 6 outside (control) | 179.0 |
