@@ -195,10 +195,14 @@ RESULTS := $(foreach s,$(PER_CELL),$(foreach c,$(CELLS),$(R)/$(s)/$(c).txt)) \
 
 results: $(RESULTS)
 
-# Every check runs (make -k), then the summary judges them all.
+# Every check runs (make -k), then the summary judges them all.  The
+# longest single jobs (one characterization per corner, the routed block)
+# are named first so that, on two cores, they start first and do not end
+# up alone at the end.
+LONG_FIRST = $(foreach k,$(LIB_CORNERS),$(B)/lib/sarf_$(k).lib) $(R)/structures/every_cell-route.txt
 test: kit
 	@rm -rf $(R); start=$$(date +%s); \
-	$(MAKE) -k results; \
+	$(MAKE) -k $(LONG_FIRST) results; \
 	tclsh scripts/summary.tcl $(R) $(RESULTS); rc=$$?; \
 	echo "make test: $$(( $$(date +%s) - start )) s wall on $$(nproc) cores"; exit $$rc
 
