@@ -1,332 +1,367 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797386748
+timestamp 1797403689
+<< checkpaint >>
+rect -1860 2696 2382 2712
+rect -1908 2660 2382 2696
+rect -1976 2594 2382 2660
+rect -1976 2406 2404 2594
+rect -1976 -1626 2564 2406
+rect -1976 -1858 2404 -1626
+rect -1976 -1860 2390 -1858
+rect -1976 -1900 2382 -1860
+rect -1860 -1956 2382 -1900
 << nwell >>
-rect -48 350 1392 834
+rect -48 350 1488 834
 << nmos >>
-rect 92 96 118 244
-rect 308 142 334 242
-rect 388 142 414 242
-rect 517 142 543 242
-rect 596 142 622 242
-rect 698 142 724 242
-rect 902 142 928 270
-rect 1004 142 1030 270
-rect 1116 96 1142 244
-rect 1218 96 1244 244
+rect 92 140 118 288
+rect 300 152 326 242
+rect 404 142 430 242
+rect 484 142 510 242
+rect 613 142 639 242
+rect 692 142 718 242
+rect 794 142 820 242
+rect 998 142 1024 270
+rect 1100 142 1126 270
+rect 1212 96 1238 244
+rect 1314 96 1340 244
 << pmos >>
 rect 92 436 118 660
-rect 308 466 334 594
-rect 388 466 414 594
-rect 517 466 543 594
-rect 596 466 622 594
-rect 698 466 724 594
-rect 902 466 928 634
-rect 1004 466 1030 634
-rect 1116 436 1142 660
-rect 1218 436 1244 660
+rect 300 466 326 594
+rect 404 466 430 594
+rect 484 466 510 594
+rect 613 466 639 594
+rect 692 466 718 594
+rect 794 466 820 594
+rect 998 466 1024 634
+rect 1100 466 1126 634
+rect 1212 436 1238 660
+rect 1314 436 1340 660
 << ndiff >>
-rect 24 230 92 244
-rect 24 110 38 230
-rect 70 110 92 230
-rect 24 96 92 110
-rect 118 220 186 244
-rect 118 110 140 220
-rect 172 110 186 220
-rect 118 96 186 110
-rect 834 256 902 270
-rect 240 198 308 242
-rect 240 160 254 198
-rect 286 160 308 198
-rect 240 142 308 160
-rect 334 142 388 242
-rect 414 198 517 242
-rect 414 160 436 198
-rect 468 160 517 198
-rect 414 142 517 160
-rect 543 142 596 242
-rect 622 198 698 242
-rect 622 160 644 198
-rect 676 160 698 198
-rect 622 142 698 160
-rect 724 198 792 242
-rect 724 160 746 198
-rect 778 160 792 198
-rect 724 142 792 160
-rect 834 156 848 256
-rect 880 156 902 256
-rect 834 142 902 156
-rect 928 142 1004 270
-rect 1030 244 1098 270
-rect 1030 214 1116 244
-rect 1030 156 1052 214
-rect 1084 156 1116 214
-rect 1030 142 1116 156
-rect 1052 96 1116 142
-rect 1142 230 1218 244
-rect 1142 110 1164 230
-rect 1196 110 1218 230
-rect 1142 96 1218 110
-rect 1244 230 1312 244
-rect 1244 110 1266 230
-rect 1298 110 1312 230
-rect 1244 96 1312 110
+rect 24 274 92 288
+rect 24 154 38 274
+rect 70 154 92 274
+rect 24 140 92 154
+rect 118 274 186 288
+rect 118 154 140 274
+rect 172 154 186 274
+rect 930 256 998 270
+rect 118 140 186 154
+rect 232 228 300 242
+rect 232 166 246 228
+rect 278 166 300 228
+rect 232 152 300 166
+rect 326 198 404 242
+rect 326 166 350 198
+rect 382 166 404 198
+rect 326 152 404 166
+rect 358 142 404 152
+rect 430 142 484 242
+rect 510 198 613 242
+rect 510 160 532 198
+rect 564 160 613 198
+rect 510 142 613 160
+rect 639 142 692 242
+rect 718 198 794 242
+rect 718 160 740 198
+rect 772 160 794 198
+rect 718 142 794 160
+rect 820 198 888 242
+rect 820 160 842 198
+rect 874 160 888 198
+rect 820 142 888 160
+rect 930 156 944 256
+rect 976 156 998 256
+rect 930 142 998 156
+rect 1024 142 1100 270
+rect 1126 244 1194 270
+rect 1126 214 1212 244
+rect 1126 156 1148 214
+rect 1180 156 1212 214
+rect 1126 142 1212 156
+rect 1148 96 1212 142
+rect 1238 230 1314 244
+rect 1238 110 1260 230
+rect 1292 110 1314 230
+rect 1238 96 1314 110
+rect 1340 230 1408 244
+rect 1340 110 1362 230
+rect 1394 110 1408 230
+rect 1340 96 1408 110
 << pdiff >>
 rect 24 646 92 660
 rect 24 450 38 646
 rect 70 450 92 646
 rect 24 436 92 450
-rect 118 646 200 660
+rect 118 646 186 660
 rect 118 490 140 646
-rect 172 594 200 646
-rect 1052 634 1116 660
-rect 834 620 902 634
-rect 172 490 308 594
-rect 118 466 308 490
-rect 334 466 388 594
-rect 414 580 517 594
-rect 414 480 436 580
-rect 468 480 517 580
-rect 414 466 517 480
-rect 543 466 596 594
-rect 622 580 698 594
-rect 622 480 644 580
-rect 676 480 698 580
-rect 622 466 698 480
-rect 724 580 792 594
-rect 724 480 746 580
-rect 778 480 792 580
-rect 724 466 792 480
-rect 834 480 848 620
-rect 880 480 902 620
-rect 834 466 902 480
-rect 928 620 1004 634
-rect 928 480 950 620
-rect 982 480 1004 620
-rect 928 466 1004 480
-rect 1030 620 1116 634
-rect 1030 490 1052 620
-rect 1084 490 1116 620
-rect 1030 466 1116 490
-rect 118 436 200 466
-rect 1052 436 1116 466
-rect 1142 646 1218 660
-rect 1142 450 1164 646
-rect 1196 450 1218 646
-rect 1142 436 1218 450
-rect 1244 646 1312 660
-rect 1244 450 1266 646
-rect 1298 450 1312 646
-rect 1244 436 1312 450
+rect 172 490 186 646
+rect 1148 634 1212 660
+rect 930 620 998 634
+rect 118 436 186 490
+rect 232 580 300 594
+rect 232 480 246 580
+rect 278 480 300 580
+rect 232 466 300 480
+rect 326 580 404 594
+rect 326 480 350 580
+rect 382 480 404 580
+rect 326 466 404 480
+rect 430 466 484 594
+rect 510 580 613 594
+rect 510 480 532 580
+rect 564 480 613 580
+rect 510 466 613 480
+rect 639 466 692 594
+rect 718 580 794 594
+rect 718 480 740 580
+rect 772 480 794 580
+rect 718 466 794 480
+rect 820 580 888 594
+rect 820 480 842 580
+rect 874 480 888 580
+rect 820 466 888 480
+rect 930 480 944 620
+rect 976 480 998 620
+rect 930 466 998 480
+rect 1024 620 1100 634
+rect 1024 480 1046 620
+rect 1078 480 1100 620
+rect 1024 466 1100 480
+rect 1126 620 1212 634
+rect 1126 490 1148 620
+rect 1180 490 1212 620
+rect 1126 466 1212 490
+rect 1148 436 1212 466
+rect 1238 646 1314 660
+rect 1238 450 1260 646
+rect 1292 450 1314 646
+rect 1238 436 1314 450
+rect 1340 646 1408 660
+rect 1340 450 1362 646
+rect 1394 450 1408 646
+rect 1340 436 1408 450
 << ndiffc >>
-rect 38 110 70 230
-rect 140 110 172 220
-rect 254 160 286 198
-rect 436 160 468 198
-rect 644 160 676 198
-rect 746 160 778 198
-rect 848 156 880 256
-rect 1052 156 1084 214
-rect 1164 110 1196 230
-rect 1266 110 1298 230
+rect 38 154 70 274
+rect 140 154 172 274
+rect 246 166 278 228
+rect 350 166 382 198
+rect 532 160 564 198
+rect 740 160 772 198
+rect 842 160 874 198
+rect 944 156 976 256
+rect 1148 156 1180 214
+rect 1260 110 1292 230
+rect 1362 110 1394 230
 << pdiffc >>
 rect 38 450 70 646
 rect 140 490 172 646
-rect 436 480 468 580
-rect 644 480 676 580
-rect 746 480 778 580
-rect 848 480 880 620
-rect 950 480 982 620
-rect 1052 490 1084 620
-rect 1164 450 1196 646
-rect 1266 450 1298 646
+rect 246 480 278 580
+rect 350 480 382 580
+rect 532 480 564 580
+rect 740 480 772 580
+rect 842 480 874 580
+rect 944 480 976 620
+rect 1046 480 1078 620
+rect 1148 490 1180 620
+rect 1260 450 1292 646
+rect 1362 450 1394 646
 << psubdiff >>
-rect 0 16 1344 30
+rect 0 16 1440 30
 rect 0 -16 14 16
-rect 1330 -16 1344 16
-rect 0 -30 1344 -16
+rect 1426 -16 1440 16
+rect 0 -30 1440 -16
 << nsubdiff >>
-rect 0 772 1344 786
+rect 0 772 1440 786
 rect 0 740 14 772
-rect 1330 740 1344 772
-rect 0 726 1344 740
+rect 1426 740 1440 772
+rect 0 726 1440 740
 << psubdiffcont >>
-rect 14 -16 1330 16
+rect 14 -16 1426 16
 << nsubdiffcont >>
-rect 14 740 1330 772
+rect 14 740 1426 772
 << poly >>
 rect 92 660 118 696
-rect 388 686 724 712
-rect 308 594 334 630
-rect 388 594 414 686
-rect 517 594 543 630
-rect 596 594 622 630
-rect 698 594 724 686
-rect 902 634 928 670
-rect 1004 634 1030 670
-rect 1116 660 1142 696
-rect 1218 660 1244 696
-rect 92 420 118 436
-rect 92 406 166 420
-rect 92 374 120 406
-rect 152 374 166 406
-rect 92 360 166 374
-rect 92 244 118 360
-rect 308 330 334 466
-rect 388 430 414 466
-rect 517 420 543 466
-rect 500 406 560 420
-rect 500 394 514 406
-rect 388 374 514 394
-rect 546 374 560 406
-rect 388 368 560 374
-rect 183 306 243 320
-rect 183 274 197 306
-rect 229 274 243 306
-rect 183 260 243 274
-rect 291 316 351 330
-rect 291 284 305 316
-rect 337 284 351 316
-rect 291 270 351 284
-rect 92 60 118 96
-rect 200 70 226 260
-rect 308 242 334 270
-rect 388 242 414 368
-rect 500 360 560 368
-rect 500 302 560 316
-rect 500 270 514 302
-rect 546 270 560 302
-rect 500 256 560 270
-rect 517 242 543 256
-rect 596 242 622 466
-rect 698 316 724 466
-rect 902 316 928 466
-rect 664 302 928 316
-rect 664 270 678 302
-rect 710 290 928 302
-rect 710 270 724 290
-rect 902 270 928 290
-rect 1004 270 1030 466
-rect 1116 412 1142 436
-rect 1082 398 1142 412
-rect 1082 366 1096 398
-rect 1128 366 1142 398
-rect 1082 352 1142 366
-rect 1116 306 1142 352
-rect 1218 306 1244 436
-rect 1116 280 1244 306
-rect 664 256 724 270
-rect 698 242 724 256
-rect 1116 244 1142 280
-rect 1218 244 1244 280
-rect 308 106 334 142
-rect 388 106 414 142
-rect 517 106 543 142
-rect 596 70 622 142
-rect 698 106 724 142
-rect 902 106 928 142
-rect 1004 70 1030 142
-rect 200 44 1030 70
-rect 1116 60 1142 96
-rect 1218 60 1244 96
+rect 484 686 820 712
+rect 300 594 326 630
+rect 404 594 430 630
+rect 484 594 510 686
+rect 613 594 639 630
+rect 692 594 718 630
+rect 794 594 820 686
+rect 998 634 1024 670
+rect 1100 634 1126 670
+rect 1212 660 1238 696
+rect 1314 660 1340 696
+rect 92 400 118 436
+rect 300 420 326 466
+rect 300 406 360 420
+rect 300 400 314 406
+rect 92 374 314 400
+rect 346 374 360 406
+rect 92 288 118 374
+rect 300 360 360 374
+rect 300 242 326 360
+rect 404 330 430 466
+rect 484 430 510 466
+rect 613 420 639 466
+rect 596 406 656 420
+rect 596 394 610 406
+rect 484 374 610 394
+rect 642 374 656 406
+rect 484 368 656 374
+rect 387 316 447 330
+rect 387 284 401 316
+rect 433 284 447 316
+rect 387 270 447 284
+rect 404 242 430 270
+rect 484 242 510 368
+rect 596 360 656 368
+rect 596 302 656 316
+rect 596 270 610 302
+rect 642 270 656 302
+rect 596 256 656 270
+rect 613 242 639 256
+rect 692 242 718 466
+rect 794 316 820 466
+rect 998 316 1024 466
+rect 760 302 1024 316
+rect 760 270 774 302
+rect 806 290 1024 302
+rect 806 270 820 290
+rect 998 270 1024 290
+rect 1100 270 1126 466
+rect 1212 412 1238 436
+rect 1178 398 1238 412
+rect 1178 366 1192 398
+rect 1224 366 1238 398
+rect 1178 352 1238 366
+rect 1212 306 1238 352
+rect 1314 306 1340 436
+rect 1212 280 1340 306
+rect 760 256 820 270
+rect 794 242 820 256
+rect 92 104 118 140
+rect 200 122 260 136
+rect 200 90 214 122
+rect 246 90 260 122
+rect 300 116 326 152
+rect 1212 244 1238 280
+rect 1314 244 1340 280
+rect 404 106 430 142
+rect 484 106 510 142
+rect 613 106 639 142
+rect 200 70 260 90
+rect 692 70 718 142
+rect 794 106 820 142
+rect 998 106 1024 142
+rect 1100 70 1126 142
+rect 200 44 1126 70
+rect 1212 60 1238 96
+rect 1314 60 1340 96
 << polycont >>
-rect 120 374 152 406
-rect 514 374 546 406
-rect 197 274 229 306
-rect 305 284 337 316
-rect 514 270 546 302
-rect 678 270 710 302
-rect 1096 366 1128 398
+rect 314 374 346 406
+rect 610 374 642 406
+rect 401 284 433 316
+rect 610 270 642 302
+rect 774 270 806 302
+rect 1192 366 1224 398
+rect 214 90 246 122
 << metal1 >>
-rect 0 772 1344 800
+rect 0 772 1440 800
 rect 0 740 14 772
-rect 1330 740 1344 772
-rect 0 712 1344 740
+rect 1426 740 1440 772
+rect 0 712 1440 740
 rect 24 646 84 656
 rect 24 450 38 646
 rect 70 450 84 646
 rect 140 646 172 712
 rect 140 480 172 490
-rect 436 580 468 590
-rect 24 306 84 450
-rect 120 406 152 420
-rect 436 406 468 480
-rect 644 580 676 712
-rect 848 620 880 712
-rect 644 470 676 480
-rect 746 580 778 590
-rect 746 406 778 480
-rect 848 470 880 480
-rect 950 620 982 630
-rect 1052 620 1084 712
-rect 1052 480 1084 490
-rect 1164 646 1224 656
-rect 152 374 468 406
-rect 504 374 514 406
-rect 546 374 778 406
-rect 950 398 982 480
-rect 1196 450 1224 646
-rect 1096 398 1128 412
-rect 120 360 152 374
-rect 280 316 360 330
-rect 24 274 197 306
-rect 229 274 239 306
-rect 280 284 305 316
-rect 337 284 360 316
-rect 24 230 84 274
-rect 280 270 360 284
-rect 24 110 38 230
-rect 70 110 84 230
-rect 24 100 84 110
-rect 140 220 172 230
-rect 140 44 172 110
-rect 254 198 286 208
-rect 254 44 286 160
-rect 436 198 468 374
-rect 504 302 710 316
-rect 504 270 514 302
-rect 546 270 678 302
-rect 504 256 710 270
-rect 436 150 468 160
-rect 644 198 676 208
-rect 644 44 676 160
-rect 746 198 778 374
-rect 746 146 778 160
-rect 848 366 1096 398
-rect 848 256 880 366
-rect 1096 352 1128 366
-rect 1164 230 1224 450
-rect 1266 646 1298 712
-rect 1266 440 1298 450
-rect 848 146 880 156
-rect 1052 214 1084 224
-rect 1052 44 1084 156
-rect 1196 110 1224 230
-rect 1164 100 1224 110
-rect 1266 230 1298 240
-rect 1266 44 1298 110
-rect 0 16 1344 44
+rect 246 580 278 590
+rect 24 274 84 450
+rect 24 154 38 274
+rect 70 154 84 274
+rect 24 100 84 154
+rect 140 274 172 284
+rect 140 44 172 154
+rect 246 228 278 480
+rect 350 580 382 712
+rect 350 470 382 480
+rect 532 580 564 590
+rect 314 406 346 420
+rect 532 406 564 480
+rect 740 580 772 712
+rect 944 620 976 712
+rect 740 470 772 480
+rect 842 580 874 590
+rect 842 406 874 480
+rect 944 470 976 480
+rect 1046 620 1078 630
+rect 1148 620 1180 712
+rect 1148 480 1180 490
+rect 1260 646 1320 656
+rect 346 374 564 406
+rect 600 374 610 406
+rect 642 374 874 406
+rect 1046 398 1078 480
+rect 1292 450 1320 646
+rect 1192 398 1224 412
+rect 314 360 346 374
+rect 376 316 456 330
+rect 376 284 401 316
+rect 433 284 456 316
+rect 376 270 456 284
+rect 246 132 278 166
+rect 214 122 278 132
+rect 246 90 278 122
+rect 214 80 278 90
+rect 350 198 382 208
+rect 350 44 382 166
+rect 532 198 564 374
+rect 600 302 806 316
+rect 600 270 610 302
+rect 642 270 774 302
+rect 600 256 806 270
+rect 532 150 564 160
+rect 740 198 772 208
+rect 740 44 772 160
+rect 842 198 874 374
+rect 842 146 874 160
+rect 944 366 1192 398
+rect 944 256 976 366
+rect 1192 352 1224 366
+rect 1260 230 1320 450
+rect 1362 646 1394 712
+rect 1362 440 1394 450
+rect 944 146 976 156
+rect 1148 214 1180 224
+rect 1148 44 1180 156
+rect 1292 110 1320 230
+rect 1260 100 1320 110
+rect 1362 230 1394 240
+rect 1362 44 1394 110
+rect 0 16 1440 44
 rect 0 -16 14 16
-rect 1330 -16 1344 16
-rect 0 -44 1344 -16
+rect 1426 -16 1440 16
+rect 0 -44 1440 -16
 << labels >>
-flabel metal1 0 -44 1344 44 0 FreeSans 160 0 0 0 VSS
+flabel metal1 0 -44 1440 44 0 FreeSans 160 0 0 0 VSS
 port 1 nsew ground bidirectional abutment
-flabel metal1 0 712 1344 800 0 FreeSans 160 0 0 0 VDD
+flabel metal1 0 712 1440 800 0 FreeSans 160 0 0 0 VDD
 port 2 nsew power bidirectional abutment
-flabel metal1 504 256 710 316 0 FreeSans 160 0 0 0 CLK
+flabel metal1 600 256 806 316 0 FreeSans 160 0 0 0 CLK
 port 3 nsew signal input
-flabel metal1 280 270 360 330 0 FreeSans 160 0 0 0 GATE
+flabel metal1 376 270 456 330 0 FreeSans 160 0 0 0 GATE
 port 4 nsew signal input
-flabel metal1 1164 100 1224 656 0 FreeSans 160 0 0 0 GCLK
+flabel metal1 1260 100 1320 656 0 FreeSans 160 0 0 0 GCLK
 port 5 nsew signal output
-flabel metal1 24 100 84 656 0 FreeSans 160 0 0 0 RETB
+flabel metal1 70 100 84 154 0 FreeSans 160 0 0 0 RETB
 port 6 nsew signal output
 << properties >>
-string FIXED_BBOX 0 0 1344 756
+string FIXED_BBOX 0 0 1440 756
 string LEFclass CORE
 string LEFsite CoreSite
 string LEFsymmetry X Y
-string MASKHINTS_PSD -14 352 1358 720 -14 -36 1358 36
+string MASKHINTS_PSD -14 352 1454 720 -14 -36 1454 36
 << end >>

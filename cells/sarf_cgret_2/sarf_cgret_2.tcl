@@ -2,7 +2,9 @@
 # output, drive 2 on GCLK (clock-gating module of the retention TSPC scheme).
 # A static latch, transparent while CLK is low, holds GATE (L);
 # GCLK = CLK & L; RETB = L drives the RETB inputs of the gated flops.
-# Internal nodes: CLKB = !CLK, M = !L (latch storage), N5 = !(CLK & L).
+# Internal nodes: CLKB = !CLK, M and L = !M (latch storage), N5 = !(CLK & L).
+# RETB has its own inverter from M (RETB = !M = L): its load and any coupling
+# onto the RETB wire stay out of the latch loop.
 set cell(inputs)   {CLK GATE}
 set cell(outputs)  {GCLK RETB}
 set cell(function) {GCLK = CLK & IQ; RETB = IQ; IQ = GATE while !CLK (latch)}
@@ -34,10 +36,10 @@ set cell(vectors) {
     {CLK 0 GATE 0}  {GCLK 0 RETB 0}
 }
 set cell(swap_pair) {CLK GATE}
-# Metal1 bar of the latch node M between the latch drains (strap at x 2.18)
-# and the gate contact of the RETB inverter (x 0.60); erasing this stretch
-# leaves that inverter's gate cut from the latch.
-set cell(inner_cut) {metal1 0.95 1.87 1.25 2.03}
+# Metal1 bar of the latch node M between the latch drains (strap at x 2.66)
+# and the poly contact (x 1.57..1.73) of the gates of the L and RETB
+# inverters; erasing this stretch leaves both gates cut from the latch.
+set cell(inner_cut) {metal1 2.05 1.87 2.45 2.03}
 # --- characterization (issue 4; read by scripts/characterize.tcl) ---
 set cell(kind)   clockgate      ;# latch transparent while CLK is low: latch_posedge
 set cell(enable) GATE
