@@ -182,143 +182,6 @@ MACRO sarf_cgret_1
   CLASS CORE ;
   FOREIGN sarf_cgret_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 6.240 BY 3.780 ;
-  SYMMETRY X Y ;
-  SITE CoreSite ;
-  PIN VSS
-    DIRECTION INOUT ;
-    USE GROUND ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.000 -0.220 6.240 0.220 ;
-    END
-  END VSS
-  PIN VDD
-    DIRECTION INOUT ;
-    USE POWER ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.000 3.560 6.240 4.000 ;
-    END
-  END VDD
-  PIN CLK
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.488800 ;
-    PORT
-      LAYER Metal1 ;
-        RECT 2.520 1.280 3.550 1.580 ;
-    END
-  END CLK
-  PIN GATE
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.148200 ;
-    PORT
-      LAYER Metal1 ;
-        RECT 1.400 1.350 1.800 1.650 ;
-    END
-  END GATE
-  PIN GCLK
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    ANTENNADIFFAREA 0.632400 ;
-    PORT
-      LAYER Metal1 ;
-        RECT 5.820 0.500 6.120 3.280 ;
-    END
-  END GCLK
-  PIN RETB
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    ANTENNAGATEAREA 0.340600 ;
-    ANTENNADIFFAREA 0.632400 ;
-    PORT
-      LAYER Metal1 ;
-        RECT 0.120 0.500 0.420 3.280 ;
-    END
-  END RETB
-  OBS
-      LAYER GatPoly ;
-        RECT 0.460 3.300 0.590 3.480 ;
-        RECT 1.940 3.430 3.620 3.560 ;
-        RECT 1.540 2.970 1.670 3.150 ;
-        RECT 1.940 2.970 2.070 3.430 ;
-        RECT 2.585 2.970 2.715 3.150 ;
-        RECT 2.980 2.970 3.110 3.150 ;
-        RECT 3.490 2.970 3.620 3.430 ;
-        RECT 4.510 3.170 4.640 3.350 ;
-        RECT 5.020 3.170 5.150 3.350 ;
-        RECT 5.580 3.300 5.710 3.480 ;
-        RECT 0.460 2.100 0.590 2.180 ;
-        RECT 0.460 1.800 0.830 2.100 ;
-        RECT 0.460 1.220 0.590 1.800 ;
-        RECT 1.540 1.650 1.670 2.330 ;
-        RECT 1.940 2.150 2.070 2.330 ;
-        RECT 2.585 2.100 2.715 2.330 ;
-        RECT 2.500 1.970 2.800 2.100 ;
-        RECT 1.940 1.840 2.800 1.970 ;
-        RECT 0.915 1.300 1.215 1.600 ;
-        RECT 1.455 1.350 1.755 1.650 ;
-        RECT 0.460 0.300 0.590 0.480 ;
-        RECT 1.000 0.350 1.130 1.300 ;
-        RECT 1.540 1.210 1.670 1.350 ;
-        RECT 1.940 1.210 2.070 1.840 ;
-        RECT 2.500 1.800 2.800 1.840 ;
-        RECT 2.500 1.280 2.800 1.580 ;
-        RECT 2.585 1.210 2.715 1.280 ;
-        RECT 2.980 1.210 3.110 2.330 ;
-        RECT 3.490 1.580 3.620 2.330 ;
-        RECT 4.510 1.580 4.640 2.330 ;
-        RECT 3.320 1.450 4.640 1.580 ;
-        RECT 3.320 1.280 3.620 1.450 ;
-        RECT 4.510 1.350 4.640 1.450 ;
-        RECT 5.020 1.350 5.150 2.330 ;
-        RECT 5.580 2.060 5.710 2.180 ;
-        RECT 5.410 1.760 5.710 2.060 ;
-        RECT 3.490 1.210 3.620 1.280 ;
-        RECT 5.580 1.220 5.710 1.760 ;
-        RECT 1.540 0.530 1.670 0.710 ;
-        RECT 1.940 0.530 2.070 0.710 ;
-        RECT 2.585 0.530 2.715 0.710 ;
-        RECT 2.980 0.350 3.110 0.710 ;
-        RECT 3.490 0.530 3.620 0.710 ;
-        RECT 4.510 0.530 4.640 0.710 ;
-        RECT 5.020 0.350 5.150 0.710 ;
-        RECT 1.000 0.220 5.150 0.350 ;
-        RECT 5.580 0.300 5.710 0.480 ;
-      LAYER Metal1 ;
-        RECT 0.700 2.400 0.860 3.560 ;
-        RECT 0.600 2.030 0.760 2.100 ;
-        RECT 2.180 2.030 2.340 2.950 ;
-        RECT 3.220 2.350 3.380 3.560 ;
-        RECT 3.730 2.030 3.890 2.950 ;
-        RECT 4.240 2.350 4.400 3.560 ;
-        RECT 0.600 1.870 2.340 2.030 ;
-        RECT 2.520 1.870 3.890 2.030 ;
-        RECT 4.750 1.990 4.910 3.150 ;
-        RECT 5.260 2.400 5.420 3.560 ;
-        RECT 5.480 1.990 5.640 2.060 ;
-        RECT 0.600 1.800 0.760 1.870 ;
-        RECT 0.420 1.370 1.195 1.530 ;
-        RECT 0.700 0.220 0.860 1.150 ;
-        RECT 1.270 0.220 1.430 1.040 ;
-        RECT 2.180 0.750 2.340 1.870 ;
-        RECT 3.220 0.220 3.380 1.040 ;
-        RECT 3.730 0.730 3.890 1.870 ;
-        RECT 4.240 1.830 5.640 1.990 ;
-        RECT 4.240 0.730 4.400 1.830 ;
-        RECT 5.480 1.760 5.640 1.830 ;
-        RECT 5.260 0.220 5.420 1.120 ;
-  END
-END sarf_cgret_1
-
-MACRO sarf_cgret_2
-  CLASS CORE ;
-  FOREIGN sarf_cgret_2 ;
-  ORIGIN 0.000 0.000 ;
   SIZE 6.720 BY 3.780 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
@@ -346,7 +209,7 @@ MACRO sarf_cgret_2
     ANTENNAGATEAREA 0.488800 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.520 1.280 3.550 1.580 ;
+        RECT 3.000 1.280 4.030 1.580 ;
     END
   END CLK
   PIN GATE
@@ -355,7 +218,152 @@ MACRO sarf_cgret_2
     ANTENNAGATEAREA 0.148200 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.400 1.350 1.800 1.650 ;
+        RECT 1.880 1.350 2.280 1.650 ;
+    END
+  END GATE
+  PIN GCLK
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.632400 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 6.300 0.500 6.600 3.280 ;
+    END
+  END GCLK
+  PIN RETB
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.632400 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.350 0.500 0.420 0.770 ;
+    END
+  END RETB
+  OBS
+      LAYER GatPoly ;
+        RECT 0.460 3.300 0.590 3.480 ;
+        RECT 2.420 3.430 4.100 3.560 ;
+        RECT 1.500 2.970 1.630 3.150 ;
+        RECT 2.020 2.970 2.150 3.150 ;
+        RECT 2.420 2.970 2.550 3.430 ;
+        RECT 3.065 2.970 3.195 3.150 ;
+        RECT 3.460 2.970 3.590 3.150 ;
+        RECT 3.970 2.970 4.100 3.430 ;
+        RECT 4.990 3.170 5.120 3.350 ;
+        RECT 5.500 3.170 5.630 3.350 ;
+        RECT 6.060 3.300 6.190 3.480 ;
+        RECT 0.460 2.000 0.590 2.180 ;
+        RECT 1.500 2.100 1.630 2.330 ;
+        RECT 1.500 2.000 1.800 2.100 ;
+        RECT 0.460 1.870 1.800 2.000 ;
+        RECT 0.460 1.440 0.590 1.870 ;
+        RECT 1.500 1.800 1.800 1.870 ;
+        RECT 1.500 1.210 1.630 1.800 ;
+        RECT 2.020 1.650 2.150 2.330 ;
+        RECT 2.420 2.150 2.550 2.330 ;
+        RECT 3.065 2.100 3.195 2.330 ;
+        RECT 2.980 1.970 3.280 2.100 ;
+        RECT 2.420 1.840 3.280 1.970 ;
+        RECT 1.935 1.350 2.235 1.650 ;
+        RECT 2.020 1.210 2.150 1.350 ;
+        RECT 2.420 1.210 2.550 1.840 ;
+        RECT 2.980 1.800 3.280 1.840 ;
+        RECT 2.980 1.280 3.280 1.580 ;
+        RECT 3.065 1.210 3.195 1.280 ;
+        RECT 3.460 1.210 3.590 2.330 ;
+        RECT 3.970 1.580 4.100 2.330 ;
+        RECT 4.990 1.580 5.120 2.330 ;
+        RECT 3.800 1.450 5.120 1.580 ;
+        RECT 3.800 1.280 4.100 1.450 ;
+        RECT 4.990 1.350 5.120 1.450 ;
+        RECT 5.500 1.350 5.630 2.330 ;
+        RECT 6.060 2.060 6.190 2.180 ;
+        RECT 5.890 1.760 6.190 2.060 ;
+        RECT 3.970 1.210 4.100 1.280 ;
+        RECT 6.060 1.220 6.190 1.760 ;
+        RECT 0.460 0.520 0.590 0.700 ;
+        RECT 1.000 0.350 1.300 0.680 ;
+        RECT 1.500 0.580 1.630 0.760 ;
+        RECT 2.020 0.530 2.150 0.710 ;
+        RECT 2.420 0.530 2.550 0.710 ;
+        RECT 3.065 0.530 3.195 0.710 ;
+        RECT 3.460 0.350 3.590 0.710 ;
+        RECT 3.970 0.530 4.100 0.710 ;
+        RECT 4.990 0.530 5.120 0.710 ;
+        RECT 5.500 0.350 5.630 0.710 ;
+        RECT 1.000 0.220 5.630 0.350 ;
+        RECT 6.060 0.300 6.190 0.480 ;
+      LAYER Metal1 ;
+        RECT 0.120 0.770 0.420 3.280 ;
+        RECT 0.700 2.400 0.860 3.560 ;
+        RECT 0.120 0.500 0.350 0.770 ;
+        RECT 0.700 0.220 0.860 1.420 ;
+        RECT 1.230 0.660 1.390 2.950 ;
+        RECT 1.750 2.350 1.910 3.560 ;
+        RECT 1.570 2.030 1.730 2.100 ;
+        RECT 2.660 2.030 2.820 2.950 ;
+        RECT 3.700 2.350 3.860 3.560 ;
+        RECT 4.210 2.030 4.370 2.950 ;
+        RECT 4.720 2.350 4.880 3.560 ;
+        RECT 1.570 1.870 2.820 2.030 ;
+        RECT 3.000 1.870 4.370 2.030 ;
+        RECT 5.230 1.990 5.390 3.150 ;
+        RECT 5.740 2.400 5.900 3.560 ;
+        RECT 5.960 1.990 6.120 2.060 ;
+        RECT 1.570 1.800 1.730 1.870 ;
+        RECT 1.070 0.400 1.390 0.660 ;
+        RECT 1.750 0.220 1.910 1.040 ;
+        RECT 2.660 0.750 2.820 1.870 ;
+        RECT 3.700 0.220 3.860 1.040 ;
+        RECT 4.210 0.730 4.370 1.870 ;
+        RECT 4.720 1.830 6.120 1.990 ;
+        RECT 4.720 0.730 4.880 1.830 ;
+        RECT 5.960 1.760 6.120 1.830 ;
+        RECT 5.740 0.220 5.900 1.120 ;
+  END
+END sarf_cgret_1
+
+MACRO sarf_cgret_2
+  CLASS CORE ;
+  FOREIGN sarf_cgret_2 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 7.200 BY 3.780 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 7.200 0.220 ;
+    END
+  END VSS
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 3.560 7.200 4.000 ;
+    END
+  END VDD
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.488800 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.000 1.280 4.030 1.580 ;
+    END
+  END CLK
+  PIN GATE
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.148200 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.880 1.350 2.280 1.650 ;
     END
   END GATE
   PIN GCLK
@@ -364,99 +372,107 @@ MACRO sarf_cgret_2
     ANTENNADIFFAREA 0.706800 ;
     PORT
       LAYER Metal1 ;
-        RECT 5.820 0.500 6.120 3.280 ;
+        RECT 6.300 0.500 6.600 3.280 ;
     END
   END GCLK
   PIN RETB
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.340600 ;
     ANTENNADIFFAREA 0.632400 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.120 0.500 0.420 3.280 ;
+        RECT 0.350 0.500 0.420 0.770 ;
     END
   END RETB
   OBS
       LAYER GatPoly ;
         RECT 0.460 3.300 0.590 3.480 ;
-        RECT 1.940 3.430 3.620 3.560 ;
-        RECT 1.540 2.970 1.670 3.150 ;
-        RECT 1.940 2.970 2.070 3.430 ;
-        RECT 2.585 2.970 2.715 3.150 ;
-        RECT 2.980 2.970 3.110 3.150 ;
-        RECT 3.490 2.970 3.620 3.430 ;
-        RECT 4.510 3.170 4.640 3.350 ;
-        RECT 5.020 3.170 5.150 3.350 ;
-        RECT 5.580 3.300 5.710 3.480 ;
-        RECT 6.090 3.300 6.220 3.480 ;
-        RECT 0.460 2.100 0.590 2.180 ;
-        RECT 0.460 1.800 0.830 2.100 ;
-        RECT 0.460 1.220 0.590 1.800 ;
-        RECT 1.540 1.650 1.670 2.330 ;
-        RECT 1.940 2.150 2.070 2.330 ;
-        RECT 2.585 2.100 2.715 2.330 ;
-        RECT 2.500 1.970 2.800 2.100 ;
-        RECT 1.940 1.840 2.800 1.970 ;
-        RECT 0.915 1.300 1.215 1.600 ;
-        RECT 1.455 1.350 1.755 1.650 ;
-        RECT 0.460 0.300 0.590 0.480 ;
-        RECT 1.000 0.350 1.130 1.300 ;
-        RECT 1.540 1.210 1.670 1.350 ;
-        RECT 1.940 1.210 2.070 1.840 ;
-        RECT 2.500 1.800 2.800 1.840 ;
-        RECT 2.500 1.280 2.800 1.580 ;
-        RECT 2.585 1.210 2.715 1.280 ;
-        RECT 2.980 1.210 3.110 2.330 ;
-        RECT 3.490 1.580 3.620 2.330 ;
-        RECT 4.510 1.580 4.640 2.330 ;
-        RECT 3.320 1.450 4.640 1.580 ;
-        RECT 3.320 1.280 3.620 1.450 ;
-        RECT 4.510 1.350 4.640 1.450 ;
-        RECT 5.020 1.350 5.150 2.330 ;
-        RECT 5.580 2.060 5.710 2.180 ;
-        RECT 5.410 1.760 5.710 2.060 ;
-        RECT 5.580 1.530 5.710 1.760 ;
-        RECT 6.090 1.530 6.220 2.180 ;
-        RECT 5.580 1.400 6.220 1.530 ;
-        RECT 3.490 1.210 3.620 1.280 ;
-        RECT 5.580 1.220 5.710 1.400 ;
-        RECT 6.090 1.220 6.220 1.400 ;
-        RECT 1.540 0.530 1.670 0.710 ;
-        RECT 1.940 0.530 2.070 0.710 ;
-        RECT 2.585 0.530 2.715 0.710 ;
-        RECT 2.980 0.350 3.110 0.710 ;
-        RECT 3.490 0.530 3.620 0.710 ;
-        RECT 4.510 0.530 4.640 0.710 ;
-        RECT 5.020 0.350 5.150 0.710 ;
-        RECT 1.000 0.220 5.150 0.350 ;
-        RECT 5.580 0.300 5.710 0.480 ;
-        RECT 6.090 0.300 6.220 0.480 ;
+        RECT 2.420 3.430 4.100 3.560 ;
+        RECT 1.500 2.970 1.630 3.150 ;
+        RECT 2.020 2.970 2.150 3.150 ;
+        RECT 2.420 2.970 2.550 3.430 ;
+        RECT 3.065 2.970 3.195 3.150 ;
+        RECT 3.460 2.970 3.590 3.150 ;
+        RECT 3.970 2.970 4.100 3.430 ;
+        RECT 4.990 3.170 5.120 3.350 ;
+        RECT 5.500 3.170 5.630 3.350 ;
+        RECT 6.060 3.300 6.190 3.480 ;
+        RECT 6.570 3.300 6.700 3.480 ;
+        RECT 0.460 2.000 0.590 2.180 ;
+        RECT 1.500 2.100 1.630 2.330 ;
+        RECT 1.500 2.000 1.800 2.100 ;
+        RECT 0.460 1.870 1.800 2.000 ;
+        RECT 0.460 1.440 0.590 1.870 ;
+        RECT 1.500 1.800 1.800 1.870 ;
+        RECT 1.500 1.210 1.630 1.800 ;
+        RECT 2.020 1.650 2.150 2.330 ;
+        RECT 2.420 2.150 2.550 2.330 ;
+        RECT 3.065 2.100 3.195 2.330 ;
+        RECT 2.980 1.970 3.280 2.100 ;
+        RECT 2.420 1.840 3.280 1.970 ;
+        RECT 1.935 1.350 2.235 1.650 ;
+        RECT 2.020 1.210 2.150 1.350 ;
+        RECT 2.420 1.210 2.550 1.840 ;
+        RECT 2.980 1.800 3.280 1.840 ;
+        RECT 2.980 1.280 3.280 1.580 ;
+        RECT 3.065 1.210 3.195 1.280 ;
+        RECT 3.460 1.210 3.590 2.330 ;
+        RECT 3.970 1.580 4.100 2.330 ;
+        RECT 4.990 1.580 5.120 2.330 ;
+        RECT 3.800 1.450 5.120 1.580 ;
+        RECT 3.800 1.280 4.100 1.450 ;
+        RECT 4.990 1.350 5.120 1.450 ;
+        RECT 5.500 1.350 5.630 2.330 ;
+        RECT 6.060 2.060 6.190 2.180 ;
+        RECT 5.890 1.760 6.190 2.060 ;
+        RECT 6.060 1.530 6.190 1.760 ;
+        RECT 6.570 1.530 6.700 2.180 ;
+        RECT 6.060 1.400 6.700 1.530 ;
+        RECT 3.970 1.210 4.100 1.280 ;
+        RECT 6.060 1.220 6.190 1.400 ;
+        RECT 6.570 1.220 6.700 1.400 ;
+        RECT 0.460 0.520 0.590 0.700 ;
+        RECT 1.000 0.350 1.300 0.680 ;
+        RECT 1.500 0.580 1.630 0.760 ;
+        RECT 2.020 0.530 2.150 0.710 ;
+        RECT 2.420 0.530 2.550 0.710 ;
+        RECT 3.065 0.530 3.195 0.710 ;
+        RECT 3.460 0.350 3.590 0.710 ;
+        RECT 3.970 0.530 4.100 0.710 ;
+        RECT 4.990 0.530 5.120 0.710 ;
+        RECT 5.500 0.350 5.630 0.710 ;
+        RECT 1.000 0.220 5.630 0.350 ;
+        RECT 6.060 0.300 6.190 0.480 ;
+        RECT 6.570 0.300 6.700 0.480 ;
       LAYER Metal1 ;
+        RECT 0.120 0.770 0.420 3.280 ;
         RECT 0.700 2.400 0.860 3.560 ;
-        RECT 0.600 2.030 0.760 2.100 ;
-        RECT 2.180 2.030 2.340 2.950 ;
-        RECT 3.220 2.350 3.380 3.560 ;
-        RECT 3.730 2.030 3.890 2.950 ;
-        RECT 4.240 2.350 4.400 3.560 ;
-        RECT 0.600 1.870 2.340 2.030 ;
-        RECT 2.520 1.870 3.890 2.030 ;
-        RECT 4.750 1.990 4.910 3.150 ;
-        RECT 5.260 2.400 5.420 3.560 ;
-        RECT 6.330 2.200 6.490 3.560 ;
-        RECT 5.480 1.990 5.640 2.060 ;
-        RECT 0.600 1.800 0.760 1.870 ;
-        RECT 0.420 1.370 1.195 1.530 ;
-        RECT 0.700 0.220 0.860 1.150 ;
-        RECT 1.270 0.220 1.430 1.040 ;
-        RECT 2.180 0.750 2.340 1.870 ;
-        RECT 3.220 0.220 3.380 1.040 ;
-        RECT 3.730 0.730 3.890 1.870 ;
-        RECT 4.240 1.830 5.640 1.990 ;
-        RECT 4.240 0.730 4.400 1.830 ;
-        RECT 5.480 1.760 5.640 1.830 ;
-        RECT 5.260 0.220 5.420 1.120 ;
-        RECT 6.330 0.220 6.490 1.200 ;
+        RECT 0.120 0.500 0.350 0.770 ;
+        RECT 0.700 0.220 0.860 1.420 ;
+        RECT 1.230 0.660 1.390 2.950 ;
+        RECT 1.750 2.350 1.910 3.560 ;
+        RECT 1.570 2.030 1.730 2.100 ;
+        RECT 2.660 2.030 2.820 2.950 ;
+        RECT 3.700 2.350 3.860 3.560 ;
+        RECT 4.210 2.030 4.370 2.950 ;
+        RECT 4.720 2.350 4.880 3.560 ;
+        RECT 1.570 1.870 2.820 2.030 ;
+        RECT 3.000 1.870 4.370 2.030 ;
+        RECT 5.230 1.990 5.390 3.150 ;
+        RECT 5.740 2.400 5.900 3.560 ;
+        RECT 6.810 2.200 6.970 3.560 ;
+        RECT 5.960 1.990 6.120 2.060 ;
+        RECT 1.570 1.800 1.730 1.870 ;
+        RECT 1.070 0.400 1.390 0.660 ;
+        RECT 1.750 0.220 1.910 1.040 ;
+        RECT 2.660 0.750 2.820 1.870 ;
+        RECT 3.700 0.220 3.860 1.040 ;
+        RECT 4.210 0.730 4.370 1.870 ;
+        RECT 4.720 1.830 6.120 1.990 ;
+        RECT 4.720 0.730 4.880 1.830 ;
+        RECT 5.960 1.760 6.120 1.830 ;
+        RECT 5.740 0.220 5.900 1.120 ;
+        RECT 6.810 0.220 6.970 1.200 ;
   END
 END sarf_cgret_2
 

@@ -6,8 +6,8 @@ sg13g2_stdcell_typ_1p20V_25C.lib; do not edit.
 | SARF cell | sites | area (um2) | nearest kit cell | kit area (um2) | SARF/kit |
 |---|---|---|---|---|---|
 | sarf_cfgbit_1 | 14 | 25.40 | sg13g2_dfrbp_1 | 52.62 | 0.48 |
-| sarf_cgret_1 | 13 | 23.59 | sg13g2_slgcp_1 | 30.84 | 0.76 |
-| sarf_cgret_2 | 14 | 25.40 | sg13g2_slgcp_1 | 30.84 | 0.82 |
+| sarf_cgret_1 | 14 | 25.40 | sg13g2_slgcp_1 | 30.84 | 0.82 |
+| sarf_cgret_2 | 15 | 27.22 | sg13g2_slgcp_1 | 30.84 | 0.88 |
 | sarf_chbuf_1 | 4 | 7.26 | sg13g2_buf_1 | 7.26 | 1.00 |
 | sarf_tbuf_2 | 10 | 18.14 | sg13g2_ebufn_2 | 18.14 | 1.00 |
 | sarf_tbuf_4 | 13 | 23.59 | sg13g2_ebufn_4 | 27.22 | 0.87 |
