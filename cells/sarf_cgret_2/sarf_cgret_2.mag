@@ -1,17 +1,9 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797403689
+timestamp 1797403912
 << checkpaint >>
-rect -1860 2696 2382 2712
-rect -1908 2660 2382 2696
-rect -1976 2594 2382 2660
-rect -1976 2406 2404 2594
-rect -1976 -1626 2564 2406
-rect -1976 -1858 2404 -1626
-rect -1976 -1860 2390 -1858
-rect -1976 -1900 2382 -1860
-rect -1860 -1956 2382 -1900
+rect -2000 -2044 3440 2800
 << nwell >>
 rect -48 350 1488 834
 << nmos >>
@@ -169,18 +161,74 @@ rect 1260 450 1292 646
 rect 1362 450 1394 646
 << psubdiff >>
 rect 0 16 1440 30
-rect 0 -16 14 16
-rect 1426 -16 1440 16
+rect 0 -16 32 16
+rect 64 -16 128 16
+rect 160 -16 224 16
+rect 256 -16 320 16
+rect 352 -16 416 16
+rect 448 -16 512 16
+rect 544 -16 608 16
+rect 640 -16 704 16
+rect 736 -16 800 16
+rect 832 -16 896 16
+rect 928 -16 992 16
+rect 1024 -16 1088 16
+rect 1120 -16 1184 16
+rect 1216 -16 1280 16
+rect 1312 -16 1376 16
+rect 1408 -16 1440 16
 rect 0 -30 1440 -16
 << nsubdiff >>
 rect 0 772 1440 786
-rect 0 740 14 772
-rect 1426 740 1440 772
+rect 0 740 32 772
+rect 64 740 128 772
+rect 160 740 224 772
+rect 256 740 320 772
+rect 352 740 416 772
+rect 448 740 512 772
+rect 544 740 608 772
+rect 640 740 704 772
+rect 736 740 800 772
+rect 832 740 896 772
+rect 928 740 992 772
+rect 1024 740 1088 772
+rect 1120 740 1184 772
+rect 1216 740 1280 772
+rect 1312 740 1376 772
+rect 1408 740 1440 772
 rect 0 726 1440 740
 << psubdiffcont >>
-rect 14 -16 1426 16
+rect 32 -16 64 16
+rect 128 -16 160 16
+rect 224 -16 256 16
+rect 320 -16 352 16
+rect 416 -16 448 16
+rect 512 -16 544 16
+rect 608 -16 640 16
+rect 704 -16 736 16
+rect 800 -16 832 16
+rect 896 -16 928 16
+rect 992 -16 1024 16
+rect 1088 -16 1120 16
+rect 1184 -16 1216 16
+rect 1280 -16 1312 16
+rect 1376 -16 1408 16
 << nsubdiffcont >>
-rect 14 740 1426 772
+rect 32 740 64 772
+rect 128 740 160 772
+rect 224 740 256 772
+rect 320 740 352 772
+rect 416 740 448 772
+rect 512 740 544 772
+rect 608 740 640 772
+rect 704 740 736 772
+rect 800 740 832 772
+rect 896 740 928 772
+rect 992 740 1024 772
+rect 1088 740 1120 772
+rect 1184 740 1216 772
+rect 1280 740 1312 772
+rect 1376 740 1408 772
 << poly >>
 rect 92 660 118 696
 rect 484 686 820 712
@@ -270,8 +318,22 @@ rect 1192 366 1224 398
 rect 214 90 246 122
 << metal1 >>
 rect 0 772 1440 800
-rect 0 740 14 772
-rect 1426 740 1440 772
+rect 0 740 32 772
+rect 64 740 128 772
+rect 160 740 224 772
+rect 256 740 320 772
+rect 352 740 416 772
+rect 448 740 512 772
+rect 544 740 608 772
+rect 640 740 704 772
+rect 736 740 800 772
+rect 832 740 896 772
+rect 928 740 992 772
+rect 1024 740 1088 772
+rect 1120 740 1184 772
+rect 1216 740 1280 772
+rect 1312 740 1376 772
+rect 1408 740 1440 772
 rect 0 712 1440 740
 rect 24 646 84 656
 rect 24 450 38 646
@@ -342,8 +404,22 @@ rect 1260 100 1320 110
 rect 1362 230 1394 240
 rect 1362 44 1394 110
 rect 0 16 1440 44
-rect 0 -16 14 16
-rect 1426 -16 1440 16
+rect 0 -16 32 16
+rect 64 -16 128 16
+rect 160 -16 224 16
+rect 256 -16 320 16
+rect 352 -16 416 16
+rect 448 -16 512 16
+rect 544 -16 608 16
+rect 640 -16 704 16
+rect 736 -16 800 16
+rect 832 -16 896 16
+rect 928 -16 992 16
+rect 1024 -16 1088 16
+rect 1120 -16 1184 16
+rect 1216 -16 1280 16
+rect 1312 -16 1376 16
+rect 1408 -16 1440 16
 rect 0 -44 1440 -16
 << labels >>
 flabel metal1 0 -44 1440 44 0 FreeSans 160 0 0 0 VSS
