@@ -50,6 +50,13 @@ def check(gds, lef, name, tpl):
     for k in ("ptap", "ntap"):
         if m.get(k + "_conts", [0])[0] < 1:
             bad.append("no Cont in the %s strip" % k)
+    # tap cuts on the kit's grid: the rails are shared with the row above or
+    # below, whose cells put their cuts there too (they must coincide or keep
+    # Cnt.b apart, and only the grid guarantees it beside any kit cell)
+    pitch, offset = float(t["tap_cont_pitch"][0]), float(t["tap_cont_offset"][0])
+    off = [x for x in m.get("tap_cont_x", []) if abs((x - offset) / pitch - round((x - offset) / pitch)) > EPS / pitch]
+    if off:
+        bad.append("tap Cont centres off the %g + k*%g grid at x %s" % (offset, pitch, "/".join("%g" % x for x in off[:4])))
 
     # LEF: the MACRO of this cell, picked out of a file that may hold many
     mac = lef_blocks(lef, "MACRO").get(name)

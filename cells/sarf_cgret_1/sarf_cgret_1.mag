@@ -131,18 +131,66 @@ rect 1052 490 1084 620
 rect 1164 450 1196 646
 << psubdiff >>
 rect 0 16 1248 30
-rect 0 -16 14 16
-rect 1234 -16 1248 16
+rect 0 -16 32 16
+rect 64 -16 128 16
+rect 160 -16 224 16
+rect 256 -16 320 16
+rect 352 -16 416 16
+rect 448 -16 512 16
+rect 544 -16 608 16
+rect 640 -16 704 16
+rect 736 -16 800 16
+rect 832 -16 896 16
+rect 928 -16 992 16
+rect 1024 -16 1088 16
+rect 1120 -16 1184 16
+rect 1216 -16 1248 16
 rect 0 -30 1248 -16
 << nsubdiff >>
 rect 0 772 1248 786
-rect 0 740 14 772
-rect 1234 740 1248 772
+rect 0 740 32 772
+rect 64 740 128 772
+rect 160 740 224 772
+rect 256 740 320 772
+rect 352 740 416 772
+rect 448 740 512 772
+rect 544 740 608 772
+rect 640 740 704 772
+rect 736 740 800 772
+rect 832 740 896 772
+rect 928 740 992 772
+rect 1024 740 1088 772
+rect 1120 740 1184 772
+rect 1216 740 1248 772
 rect 0 726 1248 740
 << psubdiffcont >>
-rect 14 -16 1234 16
+rect 32 -16 64 16
+rect 128 -16 160 16
+rect 224 -16 256 16
+rect 320 -16 352 16
+rect 416 -16 448 16
+rect 512 -16 544 16
+rect 608 -16 640 16
+rect 704 -16 736 16
+rect 800 -16 832 16
+rect 896 -16 928 16
+rect 992 -16 1024 16
+rect 1088 -16 1120 16
+rect 1184 -16 1216 16
 << nsubdiffcont >>
-rect 14 740 1234 772
+rect 32 740 64 772
+rect 128 740 160 772
+rect 224 740 256 772
+rect 320 740 352 772
+rect 416 740 448 772
+rect 512 740 544 772
+rect 608 740 640 772
+rect 704 740 736 772
+rect 800 740 832 772
+rect 896 740 928 772
+rect 992 740 1024 772
+rect 1088 740 1120 772
+rect 1184 740 1216 772
 << poly >>
 rect 92 660 118 696
 rect 388 686 724 712
@@ -222,8 +270,20 @@ rect 678 270 710 302
 rect 1096 366 1128 398
 << metal1 >>
 rect 0 772 1248 800
-rect 0 740 14 772
-rect 1234 740 1248 772
+rect 0 740 32 772
+rect 64 740 128 772
+rect 160 740 224 772
+rect 256 740 320 772
+rect 352 740 416 772
+rect 448 740 512 772
+rect 544 740 608 772
+rect 640 740 704 772
+rect 736 740 800 772
+rect 832 740 896 772
+rect 928 740 992 772
+rect 1024 740 1088 772
+rect 1120 740 1184 772
+rect 1216 740 1248 772
 rect 0 712 1248 740
 rect 24 646 84 656
 rect 24 450 38 646
@@ -285,8 +345,20 @@ rect 1052 44 1084 156
 rect 1196 110 1224 230
 rect 1164 100 1224 110
 rect 0 16 1248 44
-rect 0 -16 14 16
-rect 1234 -16 1248 16
+rect 0 -16 32 16
+rect 64 -16 128 16
+rect 160 -16 224 16
+rect 256 -16 320 16
+rect 352 -16 416 16
+rect 448 -16 512 16
+rect 544 -16 608 16
+rect 640 -16 704 16
+rect 736 -16 800 16
+rect 832 -16 896 16
+rect 928 -16 992 16
+rect 1024 -16 1088 16
+rect 1120 -16 1184 16
+rect 1216 -16 1248 16
 rect 0 -44 1248 -16
 << labels >>
 flabel metal1 0 -44 1248 44 0 FreeSans 160 0 0 0 VSS

@@ -46,15 +46,31 @@ rect 25 225 41 323
 rect 76 228 92 323
 rect 140 273 156 323
 << psubdiff >>
-rect 0 -15 7 15
-rect 185 -15 192 15
+rect 0 8 192 15
+rect 0 -8 16 8
+rect 32 -8 64 8
+rect 80 -8 112 8
+rect 128 -8 160 8
+rect 176 -8 192 8
+rect 0 -15 192 -8
 << nsubdiff >>
-rect 0 363 7 393
-rect 185 363 192 393
+rect 0 386 192 393
+rect 0 370 16 386
+rect 32 370 64 386
+rect 80 370 112 386
+rect 128 370 160 386
+rect 176 370 192 386
+rect 0 363 192 370
 << psubdiffcont >>
-rect 7 -15 185 15
+rect 16 -8 32 8
+rect 64 -8 80 8
+rect 112 -8 128 8
+rect 160 -8 176 8
 << nsubdiffcont >>
-rect 7 363 185 393
+rect 16 370 32 386
+rect 64 370 80 386
+rect 112 370 128 386
+rect 160 370 176 386
 << poly >>
 rect 52 330 65 348
 rect 116 330 129 348
@@ -76,10 +92,13 @@ rect 52 30 65 48
 rect 103 180 119 196
 rect 59 136 75 152
 << metal1 >>
-rect 0 393 192 400
-rect 0 363 7 393
-rect 185 363 192 393
-rect 0 356 192 363
+rect 0 386 192 400
+rect 0 370 16 386
+rect 32 370 64 386
+rect 80 370 112 386
+rect 128 370 160 386
+rect 176 370 192 386
+rect 0 356 192 370
 rect 11 323 41 328
 rect 11 225 25 323
 rect 11 115 41 225
@@ -99,10 +118,13 @@ rect 11 50 41 55
 rect 76 105 92 110
 rect 140 82 156 87
 rect 76 22 92 55
-rect 0 15 192 22
-rect 0 -15 7 15
-rect 185 -15 192 15
-rect 0 -22 192 -15
+rect 0 8 192 22
+rect 0 -8 16 8
+rect 32 -8 64 8
+rect 80 -8 112 8
+rect 128 -8 160 8
+rect 176 -8 192 8
+rect 0 -22 192 -8
 << labels >>
 flabel metal1 0 -22 192 22 0 FreeSans 80 0 0 0 VSS
 port 1 nsew ground bidirectional abutment

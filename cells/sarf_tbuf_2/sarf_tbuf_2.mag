@@ -113,15 +113,55 @@ rect 342 230 358 299
 rect 393 223 409 321
 rect 444 230 460 321
 << psubdiff >>
-rect 0 -15 7 15
-rect 473 -15 480 15
+rect 0 8 480 15
+rect 0 -8 16 8
+rect 32 -8 64 8
+rect 80 -8 112 8
+rect 128 -8 160 8
+rect 176 -8 208 8
+rect 224 -8 256 8
+rect 272 -8 304 8
+rect 320 -8 352 8
+rect 368 -8 400 8
+rect 416 -8 448 8
+rect 464 -8 480 8
+rect 0 -15 480 -8
 << nsubdiff >>
-rect 0 363 7 393
-rect 473 363 480 393
+rect 0 386 480 393
+rect 0 370 16 386
+rect 32 370 64 386
+rect 80 370 112 386
+rect 128 370 160 386
+rect 176 370 208 386
+rect 224 370 256 386
+rect 272 370 304 386
+rect 320 370 352 386
+rect 368 370 400 386
+rect 416 370 448 386
+rect 464 370 480 386
+rect 0 363 480 370
 << psubdiffcont >>
-rect 7 -15 473 15
+rect 16 -8 32 8
+rect 64 -8 80 8
+rect 112 -8 128 8
+rect 160 -8 176 8
+rect 208 -8 224 8
+rect 256 -8 272 8
+rect 304 -8 320 8
+rect 352 -8 368 8
+rect 400 -8 416 8
+rect 448 -8 464 8
 << nsubdiffcont >>
-rect 7 363 473 393
+rect 16 370 32 386
+rect 64 370 80 386
+rect 112 370 128 386
+rect 160 370 176 386
+rect 208 370 224 386
+rect 256 370 272 386
+rect 304 370 320 386
+rect 352 370 368 386
+rect 400 370 416 386
+rect 448 370 464 386
 << poly >>
 rect 45 343 331 356
 rect 45 306 58 343
@@ -180,10 +220,19 @@ rect 359 186 375 202
 rect 325 138 341 154
 rect 78 45 94 61
 << metal1 >>
-rect 0 393 480 400
-rect 0 363 7 393
-rect 473 363 480 393
-rect 0 356 480 363
+rect 0 386 480 400
+rect 0 370 16 386
+rect 32 370 64 386
+rect 80 370 112 386
+rect 128 370 160 386
+rect 176 370 208 386
+rect 224 370 256 386
+rect 272 370 304 386
+rect 320 370 352 386
+rect 368 370 400 386
+rect 416 370 448 386
+rect 464 370 480 386
+rect 0 356 480 370
 rect 18 299 34 304
 rect 138 299 154 356
 rect 138 225 154 230
@@ -234,10 +283,19 @@ rect 409 55 423 115
 rect 393 50 423 55
 rect 444 110 460 115
 rect 444 22 460 55
-rect 0 15 480 22
-rect 0 -15 7 15
-rect 473 -15 480 15
-rect 0 -22 480 -15
+rect 0 8 480 22
+rect 0 -8 16 8
+rect 32 -8 64 8
+rect 80 -8 112 8
+rect 128 -8 160 8
+rect 176 -8 208 8
+rect 224 -8 256 8
+rect 272 -8 304 8
+rect 320 -8 352 8
+rect 368 -8 400 8
+rect 416 -8 448 8
+rect 464 -8 480 8
+rect 0 -22 480 -8
 << labels >>
 flabel metal1 0 -22 480 22 0 FreeSans 80 0 0 0 VSS
 port 1 nsew ground bidirectional abutment

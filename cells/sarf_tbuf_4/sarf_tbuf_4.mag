@@ -137,15 +137,67 @@ rect 444 230 460 321
 rect 495 223 511 321
 rect 546 230 562 321
 << psubdiff >>
-rect 0 -15 7 15
-rect 617 -15 624 15
+rect 0 8 624 15
+rect 0 -8 16 8
+rect 32 -8 64 8
+rect 80 -8 112 8
+rect 128 -8 160 8
+rect 176 -8 208 8
+rect 224 -8 256 8
+rect 272 -8 304 8
+rect 320 -8 352 8
+rect 368 -8 400 8
+rect 416 -8 448 8
+rect 464 -8 496 8
+rect 512 -8 544 8
+rect 560 -8 592 8
+rect 608 -8 624 8
+rect 0 -15 624 -8
 << nsubdiff >>
-rect 0 363 7 393
-rect 617 363 624 393
+rect 0 386 624 393
+rect 0 370 16 386
+rect 32 370 64 386
+rect 80 370 112 386
+rect 128 370 160 386
+rect 176 370 208 386
+rect 224 370 256 386
+rect 272 370 304 386
+rect 320 370 352 386
+rect 368 370 400 386
+rect 416 370 448 386
+rect 464 370 496 386
+rect 512 370 544 386
+rect 560 370 592 386
+rect 608 370 624 386
+rect 0 363 624 370
 << psubdiffcont >>
-rect 7 -15 617 15
+rect 16 -8 32 8
+rect 64 -8 80 8
+rect 112 -8 128 8
+rect 160 -8 176 8
+rect 208 -8 224 8
+rect 256 -8 272 8
+rect 304 -8 320 8
+rect 352 -8 368 8
+rect 400 -8 416 8
+rect 448 -8 464 8
+rect 496 -8 512 8
+rect 544 -8 560 8
+rect 592 -8 608 8
 << nsubdiffcont >>
-rect 7 363 617 393
+rect 16 370 32 386
+rect 64 370 80 386
+rect 112 370 128 386
+rect 160 370 176 386
+rect 208 370 224 386
+rect 256 370 272 386
+rect 304 370 320 386
+rect 352 370 368 386
+rect 400 370 416 386
+rect 448 370 464 386
+rect 496 370 512 386
+rect 544 370 560 386
+rect 592 370 608 386
 << poly >>
 rect 45 343 331 356
 rect 45 306 58 343
@@ -212,10 +264,22 @@ rect 359 186 375 202
 rect 325 138 341 154
 rect 78 45 94 61
 << metal1 >>
-rect 0 393 624 400
-rect 0 363 7 393
-rect 617 363 624 393
-rect 0 356 624 363
+rect 0 386 624 400
+rect 0 370 16 386
+rect 32 370 64 386
+rect 80 370 112 386
+rect 128 370 160 386
+rect 176 370 208 386
+rect 224 370 256 386
+rect 272 370 304 386
+rect 320 370 352 386
+rect 368 370 400 386
+rect 416 370 448 386
+rect 464 370 496 386
+rect 512 370 544 386
+rect 560 370 592 386
+rect 608 370 624 386
+rect 0 356 624 370
 rect 18 299 34 304
 rect 138 299 154 356
 rect 138 225 154 230
@@ -278,10 +342,22 @@ rect 511 55 525 115
 rect 495 50 525 55
 rect 546 110 562 115
 rect 546 22 562 55
-rect 0 15 624 22
-rect 0 -15 7 15
-rect 617 -15 624 15
-rect 0 -22 624 -15
+rect 0 8 624 22
+rect 0 -8 16 8
+rect 32 -8 64 8
+rect 80 -8 112 8
+rect 128 -8 160 8
+rect 176 -8 208 8
+rect 224 -8 256 8
+rect 272 -8 304 8
+rect 320 -8 352 8
+rect 368 -8 400 8
+rect 416 -8 448 8
+rect 464 -8 496 8
+rect 512 -8 544 8
+rect 560 -8 592 8
+rect 608 -8 624 8
+rect 0 -22 624 -8
 << labels >>
 flabel metal1 0 -22 624 22 0 FreeSans 80 0 0 0 VSS
 port 1 nsew ground bidirectional abutment

@@ -85,15 +85,47 @@ rect 248 271 264 323
 rect 299 271 315 323
 rect 350 225 366 323
 << psubdiff >>
-rect 0 -15 7 15
-rect 377 -15 384 15
+rect 0 8 384 15
+rect 0 -8 16 8
+rect 32 -8 64 8
+rect 80 -8 112 8
+rect 128 -8 160 8
+rect 176 -8 208 8
+rect 224 -8 256 8
+rect 272 -8 304 8
+rect 320 -8 352 8
+rect 368 -8 384 8
+rect 0 -15 384 -8
 << nsubdiff >>
-rect 0 363 7 393
-rect 377 363 384 393
+rect 0 386 384 393
+rect 0 370 16 386
+rect 32 370 64 386
+rect 80 370 112 386
+rect 128 370 160 386
+rect 176 370 208 386
+rect 224 370 256 386
+rect 272 370 304 386
+rect 320 370 352 386
+rect 368 370 384 386
+rect 0 363 384 370
 << psubdiffcont >>
-rect 7 -15 377 15
+rect 16 -8 32 8
+rect 64 -8 80 8
+rect 112 -8 128 8
+rect 160 -8 176 8
+rect 208 -8 224 8
+rect 256 -8 272 8
+rect 304 -8 320 8
+rect 352 -8 368 8
 << nsubdiffcont >>
-rect 7 363 377 393
+rect 16 370 32 386
+rect 64 370 80 386
+rect 112 370 128 386
+rect 160 370 176 386
+rect 208 370 224 386
+rect 256 370 272 386
+rect 304 370 320 386
+rect 352 370 368 386
 << poly >>
 rect 45 330 58 348
 rect 140 330 153 348
@@ -142,10 +174,17 @@ rect 83 104 99 120
 rect 155 104 171 120
 rect 313 137 329 153
 << metal1 >>
-rect 0 393 384 400
-rect 0 363 7 393
-rect 377 363 384 393
-rect 0 356 384 363
+rect 0 386 384 400
+rect 0 370 16 386
+rect 32 370 64 386
+rect 80 370 112 386
+rect 128 370 160 386
+rect 176 370 208 386
+rect 224 370 256 386
+rect 272 370 304 386
+rect 320 370 352 386
+rect 368 370 384 386
+rect 0 356 384 370
 rect 11 323 41 328
 rect 11 271 18 323
 rect 34 271 41 323
@@ -193,10 +232,17 @@ rect 299 22 315 55
 rect 347 55 350 115
 rect 366 55 375 115
 rect 347 50 375 55
-rect 0 15 384 22
-rect 0 -15 7 15
-rect 377 -15 384 15
-rect 0 -22 384 -15
+rect 0 8 384 22
+rect 0 -8 16 8
+rect 32 -8 64 8
+rect 80 -8 112 8
+rect 128 -8 160 8
+rect 176 -8 208 8
+rect 224 -8 256 8
+rect 272 -8 304 8
+rect 320 -8 352 8
+rect 368 -8 384 8
+rect 0 -22 384 -8
 << labels >>
 flabel metal1 11 50 41 328 0 FreeSans 80 0 0 0 A0
 port 1 nsew signal input

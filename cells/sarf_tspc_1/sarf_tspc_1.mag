@@ -84,10 +84,56 @@ rect 468 538 500 646
 rect 570 450 602 646
 rect 746 450 778 646
 rect 850 450 882 646
+<< psubdiff >>
+rect 0 16 960 30
+rect 0 -16 32 16
+rect 64 -16 128 16
+rect 160 -16 224 16
+rect 256 -16 320 16
+rect 352 -16 416 16
+rect 448 -16 512 16
+rect 544 -16 608 16
+rect 640 -16 704 16
+rect 736 -16 800 16
+rect 832 -16 896 16
+rect 928 -16 960 16
+rect 0 -30 960 -16
+<< nsubdiff >>
+rect 0 772 960 786
+rect 0 740 32 772
+rect 64 740 128 772
+rect 160 740 224 772
+rect 256 740 320 772
+rect 352 740 416 772
+rect 448 740 512 772
+rect 544 740 608 772
+rect 640 740 704 772
+rect 736 740 800 772
+rect 832 740 896 772
+rect 928 740 960 772
+rect 0 726 960 740
 << psubdiffcont >>
-rect 0 -30 960 30
+rect 32 -16 64 16
+rect 128 -16 160 16
+rect 224 -16 256 16
+rect 320 -16 352 16
+rect 416 -16 448 16
+rect 512 -16 544 16
+rect 608 -16 640 16
+rect 704 -16 736 16
+rect 800 -16 832 16
+rect 896 -16 928 16
 << nsubdiffcont >>
-rect 0 726 960 786
+rect 32 740 64 772
+rect 128 740 160 772
+rect 224 740 256 772
+rect 320 740 352 772
+rect 416 740 448 772
+rect 512 740 544 772
+rect 608 740 640 772
+rect 704 740 736 772
+rect 800 740 832 772
+rect 896 740 928 772
 << poly >>
 rect 211 660 237 696
 rect 315 660 341 696
@@ -142,8 +188,19 @@ rect 312 352 344 384
 rect 396 244 428 276
 rect 774 324 806 356
 << metal1 >>
-rect 0 786 960 800
-rect 0 712 960 726
+rect 0 772 960 800
+rect 0 740 32 772
+rect 64 740 128 772
+rect 160 740 224 772
+rect 256 740 320 772
+rect 352 740 416 772
+rect 448 740 512 772
+rect 544 740 608 772
+rect 640 740 704 772
+rect 736 740 800 772
+rect 832 740 896 772
+rect 928 740 960 772
+rect 0 712 960 740
 rect 124 646 156 656
 rect 124 276 156 538
 rect 364 646 396 712
@@ -181,8 +238,19 @@ rect 746 230 778 240
 rect 746 44 778 110
 rect 850 230 882 450
 rect 850 100 882 110
-rect 0 30 960 44
-rect 0 -44 960 -30
+rect 0 16 960 44
+rect 0 -16 32 16
+rect 64 -16 128 16
+rect 160 -16 224 16
+rect 256 -16 320 16
+rect 352 -16 416 16
+rect 448 -16 512 16
+rect 544 -16 608 16
+rect 640 -16 704 16
+rect 736 -16 800 16
+rect 832 -16 896 16
+rect 928 -16 960 16
+rect 0 -44 960 -16
 << labels >>
 flabel metal1 194 312 254 424 0 FreeSans 160 0 0 0 D
 port 1 nsew signal input

@@ -149,18 +149,70 @@ rect 1175 526 1207 646
 rect 1277 450 1309 646
 << psubdiff >>
 rect 0 16 1344 30
-rect 0 -16 14 16
-rect 1330 -16 1344 16
+rect 0 -16 32 16
+rect 64 -16 128 16
+rect 160 -16 224 16
+rect 256 -16 320 16
+rect 352 -16 416 16
+rect 448 -16 512 16
+rect 544 -16 608 16
+rect 640 -16 704 16
+rect 736 -16 800 16
+rect 832 -16 896 16
+rect 928 -16 992 16
+rect 1024 -16 1088 16
+rect 1120 -16 1184 16
+rect 1216 -16 1280 16
+rect 1312 -16 1344 16
 rect 0 -30 1344 -16
 << nsubdiff >>
 rect 0 772 1344 786
-rect 0 740 14 772
-rect 1330 740 1344 772
+rect 0 740 32 772
+rect 64 740 128 772
+rect 160 740 224 772
+rect 256 740 320 772
+rect 352 740 416 772
+rect 448 740 512 772
+rect 544 740 608 772
+rect 640 740 704 772
+rect 736 740 800 772
+rect 832 740 896 772
+rect 928 740 992 772
+rect 1024 740 1088 772
+rect 1120 740 1184 772
+rect 1216 740 1280 772
+rect 1312 740 1344 772
 rect 0 726 1344 740
 << psubdiffcont >>
-rect 14 -16 1330 16
+rect 32 -16 64 16
+rect 128 -16 160 16
+rect 224 -16 256 16
+rect 320 -16 352 16
+rect 416 -16 448 16
+rect 512 -16 544 16
+rect 608 -16 640 16
+rect 704 -16 736 16
+rect 800 -16 832 16
+rect 896 -16 928 16
+rect 992 -16 1024 16
+rect 1088 -16 1120 16
+rect 1184 -16 1216 16
+rect 1280 -16 1312 16
 << nsubdiffcont >>
-rect 14 740 1330 772
+rect 32 740 64 772
+rect 128 740 160 772
+rect 224 740 256 772
+rect 320 740 352 772
+rect 416 740 448 772
+rect 512 740 544 772
+rect 608 740 640 772
+rect 704 740 736 772
+rect 800 740 832 772
+rect 896 740 928 772
+rect 992 740 1024 772
+rect 1088 740 1120 772
+rect 1184 740 1216 772
+rect 1280 740 1312 772
 << poly >>
 rect 89 660 115 696
 rect 151 660 177 696
@@ -265,8 +317,21 @@ rect 723 272 755 304
 rect 827 272 859 304
 << metal1 >>
 rect 0 772 1344 800
-rect 0 740 14 772
-rect 1330 740 1344 772
+rect 0 740 32 772
+rect 64 740 128 772
+rect 160 740 224 772
+rect 256 740 320 772
+rect 352 740 416 772
+rect 448 740 512 772
+rect 544 740 608 772
+rect 640 740 704 772
+rect 736 740 800 772
+rect 832 740 896 772
+rect 928 740 992 772
+rect 1024 740 1088 772
+rect 1120 740 1184 772
+rect 1216 740 1280 772
+rect 1312 740 1344 772
 rect 0 712 1344 740
 rect 35 646 67 656
 rect 35 304 67 526
@@ -347,8 +412,21 @@ rect 1251 110 1277 230
 rect 1309 110 1311 230
 rect 1251 100 1311 110
 rect 0 16 1344 44
-rect 0 -16 14 16
-rect 1330 -16 1344 16
+rect 0 -16 32 16
+rect 64 -16 128 16
+rect 160 -16 224 16
+rect 256 -16 320 16
+rect 352 -16 416 16
+rect 448 -16 512 16
+rect 544 -16 608 16
+rect 640 -16 704 16
+rect 736 -16 800 16
+rect 832 -16 896 16
+rect 928 -16 992 16
+rect 1024 -16 1088 16
+rect 1120 -16 1184 16
+rect 1216 -16 1280 16
+rect 1312 -16 1344 16
 rect 0 -44 1344 -16
 << via1 >>
 rect 967 646 1007 650
