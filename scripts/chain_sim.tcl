@@ -2,9 +2,13 @@
 # ideal_supply.tcl): shift chains measured through their ports.
 #   tclsh scripts/chain_sim.tcl <netlist> <subckt> <corner> <work dir> <label> rate <clk> <si> <tap> <stages> <port=value ...>
 #     the highest clock frequency at which a 16-bit pseudo-random pattern
-#     (PRBS7) goes from si through <stages> flops to tap with no bit lost:
-#     each bit is sampled at tap 10 ps before the clock edge after the one
-#     that should bring it there.  Rounds of runs side by side: 0.25 to 4 GHz
+#     (PRBS7) goes from si through <stages> flops to tap with no bit lost.
+#     A first run at 100 MHz measures d, the longest delay from the clock
+#     port's rising edge to the tap (clock tree, clock to Q, the tap's own
+#     wire and buffer); each bit is then sampled at tap T/2 after it should
+#     have arrived (d after the edge that brings it), the middle of its
+#     slot, so that the tap's own delay does not count against the clock
+#     period: only a bit lost or repeated inside the segment fails.  Rounds of runs side by side: 0.25 to 4 GHz
 #     by octaves, then four frequencies evenly (geometric) inside the bracket,
 #     twice: 1.8 % resolution.  The lowest failing frequency is reported with
 #     it (the search's own negative control: a rate that loses bits must be
@@ -14,14 +18,17 @@
 #     that ends at tap, drops gate (the clock gate parks GCLK low and asserts
 #     RETB on the whole chain), parks the input clock for <hold cycles>
 #     nominal cycles, raises gate, shifts the pattern out through tap and
-#     compares every bit.  -running (negative control): the gate is never
-#     dropped and the clock runs on for 32 cycles; the pattern must not
-#     come out intact.
+#     compares every bit.  Negative controls (the pattern must not come out
+#     intact): -noretb, the input clock parked for the same hold with the
+#     gate left up (GCLK parked low by the clock itself, RETB high: the
+#     flops' retention loops off, their state dynamic); -running, the gate
+#     never dropped and the clock running on for 32 cycles.
 # Ports not named are outputs, each loaded with 20 fF; named ports are held
 # at the given level (0 or 1).
 source [file join [file dirname [info script]] common.tcl]
 set running [expr {[lindex $argv end] eq "-running"}]
-if {$running} { set argv [lrange $argv 0 end-1] }
+set noretb [expr {[lindex $argv end] eq "-noretb"}]
+if {$running || $noretb} { set argv [lrange $argv 0 end-1] }
 set rest [lassign $argv netlist top cornername work label mode]
 set label "$label $cornername"
 set kit [kit_root chain]
@@ -57,7 +64,7 @@ proc pwl {changes e} {
     return "PWL($s)"
 }
 # One deck: sources (port -> PWL or level), samples {name port time want}.
-proc deck {name sources samples tend {tmax {}}} {
+proc deck {name sources samples tend {tmax {}} {meas {}}} {
     global netlist top section temp vdd ports work label
     set deck "* $label $name\n.lib cornerMOSlv.lib $section\n.include [file normalize $netlist]\n.temp $temp\n"
     # powered up from 0 V (uic, no operating point to find); static inputs
@@ -69,6 +76,7 @@ proc deck {name sources samples tend {tmax {}}} {
     }
     append deck "X1 $ports $top\n.tran 10p $tend[expr {$tmax ne "" ? " 0 $tmax" : ""}] uic\n"
     foreach s $samples { lassign $s n p t; append deck ".meas tran $n FIND v($p) AT=$t\n" }
+    foreach m $meas { append deck ".meas tran $m\n" }
     append deck ".end\n"
     set fh [open $work/$name.spice w]; puts -nonewline $fh $deck; close $fh
     return [list $name $samples]
@@ -118,8 +126,29 @@ if {$mode eq "rate"} {
     set nbits 16
     set bits [prbs7 $nbits]
     set tried {}
+    # d: every tap crossing of a 100 MHz run, less the clock edge before it
+    proc delay_deck {f} {
+        global clk si tap stages nbits bits statics vdd
+        set T [expr {1.0 / $f}]
+        set e 50e-12
+        set t0 1e-9
+        set ncyc [expr {$nbits + $stages + 1}]
+        set cks {{0 0}}
+        for {set k 0} {$k < $ncyc} {incr k} { lappend cks [list [expr {$t0 + $k*$T}] 1] [list [expr {$t0 + ($k+0.5)*$T}] 0] }
+        set ds [list [list 0 [lindex $bits 0]]]
+        for {set j 1} {$j < $nbits} {incr j} { lappend ds [list [expr {$t0 + ($j-0.5)*$T}] [lindex $bits $j]] }
+        set src [statics $statics]
+        dict set src $clk [pwl $cks $e]
+        dict set src $si [pwl $ds $e]
+        set ncross 0
+        for {set j 1} {$j < $nbits} {incr j} { if {[lindex $bits $j] != [lindex $bits $j-1]} { incr ncross } }
+        if {[lindex $bits 0]} { incr ncross }
+        set meas {}
+        for {set c 1} {$c <= $ncross} {incr c} { lappend meas "x$c WHEN v($tap)=[expr {$vdd/2}] CROSS=$c" }
+        return [list [deck delay_100MHz $src {} [expr {$t0 + $ncyc*$T}] [expr {$T/50}] $meas] $T $t0 $ncross]
+    }
     proc rate_deck {f} {
-        global clk si tap stages nbits bits statics
+        global clk si tap stages nbits bits statics d
         set T [expr {1.0 / $f}]
         set e [expr {min(50e-12, $T / 10)}]
         set t0 1e-9
@@ -133,7 +162,7 @@ if {$mode eq "rate"} {
         dict set src $si [pwl $ds $e]
         set samples {}
         for {set j 0} {$j < $nbits} {incr j} {
-            lappend samples [list b$j $tap [expr {$t0 + ($j + $stages)*$T - 10e-12}] [lindex $bits $j]]
+            lappend samples [list b$j $tap [expr {$t0 + ($j + $stages - 1)*$T + $d + $T/2}] [lindex $bits $j]]
         }
         return [deck [format "rate_%.0fMHz" [expr {$f/1e6}]] $src $samples [expr {$t0 + $ncyc*$T}] [expr {$T/20}]]
     }
@@ -154,6 +183,17 @@ if {$mode eq "rate"} {
         foreach f $fs ok $oks { if {$ok && $f > $lo && $f < $hi} { set lo $f } }
         return [list $lo $hi]
     }
+    lassign [delay_deck 100e6] dd T0 t00 ncross
+    set here [pwd]; cd $work
+    catch {exec ngspice -b delay_100MHz.spice > delay_100MHz.log 2>@1}
+    cd $here
+    set fh [open $work/delay_100MHz.log]; set log [read $fh]; close $fh
+    set d 0
+    for {set c 1} {$c <= $ncross} {incr c} {
+        if {![regexp -line -nocase "^x$c\\s*=\\s*(\[-+0-9.eE\]+)" $log -> tx]} { verdict chain $label 0 "100 MHz run: the tap makes fewer than $ncross transitions (see $work/delay_100MHz.log)" }
+        set dc [expr {$tx - ($t00 + floor(($tx - $t00) / $T0) * $T0)}]
+        if {$dc > $d} { set d $dc }
+    }
     set fs {0.25e9 0.5e9 1e9 2e9 4e9}
     lassign [bracket $fs [round $fs] 0 1e99] lo hi
     if {$lo == 0} { verdict chain $label 0 "no clean shift at 250 MHz or above ([join $tried { }])" }
@@ -163,8 +203,8 @@ if {$mode eq "rate"} {
         set fs [lmap i {1 2 3 4} {expr {$lo * pow($step, $i)}}]
         lassign [bracket $fs [round $fs] $lo $hi] lo hi
     }
-    set fh [open $work/figures.txt w]; puts $fh "f_max_hz $lo\nf_fail_hz $hi\ntried $tried"; close $fh
-    verdict chain $label 1 [format "%d-stage segment shifts clean up to %.0f MHz, loses bits at %.0f MHz (%d runs: %s)" $stages [expr {$lo/1e6}] [expr {$hi/1e6}] [llength $tried] [join $tried { }]]
+    set fh [open $work/figures.txt w]; puts $fh "f_max_hz $lo\nf_fail_hz $hi\nd_tap_s $d\ntried $tried"; close $fh
+    verdict chain $label 1 [format "%d-stage segment shifts clean up to %.0f MHz, loses bits at %.0f MHz (clock to tap %.0f ps; %d runs: %s)" $stages [expr {$lo/1e6}] [expr {$hi/1e6}] [expr {$d*1e12}] [llength $tried] [join $tried { }]]
 }
 
 if {$mode eq "retention"} {
@@ -185,7 +225,7 @@ if {$mode eq "retention"} {
     set th0 [expr {$t0 + $stages*$T}]
     set th1 [expr {$th0 + $hold*$T}]
     set gs [list {0 1}]
-    if {!$running} { lappend gs [list [expr {$th0 - 0.25*$T}] 0] [list [expr {$th1 - 0.25*$T}] 1] }
+    if {!$running && !$noretb} { lappend gs [list [expr {$th0 - 0.25*$T}] 0] [list [expr {$th1 - 0.25*$T}] 1] }
     if {$running} {
         # a running clock through the whole window would take hours to
         # simulate; 32 cycles shift the pattern out of place just the same
@@ -203,9 +243,11 @@ if {$mode eq "retention"} {
     dict set src $si [pwl $ds $e]
     dict set src $gate [pwl $gs $e]
     set tend [expr {$th1 + ($stages+1)*$T}]
-    set bad [lindex [simulate [list [deck [expr {$running ? "running" : "retention"}] $src $samples $tend]]] 0]
+    set name [expr {$running ? "running" : $noretb ? "noretb" : "retention"}]
+    set bad [lindex [simulate [list [deck $name $src $samples $tend]]] 0]
     if {[lindex $bad 0] eq "error"} { verdict chain $label 0 [lindex $bad 1] }
-    set what [expr {$running ? "clock left running 32 cycles" : "clock gated $hold cycles at [format %.0f [expr {$fnom/1e6}]] MHz ([format %.1f [expr {$hold*$T*1e6}]] us)"}]
+    set held "$hold cycles at [format %.0f [expr {$fnom/1e6}]] MHz ([format %.1f [expr {$hold*$T*1e6}]] us)"
+    set what [expr {$running ? "clock left running 32 cycles" : $noretb ? "clock parked without the gate (RETB high) $held" : "clock gated $held"}]
     set fh [open $work/figures.txt w]; puts $fh "hold_cycles $hold\nf_nominal_hz $fnom\nbad [llength $bad]"; close $fh
     verdict chain $label [expr {![llength $bad]}] "$stages-bit pattern, $what: [expr {[llength $bad] ? "[llength $bad] bits wrong ([join [lrange $bad 0 3] { }])" : "every bit intact"}]"
 }

@@ -49,6 +49,36 @@ ext2spice -o ${cell}_pex.spice
 # Pins are the Metal1 label rectangles; the rest of each net is obstruction.
 lef write $cell.lef -pinonly
 
+# Bent (45-degree) Metal1 as obstruction: the router fractures a LEF POLYGON
+# into nothing it keeps spacing to, and the kit asks 0.22 um (M1.i) rather
+# than 0.18 (M1.b) beside a bent line.  Each Metal1 POLYGON of the OBS is
+# written as its bounding box grown by 0.04 um, so that the router's 0.18 um
+# from it is 0.22 um from the bent edge (conservative: it may only keep
+# wires farther away than needed).
+proc lef_bent_metal1 {file} {
+    set fh [open $file]; set lines [split [read $fh] \n]; close $fh
+    set out {}; set layer ""; set obs 0; set n 0
+    foreach l $lines {
+        if {[regexp {^\s*OBS\s*$} $l]} { set obs 1 }
+        if {[regexp {^\s*END\s*$} $l]} { set obs 0 }
+        regexp {^\s*LAYER\s+(\S+)\s*;} $l -> layer
+        if {$obs && $layer eq "Metal1" && [regexp {^(\s*)POLYGON\s+(.*?)\s*;\s*$} $l -> ind pts]} {
+            set xs {}; set ys {}
+            foreach {x y} $pts { lappend xs $x; lappend ys $y }
+            set g 0.04
+            lappend out [format "%sRECT %.3f %.3f %.3f %.3f ;" $ind \
+                [expr {[tcl::mathfunc::min {*}$xs] - $g}] [expr {[tcl::mathfunc::min {*}$ys] - $g}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + $g}] [expr {[tcl::mathfunc::max {*}$ys] + $g}]]
+            incr n
+            continue
+        }
+        lappend out $l
+    }
+    set fh [open $file w]; puts -nonewline $fh [join $out \n]; close $fh
+    return $n
+}
+lef_bent_metal1 $cell.lef
+
 foreach f [list $cell.gds ${cell}_lvs.spice ${cell}_pex.spice $cell.lef] {
     if {![file exists $f] || [file size $f] == 0} { fail "$cell: $f was not written" }
 }

@@ -80,13 +80,13 @@ $(foreach k,$(TEST_CORNERS),$(foreach r,$(RINGS),$(eval $(call ring_rules,$(r),$
 $(RR)/negative-ring_osc-stopped.txt: $(ST)/ring_osc/ring_osc_sim.spice scripts/ring_sim.tcl
 	@tclsh scripts/record.tcl $@ tclsh scripts/expect_fail.tcl ring ring_osc/enable-held-low $(RING_SIM) typ_1p20V_25C 16 16 $(ST)/ring_osc/sim-stopped en_tg4:out_tg4 -stopped
 
-# Structure B: the first 8-stage segment of each chain; retention on the SARF
-# chain (the whole chain gated, the first segment's 8 bits checked at tap_s;
-# 10,000 cycles of the block's 200 MHz clock = 50 us).
+# Structure B: the first 8-stage segment of each chain; retention on the whole
+# SARF chain (64 bits loaded, gated, shifted out at so_s; 10,000 cycles of the
+# block's 200 MHz clock = 50 us).
 CHAIN_SIM = tclsh scripts/chain_sim.tcl $(ST)/shift_chain/shift_chain_sim.spice shift_chain_flat
 CHAIN_SARF := clk_s si_s tap_s 8 gate_s=1 clk_k=0 si_k=0 rst_n=0
 CHAIN_KIT := clk_k si_k tap_k 8 rst_n=1 clk_s=0 gate_s=0 si_s=0
-RET_ARGS := clk_s gate_s si_s tap_s 8 200e6 10000 clk_k=0 si_k=0 rst_n=0
+RET_ARGS := clk_s gate_s si_s so_s 64 200e6 10000 clk_k=0 si_k=0 rst_n=0
 $(RR)/shift_chain-sarf-%.txt: $(ST)/shift_chain/shift_chain_sim.spice scripts/chain_sim.tcl
 	@tclsh scripts/record.tcl $@ $(CHAIN_SIM) $* $(ST)/shift_chain/rate-sarf-$* sarf_cfgbit_1 rate $(CHAIN_SARF)
 $(RR)/shift_chain-kit-%.txt: $(ST)/shift_chain/shift_chain_sim.spice scripts/chain_sim.tcl
@@ -95,9 +95,12 @@ $(RR)/shift_chain-retention-%.txt: $(ST)/shift_chain/shift_chain_sim.spice scrip
 	@tclsh scripts/record.tcl $@ $(CHAIN_SIM) $* $(ST)/shift_chain/retention-$* sarf_cfgbit_1 retention $(RET_ARGS)
 $(RR)/negative-shift_chain-running.txt: $(ST)/shift_chain/shift_chain_sim.spice scripts/chain_sim.tcl
 	@tclsh scripts/record.tcl $@ tclsh scripts/expect_fail.tcl chain shift_chain/clock-not-gated $(CHAIN_SIM) typ_1p20V_25C $(ST)/shift_chain/retention-running sarf_cfgbit_1 retention $(RET_ARGS) -running
+$(RR)/negative-shift_chain-noretb-%.txt: $(ST)/shift_chain/shift_chain_sim.spice scripts/chain_sim.tcl
+	@tclsh scripts/record.tcl $@ tclsh scripts/expect_fail.tcl chain shift_chain/parked-without-RETB $(CHAIN_SIM) $* $(ST)/shift_chain/retention-noretb-$* sarf_cfgbit_1 retention $(RET_ARGS) -noretb
 
 REPORT_STRUCT := $(foreach k,$(TEST_CORNERS),$(foreach r,$(RINGS),$(RR)/ring_osc-$(r)-$(k).txt) $(RR)/shift_chain-sarf-$(k).txt $(RR)/shift_chain-kit-$(k).txt $(RR)/shift_chain-retention-$(k).txt) \
-  $(RR)/negative-ring_osc-stopped.txt $(RR)/negative-shift_chain-running.txt
+  $(RR)/negative-ring_osc-stopped.txt $(RR)/negative-shift_chain-running.txt \
+  $(foreach k,$(TEST_CORNERS),$(RR)/negative-shift_chain-noretb-$(k).txt)
 STRUCT_ALL := $(STRUCT_RESULTS) $(foreach s,ring_osc shift_chain,$(foreach c,route drc lvs,$(R)/structures/$(s)-$(c).txt) $(R)/negative/$(s)-lvs-cutpin.txt)
 
 # make structures: every structure routed and checked (not only the CI block)
