@@ -11,7 +11,7 @@ description and the kit's Liberty files; do not edit.
 
 `GCLK = CLK & IQ; RETB = IQ; IQ = GATE while !CLK (latch)`
 
-Area 23.5872 um2.
+Area 25.4016 um2.
 
 ## Pins (typ_1p20V_25C)
 
@@ -19,8 +19,8 @@ Area 23.5872 um2.
 |---|---|---|---|
 | GCLK | output | - | CLK & IQ |
 | RETB | output | - | IQ |
-| CLK | input | 0.007418 |  |
-| GATE | input | 0.002315 |  |
+| CLK | input | 0.007229 |  |
+| GATE | input | 0.002238 |  |
 
 ## Figures per corner
 
@@ -28,16 +28,16 @@ CLK -> GCLK at the third table point (input slew, load) of each corner's tables;
 
 | corner | delay rise (ns) | delay fall (ns) | transition rise/fall (ns) | energy (pJ) | leakage (pW) | setup / hold (ns) |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | 0.2381 | 0.2095 | 0.17 / 0.129 | 0.00977 | 294.6 |  |
-| slow_1p08V_125C | 0.346 | 0.3068 | 0.263 / 0.212 | 0.00773 | 1495 |  |
-| fast_1p32V_m40C | 0.1679 | 0.1477 | 0.111 / 0.0896 | 0.013 | 523 |  |
+| typ_1p20V_25C | 0.2383 | 0.2094 | 0.17 / 0.129 | 0.00977 | 329.3 |  |
+| slow_1p08V_125C | 0.3466 | 0.3067 | 0.263 / 0.211 | 0.00773 | 1664 |  |
+| fast_1p32V_m40C | 0.1679 | 0.1476 | 0.111 / 0.0894 | 0.013 | 584.7 |  |
 
 ## Against sg13g2_slgcp_1 (typ_1p20V_25C)
 
 | figure | sarf_cgret_1 | sg13g2_slgcp_1 | SARF/kit |
 |---|---|---|---|
-| area (um2) | 23.59 | 30.84 | 0.76 |
+| area (um2) | 25.4 | 30.84 | 0.82 |
 | delay CLK->GCLK / CLK->GCLK (ns) | 0.2238 | 0.2284 | 0.98 |
-| input capacitance CLK / CLK (pF) | 0.007418 | 0.004979 | 1.49 |
-| leakage (pW) | 294.6 | 415.6 | 0.71 |
-| energy per transition (pJ) | 0.009768 | 0.007351 | 1.33 |
+| input capacitance CLK / CLK (pF) | 0.007229 | 0.004979 | 1.45 |
+| leakage (pW) | 329.3 | 415.6 | 0.79 |
+| energy per transition (pJ) | 0.009769 | 0.007351 | 1.33 |

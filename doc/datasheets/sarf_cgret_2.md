@@ -11,7 +11,7 @@ description and the kit's Liberty files; do not edit.
 
 `GCLK = CLK & IQ; RETB = IQ; IQ = GATE while !CLK (latch)`
 
-Area 25.4016 um2.
+Area 27.2160 um2.
 
 ## Pins (typ_1p20V_25C)
 
@@ -19,8 +19,8 @@ Area 25.4016 um2.
 |---|---|---|---|
 | GCLK | output | - | CLK & IQ |
 | RETB | output | - | IQ |
-| CLK | input | 0.007416 |  |
-| GATE | input | 0.002314 |  |
+| CLK | input | 0.007231 |  |
+| GATE | input | 0.002239 |  |
 
 ## Figures per corner
 
@@ -28,16 +28,16 @@ CLK -> GCLK at the third table point (input slew, load) of each corner's tables;
 
 | corner | delay rise (ns) | delay fall (ns) | transition rise/fall (ns) | energy (pJ) | leakage (pW) | setup / hold (ns) |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | 0.2117 | 0.1918 | 0.0969 / 0.0754 | 0.0141 | 361.2 |  |
-| slow_1p08V_125C | 0.3001 | 0.2667 | 0.149 / 0.121 | 0.0112 | 1857 |  |
-| fast_1p32V_m40C | 0.1567 | 0.1397 | 0.0655 / 0.0536 | 0.0184 | 651.1 |  |
+| typ_1p20V_25C | 0.212 | 0.1916 | 0.0969 / 0.0752 | 0.0141 | 395.8 |  |
+| slow_1p08V_125C | 0.3009 | 0.2666 | 0.149 / 0.121 | 0.0112 | 2025 |  |
+| fast_1p32V_m40C | 0.1568 | 0.1396 | 0.0655 / 0.0534 | 0.0184 | 712.5 |  |
 
 ## Against sg13g2_slgcp_1 (typ_1p20V_25C)
 
 | figure | sarf_cgret_2 | sg13g2_slgcp_1 | SARF/kit |
 |---|---|---|---|
-| area (um2) | 25.4 | 30.84 | 0.82 |
-| delay CLK->GCLK / CLK->GCLK (ns) | 0.2017 | 0.2284 | 0.88 |
-| input capacitance CLK / CLK (pF) | 0.007416 | 0.004979 | 1.49 |
-| leakage (pW) | 361.2 | 415.6 | 0.87 |
+| area (um2) | 27.22 | 30.84 | 0.88 |
+| delay CLK->GCLK / CLK->GCLK (ns) | 0.2018 | 0.2284 | 0.88 |
+| input capacitance CLK / CLK (pF) | 0.007231 | 0.004979 | 1.45 |
+| leakage (pW) | 395.8 | 415.6 | 0.95 |
 | energy per transition (pJ) | 0.01407 | 0.007351 | 1.91 |

@@ -18,8 +18,8 @@ Area 14.5152 um2.
 | pin | direction | capacitance (pF) | Liberty function |
 |---|---|---|---|
 | X | output | - | (S & A1) | (!S & A0) |
-| A0 | input | 0.001669 |  |
-| A1 | input | 0.002287 |  |
+| A0 | input | 0.00167 |  |
+| A1 | input | 0.002288 |  |
 | S | input | 0.002515 |  |
 | SN | input | 0.002875 |  |
 
@@ -29,16 +29,16 @@ A0 -> X at the third table point (input slew, load) of each corner's tables; ene
 
 | corner | delay rise (ns) | delay fall (ns) | transition rise/fall (ns) | energy (pJ) | leakage (pW) | setup / hold (ns) |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | 0.2649 | 0.2475 | 0.169 / 0.129 | 0.00674 | 92.21 |  |
-| slow_1p08V_125C | 0.3802 | 0.3602 | 0.261 / 0.212 | 0.00534 | 639.2 |  |
-| fast_1p32V_m40C | 0.1855 | 0.1769 | 0.109 / 0.0891 | 0.00882 | 150.6 |  |
+| typ_1p20V_25C | 0.2649 | 0.2474 | 0.169 / 0.129 | 0.00674 | 91.93 |  |
+| slow_1p08V_125C | 0.38 | 0.3601 | 0.26 / 0.212 | 0.00534 | 639 |  |
+| fast_1p32V_m40C | 0.1855 | 0.1768 | 0.109 / 0.089 | 0.00882 | 150.3 |  |
 
 ## Against sg13g2_mux2_1 (typ_1p20V_25C)
 
 | figure | sarf_tgmux2_1 | sg13g2_mux2_1 | SARF/kit |
 |---|---|---|---|
 | area (um2) | 14.52 | 18.14 | 0.80 |
-| delay A0->X / A0->X (ns) | 0.2562 | 0.2598 | 0.99 |
-| input capacitance A0 / A0 (pF) | 0.001669 | 0.002781 | 0.60 |
-| leakage (pW) | 92.21 | 246.3 | 0.37 |
-| energy per transition (pJ) | 0.006736 | 0.008804 | 0.77 |
+| delay A0->X / A0->X (ns) | 0.2561 | 0.2598 | 0.99 |
+| input capacitance A0 / A0 (pF) | 0.00167 | 0.002781 | 0.60 |
+| leakage (pW) | 91.93 | 246.3 | 0.37 |
+| energy per transition (pJ) | 0.006737 | 0.008804 | 0.77 |
