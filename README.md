@@ -67,7 +67,24 @@ vectors_s), a LEF pin moved (lef), the boundary off the site grid
 Liberty file with one delay table halved (resim), one whose related_pin
 names no pin (sta), and a model with a specify line dropped (specify).
 
-Tool note: the XOR uses KLayout's `strmxor` once per kit cell.
+Tool note: the XOR runs KLayout's `strmxor` on every kit cell whose
+Activ/GatPoly/Metal1 extents equal the SARF cell's (`scripts/xor_extents.py`
+lists them; an empty XOR needs equal extents, so no equal cell is missed).
+
+Parasitic netlists are written in a canonical form (`scripts/pex_canon.tcl`):
+Magic numbers sub-nodes and orders elements differently from run to run and
+folder to folder, and ngspice's results follow that order in the fifth digit,
+so without it the Liberty files would never regenerate equal.
+
+## Benches (`benches/`, issue 5)
+
+ngspice on the extracted netlists, each flop clocked by the clock gate as in
+the fabric; see `benches/README.md`. `make test` runs bench 1 (retention with
+RETB, 10,000 cycles), bench 6 (GATE edges at the worst allowed moment) and
+planted fault 1 at typ, slow and fast, with their negative controls;
+`make report` (or `make report-benches` for the benches alone) also runs the
+retention-loss, FO4 and energy benches and writes `reports/retention.md` and
+`reports/energy.md`.
 
 ## Routed structures (`structures/`)
 
