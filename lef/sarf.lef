@@ -236,7 +236,7 @@ MACRO sarf_cgret_1
     ANTENNADIFFAREA 0.632400 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.350 0.500 0.420 0.770 ;
+        RECT 0.120 0.500 0.420 3.280 ;
     END
   END RETB
   OBS
@@ -294,9 +294,7 @@ MACRO sarf_cgret_1
         RECT 1.000 0.220 5.630 0.350 ;
         RECT 6.060 0.300 6.190 0.480 ;
       LAYER Metal1 ;
-        RECT 0.120 0.770 0.420 3.280 ;
         RECT 0.700 2.400 0.860 3.560 ;
-        RECT 0.120 0.500 0.350 0.770 ;
         RECT 0.700 0.220 0.860 1.420 ;
         RECT 1.230 0.660 1.390 2.950 ;
         RECT 1.750 2.350 1.910 3.560 ;
@@ -381,7 +379,7 @@ MACRO sarf_cgret_2
     ANTENNADIFFAREA 0.632400 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.350 0.500 0.420 0.770 ;
+        RECT 0.120 0.500 0.420 3.280 ;
     END
   END RETB
   OBS
@@ -445,9 +443,7 @@ MACRO sarf_cgret_2
         RECT 6.060 0.300 6.190 0.480 ;
         RECT 6.570 0.300 6.700 0.480 ;
       LAYER Metal1 ;
-        RECT 0.120 0.770 0.420 3.280 ;
         RECT 0.700 2.400 0.860 3.560 ;
-        RECT 0.120 0.500 0.350 0.770 ;
         RECT 0.700 0.220 0.860 1.420 ;
         RECT 1.230 0.660 1.390 2.950 ;
         RECT 1.750 2.350 1.910 3.560 ;
