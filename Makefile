@@ -198,11 +198,13 @@ results: $(RESULTS)
 # Every check runs (make -k), then the summary judges them all.  The
 # longest single jobs (one characterization per corner, the routed block)
 # are named first so that, on two cores, they start first and do not end
-# up alone at the end.
+# up alone at the end; the views are built before, since make started
+# whatever was ready while they were built and then never came back to
+# the long jobs until it reached them in the list.
 LONG_FIRST = $(foreach k,$(LIB_CORNERS),$(B)/lib/sarf_$(k).lib) $(R)/structures/every_cell-route.txt
 test: kit
 	@rm -rf $(R); start=$$(date +%s); \
-	$(MAKE) -k $(LONG_FIRST) results; \
+	$(MAKE) -k views; $(MAKE) -k $(LONG_FIRST) results; \
 	tclsh scripts/summary.tcl $(R) $(RESULTS); rc=$$?; \
 	echo "make test: $$(( $$(date +%s) - start )) s wall on $$(nproc) cores"; exit $$rc
 
