@@ -19,9 +19,9 @@ planted fault 1) must FAIL at one corner at least.
 
 | cell | corner | verdict | expected | Q(1) min | Q(0) max | hold us |
 |---|---|---|---|---|---|---|
-| sarf_cfgbit_1 | typ_1p20V_25C | PASS | PASS | 1.191 | 0.005 | 39.1 |
-| sarf_cfgbit_1 | slow_1p08V_125C | PASS | PASS | 1.074 | 0.004 | 60.7 |
-| sarf_cfgbit_1 | fast_1p32V_m40C | PASS | PASS | 1.310 | 0.007 | 26.3 |
+| sarf_cfgbit_1 | typ_1p20V_25C | PASS | PASS | 1.190 | 0.004 | 39.1 |
+| sarf_cfgbit_1 | slow_1p08V_125C | PASS | PASS | 1.073 | 0.004 | 60.7 |
+| sarf_cfgbit_1 | fast_1p32V_m40C | PASS | PASS | 1.309 | 0.008 | 26.3 |
 | sarf_tspc_1 | typ_1p20V_25C | PASS | FAIL (no loop) | 1.195 | 0.003 | 39.1 |
 | sarf_tspc_1 | slow_1p08V_125C | FAIL | FAIL (no loop) | -0.000 | 0.003 | 60.7 |
 | sarf_tspc_1 | fast_1p32V_m40C | PASS | FAIL (no loop) | 1.315 | 0.003 | 26.3 |
@@ -31,9 +31,9 @@ planted fault 1) must FAIL at one corner at least.
 | sarf_tspcretr_1 | typ_1p20V_25C | PASS | PASS | 1.197 | 0.002 | 39.1 |
 | sarf_tspcretr_1 | slow_1p08V_125C | PASS | PASS | 1.078 | 0.001 | 60.7 |
 | sarf_tspcretr_1 | fast_1p32V_m40C | PASS | PASS | 1.317 | 0.002 | 26.3 |
-| sarf_tspcret_1 (planted fault 1) | fast_1p32V_m40C | FAIL | FAIL | 1.283 | 1.302 | 26.3 |
+| sarf_tspcret_1 (planted fault 1) | fast_1p32V_m40C | FAIL | FAIL | 1.280 | 1.302 | 26.3 |
 | sarf_tspcret_1 (planted fault 1) | slow_1p08V_125C | FAIL | FAIL | 1.077 | 1.080 | 60.7 |
-| sarf_tspcret_1 (planted fault 1) | typ_1p20V_25C | FAIL | FAIL | 1.188 | 1.195 | 39.1 |
+| sarf_tspcret_1 (planted fault 1) | typ_1p20V_25C | FAIL | FAIL | 1.186 | 1.195 | 39.1 |
 
 ## Bench 2: retention-loss time without RETB (loop off, clock parked low)
 
@@ -57,15 +57,15 @@ Columns: the GATE moments of the inside run (fall/rise setup, fall/rise hold).
 
 | cell | corner | inside | outside | fall setup | rise setup | fall hold | rise hold |
 |---|---|---|---|---|---|---|---|
-| sarf_cfgbit_1 | typ_1p20V_25C | PASS | FAIL | 161 | 166 | -126 | -85 |
-| sarf_cfgbit_1 | slow_1p08V_125C | PASS | FAIL | 252 | 262 | -195 | -136 |
-| sarf_cfgbit_1 | fast_1p32V_m40C | PASS | FAIL | 104 | 113 | -82 | -57 |
-| sarf_tspcret_1 | typ_1p20V_25C | PASS | FAIL | 161 | 166 | -126 | -85 |
-| sarf_tspcret_1 | slow_1p08V_125C | PASS | FAIL | 252 | 262 | -195 | -136 |
-| sarf_tspcret_1 | fast_1p32V_m40C | PASS | FAIL | 104 | 113 | -82 | -57 |
-| sarf_tspcretr_1 | typ_1p20V_25C | PASS | FAIL | 162 | 170 | -126 | -85 |
-| sarf_tspcretr_1 | slow_1p08V_125C | PASS | FAIL | 253 | 277 | -195 | -138 |
-| sarf_tspcretr_1 | fast_1p32V_m40C | PASS | FAIL | 105 | 115 | -82 | -59 |
+| sarf_cfgbit_1 | typ_1p20V_25C | PASS | FAIL | 187 | 181 | -145 | -100 |
+| sarf_cfgbit_1 | slow_1p08V_125C | PASS | FAIL | 291 | 289 | -227 | -161 |
+| sarf_cfgbit_1 | fast_1p32V_m40C | PASS | FAIL | 120 | 121 | -94 | -68 |
+| sarf_tspcret_1 | typ_1p20V_25C | PASS | FAIL | 187 | 181 | -145 | -100 |
+| sarf_tspcret_1 | slow_1p08V_125C | PASS | FAIL | 291 | 289 | -227 | -161 |
+| sarf_tspcret_1 | fast_1p32V_m40C | PASS | FAIL | 120 | 121 | -94 | -68 |
+| sarf_tspcretr_1 | typ_1p20V_25C | PASS | FAIL | 186 | 177 | -144 | -97 |
+| sarf_tspcretr_1 | slow_1p08V_125C | PASS | FAIL | 289 | 282 | -227 | -161 |
+| sarf_tspcretr_1 | fast_1p32V_m40C | PASS | FAIL | 119 | 119 | -94 | -67 |
 
 ## Time per bench (summed over cells and corners)
 
@@ -75,10 +75,10 @@ Bench 4 (energy): in energy.md.
 
 | bench | wall s |
 |---|---|
-| 1 controls (no loop, planted fault 1) | 60.7 |
-| 1 retention | 306.5 |
-| 2 loss | 44.6 |
-| 3 fo4 | 146.3 |
-| 6 gate limits (bisection) | 1123.6 |
-| 6 inside | 171.7 |
-| 6 outside (control) | 179.0 |
+| 1 controls (no loop, planted fault 1) | 769.6 |
+| 1 retention | 1223.9 |
+| 2 loss | 345.2 |
+| 3 fo4 | 181.6 |
+| 6 gate limits (bisection) | 2555.8 |
+| 6 inside | 842.8 |
+| 6 outside (control) | 806.6 |
