@@ -10,7 +10,7 @@
 #     slot, so that the tap's own delay does not count against the clock
 #     period: only a bit lost or repeated inside the segment fails.  Rounds of runs side by side: 0.25 to 4 GHz
 #     by octaves, then four frequencies evenly (geometric) inside the bracket,
-#     twice: 1.8 % resolution.  The lowest failing frequency is reported with
+#     twice: 2.8 % resolution (2^(1/25)).  The lowest failing frequency is reported with
 #     it (the search's own negative control: a rate that loses bits must be
 #     found above the clean one).
 #   ... retention <clk> <gate> <si> <tap> <stages> <f nominal> <hold cycles> <port=value ...> [-running]
@@ -41,7 +41,8 @@ file copy -force [file join $kit libs.tech/ngspice/.spiceinit] $work/.spiceinit
 set ::env(PDK) ihp-sg13g2
 
 proc prbs7 {n} {
-    set r 0x7f; set bits {}
+    # seed 0x4b: the first 16 bits (1011100110010101) hold single 1s and 0s and runs of both
+    set r 0x4b; set bits {}
     for {set i 0} {$i < $n} {incr i} {
         set b [expr {(($r >> 6) ^ ($r >> 5)) & 1}]
         set r [expr {(($r << 1) | $b) & 0x7f}]
@@ -164,7 +165,7 @@ if {$mode eq "rate"} {
         for {set j 0} {$j < $nbits} {incr j} {
             lappend samples [list b$j $tap [expr {$t0 + ($j + $stages - 1)*$T + $d + $T/2}] [lindex $bits $j]]
         }
-        return [deck [format "rate_%.0fMHz" [expr {$f/1e6}]] $src $samples [expr {$t0 + $ncyc*$T}] [expr {$T/20}]]
+        return [deck [format "rate_%.0fMHz" [expr {$f/1e6}]] $src $samples [expr {$t0 + $ncyc*$T + $d + $T}] [expr {$T/20}]]
     }
     proc round {fs} {
         global tried label

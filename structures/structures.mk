@@ -63,7 +63,8 @@ RR := $(B)/results/report
 MAGIC_PEX = $(MAGIC) scripts/block_pex.tcl
 define pex_rules
 $(ST)/$(1)/$(1)_pex.spice: $(R)/structures/$(1)-route.txt scripts/block_pex.tcl
-	@GDS=$(call ORFS_BASE,$(1))/6_final.gds TOP=$(1) OUT=$$@ $(MAGIC_PEX) > $(ST)/$(1)/pex.log 2>&1 || { tail -3 $(ST)/$(1)/pex.log; exit 1; }
+	@t0=$$$$(date +%s); GDS=$(call ORFS_BASE,$(1))/6_final.gds TOP=$(1) OUT=$$@ $(MAGIC_PEX) > $(ST)/$(1)/pex.log 2>&1 || { tail -3 $(ST)/$(1)/pex.log; exit 1; }; \
+	  echo $$$$(( $$$$(date +%s) - t0 )) > $(ST)/$(1)/pex.seconds
 $(ST)/$(1)/$(1)_sim.spice: $(ST)/$(1)/$(1)_pex.spice scripts/ideal_supply.tcl
 	@tclsh scripts/ideal_supply.tcl $$< $$@ > $(ST)/$(1)/ideal_supply.log
 endef
@@ -101,7 +102,8 @@ $(RR)/negative-shift_chain-noretb-%.txt: $(ST)/shift_chain/shift_chain_sim.spice
 REPORT_STRUCT := $(foreach k,$(TEST_CORNERS),$(foreach r,$(RINGS),$(RR)/ring_osc-$(r)-$(k).txt) $(RR)/shift_chain-sarf-$(k).txt $(RR)/shift_chain-kit-$(k).txt $(RR)/shift_chain-retention-$(k).txt) \
   $(RR)/negative-ring_osc-stopped.txt $(RR)/negative-shift_chain-running.txt \
   $(foreach k,$(TEST_CORNERS),$(RR)/negative-shift_chain-noretb-$(k).txt)
-STRUCT_ALL := $(STRUCT_RESULTS) $(foreach s,ring_osc shift_chain,$(foreach c,route drc lvs,$(R)/structures/$(s)-$(c).txt) $(R)/negative/$(s)-lvs-cutpin.txt)
+STRUCT_ALL := $(STRUCT_RESULTS) $(foreach s,ring_osc shift_chain,$(foreach c,route drc lvs,$(R)/structures/$(s)-$(c).txt) \
+  $(R)/negative/$(s)-lvs-cutpin.txt $(R)/negative/$(s)-drc-m2space.txt)
 
 # make structures: every structure routed and checked (not only the CI block)
 structures: $(STRUCT_ALL)

@@ -87,7 +87,17 @@ rules.
   pin's Metal1 cut (LVS), two Metal2 bars 0.10 um apart (DRC), a SARF
   instance swapped (cells), the clock period x0.01 (STA).
 - `ring_osc` (test structure A) and `shift_chain` (test structure B):
-  `make structures` routes and checks them; `make report` extracts them with
-  Magic (`scripts/block_pex.tcl`), simulates them with ngspice
+  `make structures` routes them and runs the same DRC and LVS with their
+  negative controls; `make report` extracts them with Magic
+  (`scripts/block_pex.tcl`), simulates them with ngspice
   (`scripts/ring_sim.tcl`, `scripts/chain_sim.tcl`) and writes
-  `reports/structures.md`.
+  `reports/structures.md` (figures and the wall time of every step).
+  Negative controls there: a ring with its enable held low must not
+  oscillate; the chain's pattern must be lost when the clock is parked
+  without lowering GATE (RETB high, at typ and slow) and when the clock is
+  not gated.  shift_chain's SDC puts a generated clock on the clock gate's
+  GCLK so that CTS builds the SARF flops' tree (TritonCTS stops at the gate).
+
+Cell LEF: Magic writes 45-degree Metal1 (sarf_tgmux4_1) as LEF POLYGONs,
+to which the router keeps no spacing; `scripts/views.tcl` writes each as its
+bounding box grown by 0.04 um (M1.i 0.22 um less M1.b 0.18 um).
