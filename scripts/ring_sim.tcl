@@ -1,9 +1,10 @@
 # ngspice on a routed block's extracted netlist (supplies ideal, see
 # ideal_supply.tcl): powered up from 0 V, rst_n released at 1.5 ns, every
-# ring oscillator enabled at 2.5 ns, each ring's divided output timed once
-# the divider runs: its second to its fourth rising edge (two output
-# periods, 2 x ratio ring periods, averaged).
-# Ring frequency = 2 x ratio / that time; time per hop = 1 / (2 N f), the
+# ring oscillator enabled at 2.5 ns, each ring's divided output timed over
+# one period once the divider runs (its first to its second rising edge:
+# ring periods 8 to 24; the simulation is deterministic, one period is as
+# good as many).
+# Ring frequency = ratio / that period; time per hop = 1 / (2 N f), the
 # closing NAND's share included (it is the same in every ring).
 #   tclsh scripts/ring_sim.tcl <netlist> <subckt> <corner> <N> <ratio> <work dir> <en:out ...> [-stopped]
 # Each ring is named by its enable and output ports; the first is the one
@@ -50,7 +51,7 @@ while 1 {
     }
     append deck "X1 $ports $top\n.tran 20p $tend uic\n"
     foreach o $outs {
-        append deck ".meas tran t_$o TRIG v($o) VAL=$half RISE=2 TARG v($o) VAL=$half RISE=4\n"
+        append deck ".meas tran t_$o TRIG v($o) VAL=$half RISE=1 TARG v($o) VAL=$half RISE=2\n"
         append deck ".meas tran end_$o FIND v($o) AT=[expr {$tend - 1e-9}]\n"
     }
     append deck ".end\n"
@@ -74,9 +75,9 @@ while 1 {
 set res {}; set fig ""
 foreach e $ens o $outs {
     if {![info exists t($o)] || $t($o) <= 0} { lappend res "$o: no oscillation within [format %.0f [expr {$tend*1e9}]] ns"; continue }
-    set f($o) [expr {2.0 * $ratio / $t($o)}]
+    set f($o) [expr {$ratio / $t($o)}]
     set thop($o) [expr {1.0 / (2.0 * $nhops * $f($o))}]
-    append fig "$o f_ring_hz $f($o) t_hop_s $thop($o) t_2out_s $t($o)\n"
+    append fig "$o f_ring_hz $f($o) t_hop_s $thop($o) t_out_s $t($o)\n"
     lappend res [format "%s %.1f MHz %.1f ps/hop" $o [expr {$f($o)/1e6}] [expr {$thop($o)*1e12}]]
 }
 set ok [expr {[array size f] == [llength $outs]}]
