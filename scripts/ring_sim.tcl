@@ -34,7 +34,7 @@ file mkdir $work
 file copy -force [file join $kit libs.tech/ngspice/.spiceinit] $work/.spiceinit
 set ::env(PDK) ihp-sg13g2
 set half [expr {$vdd / 2.0}]
-set tend 200e-9
+set tend 400e-9
 while 1 {
     set deck "* $label\n.lib cornerMOSlv.lib $section\n.include [file normalize $netlist]\n.temp $temp\n"
     # rshunt: Magic leaves a few metal islands with capacitance only

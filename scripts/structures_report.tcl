@@ -85,7 +85,7 @@ foreach k $corners {
         append md "| $k | [short $ls] | [short $lk] | | $tt |\n"
     }
 }
-append md "\nRetention on the routed SARF chain: 64-bit PRBS7 loaded at 200 MHz, GATE lowered (GCLK parked low, RETB asserted on all 64 flops), input clock parked for 10,000 cycles of 200 MHz (50 us), GATE raised, 64 bits shifted out at so_s and compared:\n\n"
+append md "\nRetention on the routed SARF chain: 8-bit PRBS7 loaded at 200 MHz into the first segment, GATE lowered (GCLK parked low, RETB asserted on all 64 flops), input clock parked for 10,000 cycles of 200 MHz (50 us), GATE raised, the 8 bits shifted out at tap_s and compared:\n\n"
 foreach k $corners {
     lassign [result $rr/shift_chain-retention-$k.txt] line t
     append md "- $k: [short $line] ([secs $t] s)\n"

@@ -81,13 +81,15 @@ $(foreach k,$(TEST_CORNERS),$(foreach r,$(RINGS),$(eval $(call ring_rules,$(r),$
 $(RR)/negative-ring_osc-stopped.txt: $(ST)/ring_osc/ring_osc_sim.spice scripts/ring_sim.tcl
 	@tclsh scripts/record.tcl $@ tclsh scripts/expect_fail.tcl ring ring_osc/enable-held-low $(RING_SIM) typ_1p20V_25C 16 16 $(ST)/ring_osc/sim-stopped en_tg4:out_tg4 -stopped
 
-# Structure B: the first 8-stage segment of each chain; retention on the whole
-# SARF chain (64 bits loaded, gated, shifted out at so_s; 10,000 cycles of the
-# block's 200 MHz clock = 50 us).
+# Structure B: the first 8-stage segment of each chain.  Retention: the whole
+# SARF chain gated (all 64 flops in retention) for 10,000 cycles of the
+# block's 200 MHz clock (50 us); the first segment's 8 bits loaded and
+# shifted out at tap_s (the whole 64 bits would take 128 clocked cycles of
+# the full block, about 4 hours of ngspice per run here).
 CHAIN_SIM = tclsh scripts/chain_sim.tcl $(ST)/shift_chain/shift_chain_sim.spice shift_chain_flat
 CHAIN_SARF := clk_s si_s tap_s 8 gate_s=1 clk_k=0 si_k=0 rst_n=0
 CHAIN_KIT := clk_k si_k tap_k 8 rst_n=1 clk_s=0 gate_s=0 si_s=0
-RET_ARGS := clk_s gate_s si_s so_s 64 200e6 10000 clk_k=0 si_k=0 rst_n=0
+RET_ARGS := clk_s gate_s si_s tap_s 8 200e6 10000 clk_k=0 si_k=0 rst_n=0
 $(RR)/shift_chain-sarf-%.txt: $(ST)/shift_chain/shift_chain_sim.spice scripts/chain_sim.tcl
 	@tclsh scripts/record.tcl $@ $(CHAIN_SIM) $* $(ST)/shift_chain/rate-sarf-$* sarf_cfgbit_1 rate $(CHAIN_SARF)
 $(RR)/shift_chain-kit-%.txt: $(ST)/shift_chain/shift_chain_sim.spice scripts/chain_sim.tcl
