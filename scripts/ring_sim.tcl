@@ -1,8 +1,10 @@
 # ngspice on a routed block's extracted netlist (supplies ideal, see
 # ideal_supply.tcl): powered up from 0 V, rst_n released at 1.5 ns, every
-# ring oscillator enabled at 2.5 ns, each ring's divided output timed over one period once the divider
-# runs (its first to its second rising edge: ring periods 8 to 24).
-# Ring frequency = ratio / output period; time per hop = 1 / (2 N f), the
+# ring oscillator enabled at 2.5 ns, each ring's divided output timed over
+# one period once the divider runs (its first to its second rising edge:
+# ring periods 8 to 24; the simulation is deterministic, one period is as
+# good as many).
+# Ring frequency = ratio / that period; time per hop = 1 / (2 N f), the
 # closing NAND's share included (it is the same in every ring).
 #   tclsh scripts/ring_sim.tcl <netlist> <subckt> <corner> <N> <ratio> <work dir> <en:out ...> [-stopped]
 # Each ring is named by its enable and output ports; the first is the one
@@ -32,7 +34,7 @@ file mkdir $work
 file copy -force [file join $kit libs.tech/ngspice/.spiceinit] $work/.spiceinit
 set ::env(PDK) ihp-sg13g2
 set half [expr {$vdd / 2.0}]
-set tend 200e-9
+set tend 400e-9
 while 1 {
     set deck "* $label\n.lib cornerMOSlv.lib $section\n.include [file normalize $netlist]\n.temp $temp\n"
     # rshunt: Magic leaves a few metal islands with capacitance only
@@ -48,7 +50,10 @@ while 1 {
         } else { fail ring "$top: port $p is neither an enable (en*), an output (out*) nor rst_n" }
     }
     append deck "X1 $ports $top\n.tran 20p $tend uic\n"
-    foreach o $outs { append deck ".meas tran t_$o TRIG v($o) VAL=$half RISE=1 TARG v($o) VAL=$half RISE=2\n" }
+    foreach o $outs {
+        append deck ".meas tran t_$o TRIG v($o) VAL=$half RISE=1 TARG v($o) VAL=$half RISE=2\n"
+        append deck ".meas tran end_$o FIND v($o) AT=[expr {$tend - 1e-9}]\n"
+    }
     append deck ".end\n"
     set fh [open $work/ring.spice w]; puts -nonewline $fh $deck; close $fh
     set here [pwd]; cd $work
@@ -56,6 +61,10 @@ while 1 {
     cd $here
     set fh [open $work/ring.log]; set log [read $fh]; close $fh
     set missing 0
+    # a run that did not reach its end is no verdict (and no catch for -stopped)
+    foreach o $outs {
+        if {![regexp -line -nocase "^end_$o\\s*=" $log]} { fail ring "$label: ngspice did not run to [format %.0f [expr {$tend*1e9}]] ns (see $work/ring.log)" }
+    }
     foreach o $outs {
         if {[regexp -line -nocase "^t_$o\\s*=\\s*(\[-+0-9.eE\]+)" $log -> t($o)] && $t($o) > 0} continue
         incr missing

@@ -63,7 +63,8 @@ RR := $(B)/results/report
 MAGIC_PEX = $(MAGIC) scripts/block_pex.tcl
 define pex_rules
 $(ST)/$(1)/$(1)_pex.spice: $(R)/structures/$(1)-route.txt scripts/block_pex.tcl
-	@GDS=$(call ORFS_BASE,$(1))/6_final.gds TOP=$(1) OUT=$$@ $(MAGIC_PEX) > $(ST)/$(1)/pex.log 2>&1 || { tail -3 $(ST)/$(1)/pex.log; exit 1; }
+	@t0=$$$$(date +%s); GDS=$(call ORFS_BASE,$(1))/6_final.gds TOP=$(1) OUT=$$@ $(MAGIC_PEX) > $(ST)/$(1)/pex.log 2>&1 || { tail -3 $(ST)/$(1)/pex.log; exit 1; }; \
+	  echo $$$$(( $$$$(date +%s) - t0 )) > $(ST)/$(1)/pex.seconds
 $(ST)/$(1)/$(1)_sim.spice: $(ST)/$(1)/$(1)_pex.spice scripts/ideal_supply.tcl
 	@tclsh scripts/ideal_supply.tcl $$< $$@ > $(ST)/$(1)/ideal_supply.log
 endef
@@ -80,13 +81,15 @@ $(foreach k,$(TEST_CORNERS),$(foreach r,$(RINGS),$(eval $(call ring_rules,$(r),$
 $(RR)/negative-ring_osc-stopped.txt: $(ST)/ring_osc/ring_osc_sim.spice scripts/ring_sim.tcl
 	@tclsh scripts/record.tcl $@ tclsh scripts/expect_fail.tcl ring ring_osc/enable-held-low $(RING_SIM) typ_1p20V_25C 16 16 $(ST)/ring_osc/sim-stopped en_tg4:out_tg4 -stopped
 
-# Structure B: the first 8-stage segment of each chain; retention on the whole
-# SARF chain (64 bits loaded, gated, shifted out at so_s; 10,000 cycles of the
-# block's 200 MHz clock = 50 us).
+# Structure B: the first 8-stage segment of each chain.  Retention: the whole
+# SARF chain gated (all 64 flops in retention) for 10,000 cycles of the
+# block's 200 MHz clock (50 us); the first segment's 8 bits loaded and
+# shifted out at tap_s (the whole 64 bits would take 128 clocked cycles of
+# the full block, about 4 hours of ngspice per run here).
 CHAIN_SIM = tclsh scripts/chain_sim.tcl $(ST)/shift_chain/shift_chain_sim.spice shift_chain_flat
 CHAIN_SARF := clk_s si_s tap_s 8 gate_s=1 clk_k=0 si_k=0 rst_n=0
 CHAIN_KIT := clk_k si_k tap_k 8 rst_n=1 clk_s=0 gate_s=0 si_s=0
-RET_ARGS := clk_s gate_s si_s so_s 64 200e6 10000 clk_k=0 si_k=0 rst_n=0
+RET_ARGS := clk_s gate_s si_s tap_s 8 200e6 10000 clk_k=0 si_k=0 rst_n=0
 $(RR)/shift_chain-sarf-%.txt: $(ST)/shift_chain/shift_chain_sim.spice scripts/chain_sim.tcl
 	@tclsh scripts/record.tcl $@ $(CHAIN_SIM) $* $(ST)/shift_chain/rate-sarf-$* sarf_cfgbit_1 rate $(CHAIN_SARF)
 $(RR)/shift_chain-kit-%.txt: $(ST)/shift_chain/shift_chain_sim.spice scripts/chain_sim.tcl
@@ -101,7 +104,8 @@ $(RR)/negative-shift_chain-noretb-%.txt: $(ST)/shift_chain/shift_chain_sim.spice
 REPORT_STRUCT := $(foreach k,$(TEST_CORNERS),$(foreach r,$(RINGS),$(RR)/ring_osc-$(r)-$(k).txt) $(RR)/shift_chain-sarf-$(k).txt $(RR)/shift_chain-kit-$(k).txt $(RR)/shift_chain-retention-$(k).txt) \
   $(RR)/negative-ring_osc-stopped.txt $(RR)/negative-shift_chain-running.txt \
   $(foreach k,$(TEST_CORNERS),$(RR)/negative-shift_chain-noretb-$(k).txt)
-STRUCT_ALL := $(STRUCT_RESULTS) $(foreach s,ring_osc shift_chain,$(foreach c,route drc lvs,$(R)/structures/$(s)-$(c).txt) $(R)/negative/$(s)-lvs-cutpin.txt)
+STRUCT_ALL := $(STRUCT_RESULTS) $(foreach s,ring_osc shift_chain,$(foreach c,route drc lvs,$(R)/structures/$(s)-$(c).txt) \
+  $(R)/negative/$(s)-lvs-cutpin.txt $(R)/negative/$(s)-drc-m2space.txt)
 
 # make structures: every structure routed and checked (not only the CI block)
 structures: $(STRUCT_ALL)
