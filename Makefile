@@ -24,7 +24,7 @@ views: $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds)
 # Magic writes GDS, LVS and parasitic netlists and LEF together; the GDS
 # stands for all four (views.tcl renames them into place only when all exist).
 define cell_rules
-$(B)/$(1)/$(1).gds: cells/$(1)/$(1).mag scripts/views.tcl | kit
+$(B)/$(1)/$(1).gds: cells/$(1)/$(1).mag scripts/views.tcl scripts/pex_canon.tcl | kit
 	@mkdir -p $(B)/$(1)
 	@CELL=$(1) SRC=cells/$(1) OUT=$(B)/$(1) $(MAGIC) scripts/views.tcl > $(B)/$(1)/views.log 2>&1 \
 	  || { grep -h '^views:' $(B)/$(1)/views.log || echo "views $(1): magic failed, see $(B)/$(1)/views.log"; exit 1; }

@@ -8,10 +8,18 @@
 # Here the sub-nodes are renamed by their place in the network (colour
 # refinement: a node's class is its net, its kind, and the classes of the
 # elements and nodes around it), two-terminal elements list their nodes in
-# order, and the elements are sorted and renumbered.  Nothing is added,
-# removed or changed in value.
+# order, and the elements are sorted and renumbered.  R and C values are
+# written to three significant digits: Magic sums them in an order that
+# changes the sixth digit from run to run, and three digits are far finer
+# than the extraction itself.  Nothing is added or removed.
 #   source pex_canon.tcl; pex_canonical <in.spice> <out.spice>
 
+# a SPICE value (with an optional scale suffix) to three significant digits
+proc sig3 {v} {
+    if {![regexp {^([-+0-9.eE]+)([a-zA-Z]*)$} $v -> num suf] || ![string is double -strict $num]} { return $v }
+    if {$num == 0} { return "0$suf" }
+    return "[format %.3g $num]$suf"
+}
 proc pex_canonical {in out} {
     set fh [open $in]; set text [read $fh]; close $fh
     set head {}; set subckt ""; set elems {}; set tail {}
@@ -25,7 +33,9 @@ proc pex_canonical {in out} {
                 # X d g s b model params...
                 lappend elems [list X [lrange $f 0 3] [join [lrange $f 4 end]]]
             } else {
-                lappend elems [list $kind [lsort [lrange $f 0 1]] [join [lrange $f 2 end]]]
+                set val [lrange $f 2 end]
+                if {[llength $val] == 1} { set val [list [sig3 [lindex $val 0]]] }
+                lappend elems [list $kind [lsort [lrange $f 0 1]] [join $val]]
             }
             continue
         }
