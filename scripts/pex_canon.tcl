@@ -20,6 +20,38 @@ proc sig3 {v} {
     if {$num == 0} { return "0$suf" }
     return "[format %.3g $num]$suf"
 }
+proc pex_refine {elems sub clsvar} {
+    upvar $clsvar cls
+    set nclass -1
+    for {set round 0} {$round < 1000} {incr round} {
+        foreach n $sub { set sig($n) {} }
+        foreach e $elems {
+            lassign $e kind ns val
+            set i 0
+            foreach n $ns {
+                if {[info exists sig($n)]} {
+                    set others {}
+                    foreach m $ns { lappend others $cls($m) }
+                    lappend sig($n) [list $kind $val [expr {$kind eq "X" ? $i : 0}] $others]
+                }
+                incr i
+            }
+        }
+        foreach n $sub { set new($n) [list $cls($n) [lsort $sig($n)]] }
+        # short names for the new classes, in sorted order
+        set keys [lsort -unique [lmap n $sub { set new($n) }]]
+        set idx [dict create]
+        set k 0
+        foreach key $keys { dict set idx $key [incr k] }
+        foreach n $sub {
+            regexp {^(.*)\.([tn])} [lindex $new($n) 0] -> net kk
+            if {[string match "=*" $net]} { set net [string range $net 1 end] }
+            set cls($n) "$net.$kk#[format %05d [dict get $idx $new($n)]]"
+        }
+        if {[llength $keys] == $nclass} break
+        set nclass [llength $keys]
+    }
+}
 proc pex_canonical {in out} {
     set fh [open $in]; set text [read $fh]; close $fh
     set head {}; set subckt ""; set elems {}; set tail {}
@@ -50,35 +82,22 @@ proc pex_canonical {in out} {
         if {[regexp {^(.*)\.([tn])\d+$} $n -> net k]} { set cls($n) "$net.$k"; lappend sub $n } else { set cls($n) "=$n" }
     }
     # refinement: a node's class is refined by the sorted list of (element
-    # kind, value, its terminal position, the classes at the other terminals)
-    set nclass -1
-    for {set round 0} {$round < 100} {incr round} {
-        foreach n $sub { set sig($n) {} }
-        foreach e $elems {
-            lassign $e kind ns val
-            set i 0
-            foreach n $ns {
-                if {[info exists sig($n)]} {
-                    set others {}
-                    foreach m $ns { lappend others $cls($m) }
-                    lappend sig($n) [list $kind $val [expr {$kind eq "X" ? $i : 0}] $others]
-                }
-                incr i
-            }
+    # kind, value, its terminal position, the classes at the other terminals);
+    # where nodes stay alike (a symmetric part of a net), one of them is set
+    # apart and the refinement runs again, until every node has a class of
+    # its own.  Alike nodes are interchangeable, so which one is set apart
+    # does not change the result.
+    for {set split 0} {$split <= [llength $sub]} {incr split} {
+        pex_refine $elems $sub cls
+        set members [dict create]
+        foreach n $sub { dict lappend members $cls($n) $n }
+        set tied {}
+        foreach key [lsort [dict keys $members]] {
+            if {[llength [dict get $members $key]] > 1} { set tied [dict get $members $key]; break }
         }
-        foreach n $sub { set new($n) [list $cls($n) [lsort $sig($n)]] }
-        # short names for the new classes, in sorted order
-        set keys [lsort -unique [lmap n $sub { set new($n) }]]
-        set idx [dict create]
-        set k 0
-        foreach key $keys { dict set idx $key [incr k] }
-        foreach n $sub {
-            regexp {^(.*)\.([tn])} [lindex $new($n) 0] -> net kk
-            if {[string match "=*" $net]} { set net [string range $net 1 end] }
-            set cls($n) "$net.$kk#[format %05d [dict get $idx $new($n)]]"
-        }
-        if {[llength $keys] == $nclass} break
-        set nclass [llength $keys]
+        if {![llength $tied]} break
+        set n [lindex $tied 0]
+        set cls($n) "$cls($n)!"
     }
     # new names: per net and kind, numbered in class order
     set order [lsort -command {apply {{a b} { string compare $::_pc($a) $::_pc($b) }}} [lmap n $sub { set ::_pc($n) $cls($n); set n }]]
