@@ -76,6 +76,16 @@ Magic numbers sub-nodes and orders elements differently from run to run and
 folder to folder, and ngspice's results follow that order in the fifth digit,
 so without it the Liberty files would never regenerate equal.
 
+## Time
+
+Measured on this machine (8 vCPUs, Xeon 2.5 GHz), `make test` pinned to two
+of them (`taskset -c 0,1`, so `nproc` is 2) on a fresh clone: each corner's
+characterization takes 1275 to 1488 s on one core, and after 57 minutes the run
+was still in the typ-corner benches. So `make test` does not yet fit the
+60-minute budget on 2 cores (it does fit CI's on 8). What costs most: the
+three characterizations (constraint bisections are two thirds of each), bench 6's
+gate-limit bisections, and the routed every_cell block (about 9 minutes).
+
 ## Benches (`benches/`, issue 5)
 
 ngspice on the extracted netlists, each flop clocked by the clock gate as in
