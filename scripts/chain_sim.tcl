@@ -245,7 +245,9 @@ if {$mode eq "retention"} {
     dict set src $gate [pwl $gs $e]
     set tend [expr {$th1 + ($stages+1)*$T}]
     set name [expr {$running ? "running" : $noretb ? "noretb" : "retention"}]
-    set bad [lindex [simulate [list [deck $name $src $samples $tend]]] 0]
+    # tmax 10 ns: ngspice's default (the 10 ps print step) would crawl through
+    # the 50 us hold; edges are still resolved by breakpoints and the error control
+    set bad [lindex [simulate [list [deck $name $src $samples $tend 10e-9]]] 0]
     if {[lindex $bad 0] eq "error"} { verdict chain $label 0 [lindex $bad 1] }
     set held "$hold cycles at [format %.0f [expr {$fnom/1e6}]] MHz ([format %.1f [expr {$hold*$T*1e6}]] us)"
     set what [expr {$running ? "clock left running 32 cycles" : $noretb ? "clock parked without the gate (RETB high) $held" : "clock gated $held"}]

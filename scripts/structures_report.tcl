@@ -91,12 +91,12 @@ foreach k $corners {
     append md "- $k: [short $line] ([secs $t] s)\n"
 }
 append md "\nNegative controls (each must lose the pattern):\n\n"
-foreach k $corners {
-    lassign [result $rr/negative-shift_chain-noretb-$k.txt] line t
-    append md "- clock parked as long without lowering GATE (RETB high, retention loops off), $k: [cell $line] ([secs $t] s)\n"
-}
+lassign [result $rr/negative-shift_chain-noretb-slow_1p08V_125C.txt] line t
+append md "- clock parked as long without lowering GATE (RETB high, retention loops off), slow_1p08V_125C: [cell $line] ([secs $t] s)\n"
 lassign [result $rr/negative-shift_chain-running.txt] line t
 append md "- clock not gated (runs on 32 cycles), typ: [cell $line] ([secs $t] s)\n"
+lassign [result $rr/info-shift_chain-noretb-typ_1p20V_25C.txt] line t status
+append md "\nFor information, the same without RETB at typ_1p20V_25C: [short $line] ([secs $t] s)[expr {$status == 0 ? "; at 25 C the 50 us hold does not tell the retention loop from none, hence the control at slow only" : ""}].\n"
 append md "\nTotal wall time of the steps above: [format %.0f $total] s.\n"
 file mkdir [file dirname $out]
 set fh [open $out w]; puts -nonewline $fh $md; close $fh

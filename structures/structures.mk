@@ -98,12 +98,17 @@ $(RR)/shift_chain-retention-%.txt: $(ST)/shift_chain/shift_chain_sim.spice scrip
 	@tclsh scripts/record.tcl $@ $(CHAIN_SIM) $* $(ST)/shift_chain/retention-$* sarf_cfgbit_1 retention $(RET_ARGS)
 $(RR)/negative-shift_chain-running.txt: $(ST)/shift_chain/shift_chain_sim.spice scripts/chain_sim.tcl
 	@tclsh scripts/record.tcl $@ tclsh scripts/expect_fail.tcl chain shift_chain/clock-not-gated $(CHAIN_SIM) typ_1p20V_25C $(ST)/shift_chain/retention-running sarf_cfgbit_1 retention $(RET_ARGS) -running
-$(RR)/negative-shift_chain-noretb-%.txt: $(ST)/shift_chain/shift_chain_sim.spice scripts/chain_sim.tcl
-	@tclsh scripts/record.tcl $@ tclsh scripts/expect_fail.tcl chain shift_chain/parked-without-RETB $(CHAIN_SIM) $* $(ST)/shift_chain/retention-noretb-$* sarf_cfgbit_1 retention $(RET_ARGS) -noretb
+# The clock parked as long without the gate (RETB high, loops off) must lose
+# the pattern at slow (125 C leakage); at typ it is run for information only:
+# 25 C leakage does not undo a TSPC node within 50 us.
+$(RR)/negative-shift_chain-noretb-slow_1p08V_125C.txt: $(ST)/shift_chain/shift_chain_sim.spice scripts/chain_sim.tcl
+	@tclsh scripts/record.tcl $@ tclsh scripts/expect_fail.tcl chain shift_chain/parked-without-RETB $(CHAIN_SIM) slow_1p08V_125C $(ST)/shift_chain/retention-noretb-slow_1p08V_125C sarf_cfgbit_1 retention $(RET_ARGS) -noretb
+$(RR)/info-shift_chain-noretb-typ_1p20V_25C.txt: $(ST)/shift_chain/shift_chain_sim.spice scripts/chain_sim.tcl
+	@tclsh scripts/record.tcl $@ $(CHAIN_SIM) typ_1p20V_25C $(ST)/shift_chain/retention-noretb-typ_1p20V_25C sarf_cfgbit_1 retention $(RET_ARGS) -noretb
 
 REPORT_STRUCT := $(foreach k,$(TEST_CORNERS),$(foreach r,$(RINGS),$(RR)/ring_osc-$(r)-$(k).txt) $(RR)/shift_chain-sarf-$(k).txt $(RR)/shift_chain-kit-$(k).txt $(RR)/shift_chain-retention-$(k).txt) \
   $(RR)/negative-ring_osc-stopped.txt $(RR)/negative-shift_chain-running.txt \
-  $(foreach k,$(TEST_CORNERS),$(RR)/negative-shift_chain-noretb-$(k).txt)
+  $(RR)/negative-shift_chain-noretb-slow_1p08V_125C.txt $(RR)/info-shift_chain-noretb-typ_1p20V_25C.txt
 STRUCT_ALL := $(STRUCT_RESULTS) $(foreach s,ring_osc shift_chain,$(foreach c,route drc lvs,$(R)/structures/$(s)-$(c).txt) \
   $(R)/negative/$(s)-lvs-cutpin.txt $(R)/negative/$(s)-drc-m2space.txt)
 
