@@ -19,9 +19,9 @@ Area 25.4016 um2.
 |---|---|---|---|
 | Q | output | - | IQ |
 | QN | output | - | !IQ |
-| D | input | 0.003995 |  |
-| CLK | input | 0.006704 |  |
-| RETB | input | 0.004563 |  |
+| D | input | 0.003993 |  |
+| CLK | input | 0.006705 |  |
+| RETB | input | 0.004565 |  |
 
 ## Figures per corner
 
@@ -30,7 +30,7 @@ CLK -> Q at the third table point (input slew, load) of each corner's tables; en
 | corner | delay rise (ns) | delay fall (ns) | transition rise/fall (ns) | energy (pJ) | leakage (pW) | setup / hold (ns) |
 |---|---|---|---|---|---|---|
 | typ_1p20V_25C | 0.2855 | 0.3118 | 0.204 / 0.153 | 0.00869 | 492.7 | D: 0.324 / 0.185 |
-| slow_1p08V_125C | 0.4164 | 0.4754 | 0.314 / 0.25 | 0.00703 | 1199 | D: 0.448 / 0.247 |
+| slow_1p08V_125C | 0.4164 | 0.4753 | 0.314 / 0.25 | 0.00703 | 1199 | D: 0.448 / 0.247 |
 | fast_1p32V_m40C | 0.2004 | 0.2135 | 0.133 / 0.105 | 0.0107 | 1.157e+05 | D: 0.232 / 0.154 |
 
 ## Against sg13g2_dfrbp_1 (typ_1p20V_25C)
@@ -39,6 +39,6 @@ CLK -> Q at the third table point (input slew, load) of each corner's tables; en
 |---|---|---|---|
 | area (um2) | 25.4 | 52.62 | 0.48 |
 | delay CLK->Q / CLK->Q (ns) | 0.2986 | 0.3385 | 0.88 |
-| input capacitance CLK / CLK (pF) | 0.006704 | 0.002796 | 2.40 |
+| input capacitance CLK / CLK (pF) | 0.006705 | 0.002796 | 2.40 |
 | leakage (pW) | 492.7 | 567 | 0.87 |
 | energy per transition (pJ) | 0.008689 | 0.05823 | 0.15 |

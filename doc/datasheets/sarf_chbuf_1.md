@@ -38,4 +38,4 @@ A -> X at the third table point (input slew, load) of each corner's tables; ener
 | delay A->X / A->X (ns) | 0.2197 | 0.2064 | 1.06 |
 | input capacitance A / A (pF) | 0.002759 | 0.002263 | 1.22 |
 | leakage (pW) | 87.69 | 110.3 | 0.79 |
-| energy per transition (pJ) | 0.006343 | 0.005759 | 1.10 |
+| energy per transition (pJ) | 0.006344 | 0.005759 | 1.10 |

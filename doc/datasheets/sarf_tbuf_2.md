@@ -19,7 +19,7 @@ Area 18.1440 um2.
 |---|---|---|---|
 | Z | output | - | A (Z while TE_B) |
 | A | input | 0.005004 |  |
-| TE_B | input | 0.005857 |  |
+| TE_B | input | 0.005856 |  |
 
 ## Figures per corner
 

@@ -18,9 +18,9 @@ Area 25.4016 um2.
 | pin | direction | capacitance (pF) | Liberty function |
 |---|---|---|---|
 | Q | output | - | IQ |
-| D | input | 0.003994 |  |
-| CLK | input | 0.006704 |  |
-| RETB | input | 0.004577 |  |
+| D | input | 0.003993 |  |
+| CLK | input | 0.006705 |  |
+| RETB | input | 0.004576 |  |
 
 ## Figures per corner
 
@@ -29,7 +29,7 @@ CLK -> Q at the third table point (input slew, load) of each corner's tables; en
 | corner | delay rise (ns) | delay fall (ns) | transition rise/fall (ns) | energy (pJ) | leakage (pW) | setup / hold (ns) |
 |---|---|---|---|---|---|---|
 | typ_1p20V_25C | 0.2843 | 0.3144 | 0.181 / 0.139 | 0.0152 | 747.9 | D: 0.324 / 0.185 |
-| slow_1p08V_125C | 0.4137 | 0.4773 | 0.281 / 0.227 | 0.0124 | 960.3 | D: 0.463 / 0.247 |
+| slow_1p08V_125C | 0.4137 | 0.4772 | 0.281 / 0.227 | 0.0124 | 960.2 | D: 0.463 / 0.247 |
 | fast_1p32V_m40C | 0.2036 | 0.2146 | 0.119 / 0.0946 | 0.0186 | 1.952e+05 | D: 0.232 / 0.154 |
 
 ## Against sg13g2_dfrbp_1 (typ_1p20V_25C)
@@ -38,6 +38,6 @@ CLK -> Q at the third table point (input slew, load) of each corner's tables; en
 |---|---|---|---|
 | area (um2) | 25.4 | 52.62 | 0.48 |
 | delay CLK->Q / CLK->Q (ns) | 0.2994 | 0.3385 | 0.88 |
-| input capacitance CLK / CLK (pF) | 0.006704 | 0.002796 | 2.40 |
+| input capacitance CLK / CLK (pF) | 0.006705 | 0.002796 | 2.40 |
 | leakage (pW) | 747.9 | 567 | 1.32 |
 | energy per transition (pJ) | 0.01521 | 0.05823 | 0.26 |
