@@ -16,6 +16,7 @@ proc result {f} {
 proc figs {f} { set d [dict create]; foreach {k v} [slurp $f] { dict set d $k $v }; return $d }
 proc cell {line} { return [string map {| /} [regsub -all {\s+} [string trim $line] { }]] }
 # a verdict line without its check and label columns, and without the work dir
+proc nodir {line} { regsub -all { \((build|/)[^()]*\)} $line {} line; return [cell $line] }
 proc short {line} {
     regsub {^\S+\s+\S+( \S+_\S+C)?\s+} $line {} line
     regsub -all { \((build|/)[^()]*\)} $line {} line
@@ -32,11 +33,14 @@ append md "(8 cores shared with other jobs; ORFS with 2 threads).\n\n"
 
 append md "## Checks\n\n| check | result | s |\n|---|---|---|\n"
 foreach s {every_cell ring_osc shift_chain} {
-    foreach f [lsort [glob -nocomplain $res/structures/$s-*.txt $res/negative/$s-*.txt]] {
+    foreach f [concat [lsort [glob -nocomplain $res/structures/$s-*.txt]] [lsort [glob -nocomplain $res/negative/$s-*.txt]]] {
         lassign [result $f] line t status
         set name [file rootname [file tail $f]]
-        if {[file tail [file dirname $f]] eq "negative"} { set name "negative: $name" }
-        append md "| $name | [short $line] | [secs $t] |\n"
+        if {[file tail [file dirname $f]] eq "negative"} {
+            append md "| negative: $name | [nodir $line] | [secs $t] |\n"
+        } else {
+            append md "| $name | [short $line] | [secs $t] |\n"
+        }
     }
     set pt [string trim [slurp $st/$s/pex.seconds]]
     if {$pt ne ""} { append md "| $s-extraction | Magic, flat | [secs $pt] |\n" }
@@ -44,27 +48,30 @@ foreach s {every_cell ring_osc shift_chain} {
 
 append md "\n## Structure A: ring oscillators (16 hops, divided by 16)\n\n"
 append md "Each hop: routing mux (path A0, selects tied as config bits would set them) + enabled tri-state buffer; one sg13g2_nand2_1 closes the ring with its enable. "
-append md "A divide-by-16 ripple counter (sg13g2_dfrbp_1) brings the ring (0.1-0.5 GHz) to an output of a few tens of MHz or less, which an IO pad carries to a probe or counter; "
-append md "16 = 2^4 is the smallest ripple counter that does so at the fastest corner. Time per hop = 1 / (2 x 16 x f_ring), the NAND's share included (the same in every ring). "
-append md "Each ring runs alone (the others held off), measured over two output periods.\n\n"
+set fs {}
+foreach f [glob -nocomplain $st/ring_osc/sim-*/figures.txt] { foreach {- - fx} [regexp -all -inline -line {^(\S+) f_ring_hz (\S+)} [slurp $f]] { lappend fs $fx } }
+set range [expr {[llength $fs] ? [format "%.1f-%.1f MHz" [expr {[tcl::mathfunc::min {*}$fs]/16e6}] [expr {[tcl::mathfunc::max {*}$fs]/16e6}]] : "?"}]
+append md "A divide-by-16 ripple counter (sg13g2_dfrbp_1, four flops) brings the ring to $range at the output pin (rings measured below), a rate an IO pad carries cleanly into a probe or counter, with margin for a faster corner. Time per hop = 1 / (2 x 16 x f_ring), the NAND's share included (the same in every ring). "
+append md "Each ring runs alone (the others held off), timed over one output period (16 ring periods) once the divider runs.\n\n"
 append md "| corner | ring | f_ring (MHz) | time per hop (ps) | per hop, SARF / kit | s |\n|---|---|---|---|---|---|\n"
 set rings {tg4 tg2 kit}
 foreach k $corners {
     foreach r $rings {
         set d [slurp $st/ring_osc/sim-$r-$k/figures.txt]
-        if {[regexp -line {^(\S+) f_ring_hz (\S+) t_hop_s (\S+)} $d -> o f th]} { set fr($r) $f; set th($r) $th }
+        if {[regexp -line {^(\S+) f_ring_hz (\S+) t_hop_s (\S+)} $d -> o fv tv]} { set fr($r) $fv; set th($r) $tv }
     }
     foreach r $rings {
         lassign [result $rr/ring_osc-$r-$k.txt] line t status
         if {![info exists th($r)] || $status != 0} { append md "| $k | $r | [short $line] | | | [secs $t] |\n"; continue }
-        set ratio [expr {[info exists th(kit)] && $r ne "kit" ? [format %.2f [expr {$th($r)/$th(kit)}]] : "-"}]
+        set ratio "-"
+        if {[info exists th(kit)] && $r ne "kit"} { set ratio [format %.2f [expr {$th($r)/$th(kit)}]] }
         append md [format "| %s | %s | %.1f | %.1f | %s | %s |\n" $k $r [expr {$fr($r)/1e6}] [expr {$th($r)*1e12}] $ratio [secs $t]]
     }
     array unset fr; array unset th
 }
 append md "\n(tg4: sarf_tgmux4_1 + sarf_tbuf_2; tg2: sarf_tgmux2_1 + sarf_tbuf_2; kit: sg13g2_mux4_1 + sg13g2_ebufn_2.)\n"
 lassign [result $rr/negative-ring_osc-stopped.txt] line t
-append md "\nNegative control, enable held low: [cell $line] ([secs $t] s)\n"
+append md "\nNegative control, enable held low: [nodir $line] ([secs $t] s)\n"
 
 append md "\n## Structure B: 64-stage shift chains\n\n"
 append md "sarf_cfgbit_1 x 64 clocked through sarf_cgret_1 (CTS tree below its GCLK, RETB buffered by the flow, sarf_chbuf_1 between 8-stage segments) beside sg13g2_dfrbp_1 x 64 on their own CTS tree. "
@@ -92,9 +99,9 @@ foreach k $corners {
 }
 append md "\nNegative controls (each must lose the pattern):\n\n"
 lassign [result $rr/negative-shift_chain-noretb-slow_1p08V_125C.txt] line t
-append md "- clock parked as long without lowering GATE (RETB high, retention loops off), slow_1p08V_125C: [cell $line] ([secs $t] s)\n"
+append md "- clock parked as long without lowering GATE (RETB high, retention loops off), slow_1p08V_125C: [nodir $line] ([secs $t] s)\n"
 lassign [result $rr/negative-shift_chain-running.txt] line t
-append md "- clock not gated (runs on 32 cycles), typ: [cell $line] ([secs $t] s)\n"
+append md "- clock not gated (runs on 32 cycles), typ: [nodir $line] ([secs $t] s)\n"
 lassign [result $rr/info-shift_chain-noretb-typ_1p20V_25C.txt] line t status
 append md "\nFor information, the same without RETB at typ_1p20V_25C: [short $line] ([secs $t] s)[expr {$status == 0 ? "; at 25 C the 50 us hold does not tell the retention loop from none, hence the control at slow only" : ""}].\n"
 append md "\nTotal wall time of the steps above: [format %.0f $total] s.\n"
