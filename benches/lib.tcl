@@ -65,8 +65,6 @@ proc ngspice_run {tool kit work deckname deck} {
     set fh [open [file join $work $deckname.spice] w]; puts -nonewline $fh $deck; close $fh
     file copy -force [file join $kit libs.tech ngspice .spiceinit] [file join $work .spiceinit]
     set ::env(PDK) ihp-sg13g2
-    # one thread: OpenMP threads of a model evaluation stall badly on a loaded machine
-    set ::env(OMP_NUM_THREADS) 1
     set here [pwd]; cd $work
     catch {exec ngspice -b $deckname.spice > $deckname.log 2>@1}
     cd $here

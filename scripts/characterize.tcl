@@ -387,9 +387,6 @@ write_file $work/char.cir [string map [list ".end\n" ".control\n[join $ctl \n]\n
 # ---------------------------------------------------------------- run
 file copy -force [file join $kit libs.tech/ngspice/.spiceinit] $work/.spiceinit
 set ::env(PDK) ihp-sg13g2
-# one thread: the corners run side by side instead (make -j)
-set ::env(OMP_NUM_THREADS) 1
-set ::env(OMP_WAIT_POLICY) PASSIVE
 set here [pwd]; cd $work
 set t0 [clock seconds]
 # CHARACTERIZE_REUSE=1 re-reads an existing log (for work on the writer only)

@@ -3,6 +3,14 @@
 
 proc fail {tool msg} { puts stderr "$tool: $msg"; exit 2 }
 
+# ngspice runs a second (OpenMP) thread that busy-waits by default.  With
+# more ngspice runs than cores (make -j on 2 cores) the spinning threads
+# starve the working ones: measured here, three runs on two cores took 50
+# times longer (146-174 s against 3-4 s each with PASSIVE).  Every ngspice
+# started by a SARF driver inherits this.
+set ::env(OMP_WAIT_POLICY) PASSIVE
+set ::env(OMP_NUM_THREADS) 1
+
 # The kit must be there before any check means anything.
 proc kit_root {tool} {
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {

@@ -161,7 +161,6 @@ file mkdir $work
 set fh [open $work/resim.spice w]; puts -nonewline $fh $deck; close $fh
 file copy -force [file join $kit libs.tech/ngspice/.spiceinit] $work/.spiceinit
 set ::env(PDK) ihp-sg13g2
-set ::env(OMP_WAIT_POLICY) PASSIVE
 set here [pwd]; cd $work
 catch {exec ngspice -b resim.spice > resim.log 2>@1}
 cd $here
