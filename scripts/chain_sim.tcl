@@ -127,11 +127,10 @@ if {$mode eq "rate"} {
     set nbits 16
     set bits [prbs7 $nbits]
     set tried {}
-    # d: every tap crossing of a 100 MHz run, less the clock edge before it
-    proc delay_deck {f} {
-        global clk si tap stages nbits bits statics vdd
-        set T [expr {1.0 / $f}]
-        set e 50e-12
+    # the sources of a shift run at period T (edges e): the clock from t0 on,
+    # bit j on si half a period before the edge that takes it
+    proc shift_sources {T e} {
+        global clk si stages nbits bits statics
         set t0 1e-9
         set ncyc [expr {$nbits + $stages + 1}]
         set cks {{0 0}}
@@ -141,6 +140,14 @@ if {$mode eq "rate"} {
         set src [statics $statics]
         dict set src $clk [pwl $cks $e]
         dict set src $si [pwl $ds $e]
+        return [list $src $ncyc $t0]
+    }
+    # d: every tap crossing of a 100 MHz run, less the clock edge before it
+    proc delay_deck {f} {
+        global tap stages nbits bits vdd
+        set T [expr {1.0 / $f}]
+        set e 50e-12
+        lassign [shift_sources $T $e] src ncyc t0
         set ncross 0
         for {set j 1} {$j < $nbits} {incr j} { if {[lindex $bits $j] != [lindex $bits $j-1]} { incr ncross } }
         if {[lindex $bits 0]} { incr ncross }
@@ -149,18 +156,10 @@ if {$mode eq "rate"} {
         return [list [deck delay_100MHz $src {} [expr {$t0 + $ncyc*$T}] [expr {$T/50}] $meas] $T $t0 $ncross]
     }
     proc rate_deck {f} {
-        global clk si tap stages nbits bits statics d
+        global tap stages nbits bits d
         set T [expr {1.0 / $f}]
         set e [expr {min(50e-12, $T / 10)}]
-        set t0 1e-9
-        set ncyc [expr {$nbits + $stages + 1}]
-        set cks {{0 0}}
-        for {set k 0} {$k < $ncyc} {incr k} { lappend cks [list [expr {$t0 + $k*$T}] 1] [list [expr {$t0 + ($k+0.5)*$T}] 0] }
-        set ds [list [list 0 [lindex $bits 0]]]
-        for {set j 1} {$j < $nbits} {incr j} { lappend ds [list [expr {$t0 + ($j-0.5)*$T}] [lindex $bits $j]] }
-        set src [statics $statics]
-        dict set src $clk [pwl $cks $e]
-        dict set src $si [pwl $ds $e]
+        lassign [shift_sources $T $e] src ncyc t0
         set samples {}
         for {set j 0} {$j < $nbits} {incr j} {
             lappend samples [list b$j $tap [expr {$t0 + ($j + $stages - 1)*$T + $d + $T/2}] [lindex $bits $j]]
