@@ -92,10 +92,12 @@ foreach k $corners {
         append md "| $k | [short $ls] | [short $lk] | | $tt |\n"
     }
 }
-append md "\nRetention on the routed SARF chain: 8-bit PRBS7 loaded at 200 MHz into the first segment, GATE lowered (GCLK parked low, RETB asserted on all 64 flops), input clock parked for 10,000 cycles of 200 MHz (50 us), GATE raised, the 8 bits shifted out at tap_s and compared:\n\n"
+append md "\nRetention on the routed SARF chain: an 8-bit PRBS7 pattern loaded into the first segment at the nominal cycle (50 FO4 of the corner), GATE lowered (GCLK parked low, RETB asserted on all 64 flops), input clock parked for 10,000 nominal cycles, GATE raised, the 8 bits shifted out at tap_s and each compared:\n\n"
 foreach k $corners {
     lassign [result $rr/shift_chain-retention-$k.txt] line t
-    append md "- $k: [short $line] ([secs $t] s)\n"
+    set f [figs $st/shift_chain/retention-$k/figures.txt]
+    set at [expr {[dict exists $f f_nominal_hz] ? " at [format %.0f [expr {[dict get $f f_nominal_hz]/1e6}]] MHz" : ""}]
+    append md "- $k$at: [short $line] ([secs $t] s)\n"
 }
 append md "\nNegative controls (each must lose the pattern):\n\n"
 lassign [result $rr/negative-shift_chain-noretb-slow_1p08V_125C.txt] line t
@@ -103,7 +105,7 @@ append md "- clock parked as long without lowering GATE (RETB high, retention lo
 lassign [result $rr/negative-shift_chain-running.txt] line t
 append md "- clock not gated (runs on 32 cycles), typ: [nodir $line] ([secs $t] s)\n"
 lassign [result $rr/info-shift_chain-noretb-typ_1p20V_25C.txt] line t status
-append md "\nFor information, the same without RETB at typ_1p20V_25C: [short $line] ([secs $t] s)[expr {$status == 0 ? "; at 25 C the 50 us hold does not tell the retention loop from none, hence the control at slow only" : ""}].\n"
+append md "\nFor information, the same without RETB at typ_1p20V_25C: [short $line] ([secs $t] s)[expr {$status == 0 ? "; at 25 C a hold of 10,000 nominal cycles does not tell the retention loop from none, hence the control at slow only" : ""}].\n"
 append md "\nTotal wall time of the steps above: [format %.0f $total] s.\n"
 file mkdir [file dirname $out]
 set fh [open $out w]; puts -nonewline $fh $md; close $fh

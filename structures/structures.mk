@@ -82,29 +82,32 @@ $(RR)/negative-ring_osc-stopped.txt: $(ST)/ring_osc/ring_osc_sim.spice scripts/r
 	@tclsh scripts/record.tcl $@ tclsh scripts/expect_fail.tcl ring ring_osc/enable-held-low $(RING_SIM) typ_1p20V_25C 16 16 $(ST)/ring_osc/sim-stopped en_tg4:out_tg4 -stopped
 
 # Structure B: the first 8-stage segment of each chain.  Retention: the whole
-# SARF chain gated (all 64 flops in retention) for 10,000 cycles of the
-# block's 200 MHz clock (50 us); the first segment's 8 bits loaded and
-# shifted out at tap_s (the whole 64 bits would take 128 clocked cycles of
-# the full block, about 4 hours of ngspice per run here).
+# SARF chain gated (all 64 flops in retention) for 10,000 nominal cycles
+# (50 FO4 of the corner, benches/fo4.tcl); the first segment's 8 bits loaded
+# and shifted out at tap_s at the nominal cycle.  (All 64 bits through so_s
+# would take 128 clocked cycles of the whole block: a typ run stopped after
+# 17 minutes at 109 ns, "timestep too small" at so_s, on a loaded machine.)
 CHAIN_SIM = tclsh scripts/chain_sim.tcl $(ST)/shift_chain/shift_chain_sim.spice shift_chain_flat
 CHAIN_SARF := clk_s si_s tap_s 8 gate_s=1 clk_k=0 si_k=0 rst_n=0
 CHAIN_KIT := clk_k si_k tap_k 8 rst_n=1 clk_s=0 gate_s=0 si_s=0
-RET_ARGS := clk_s gate_s si_s tap_s 8 200e6 10000 clk_k=0 si_k=0 rst_n=0
+# the nominal frequency 1 / (50 FO4) at corner $(1), read when the recipe runs
+chain_fnom = $(shell awk '$$1 == "cycle" {print 1 / $$2}' $(BB)/fo4/$(1).txt)
+RET_ARGS = clk_s gate_s si_s tap_s 8 $(call chain_fnom,$(1)) 10000 clk_k=0 si_k=0 rst_n=0
 $(RR)/shift_chain-sarf-%.txt: $(ST)/shift_chain/shift_chain_sim.spice scripts/chain_sim.tcl
 	@tclsh scripts/record.tcl $@ $(CHAIN_SIM) $* $(ST)/shift_chain/rate-sarf-$* sarf_cfgbit_1 rate $(CHAIN_SARF)
 $(RR)/shift_chain-kit-%.txt: $(ST)/shift_chain/shift_chain_sim.spice scripts/chain_sim.tcl
 	@tclsh scripts/record.tcl $@ $(CHAIN_SIM) $* $(ST)/shift_chain/rate-kit-$* sg13g2_dfrbp_1 rate $(CHAIN_KIT)
-$(RR)/shift_chain-retention-%.txt: $(ST)/shift_chain/shift_chain_sim.spice scripts/chain_sim.tcl
-	@tclsh scripts/record.tcl $@ $(CHAIN_SIM) $* $(ST)/shift_chain/retention-$* sarf_cfgbit_1 retention $(RET_ARGS)
-$(RR)/negative-shift_chain-running.txt: $(ST)/shift_chain/shift_chain_sim.spice scripts/chain_sim.tcl
-	@tclsh scripts/record.tcl $@ tclsh scripts/expect_fail.tcl chain shift_chain/clock-not-gated $(CHAIN_SIM) typ_1p20V_25C $(ST)/shift_chain/retention-running sarf_cfgbit_1 retention $(RET_ARGS) -running
+$(RR)/shift_chain-retention-%.txt: $(ST)/shift_chain/shift_chain_sim.spice scripts/chain_sim.tcl $(BB)/fo4/%.txt
+	@tclsh scripts/record.tcl $@ $(CHAIN_SIM) $* $(ST)/shift_chain/retention-$* sarf_cfgbit_1 retention $(call RET_ARGS,$*)
+$(RR)/negative-shift_chain-running.txt: $(ST)/shift_chain/shift_chain_sim.spice scripts/chain_sim.tcl $(BB)/fo4/typ_1p20V_25C.txt
+	@tclsh scripts/record.tcl $@ tclsh scripts/expect_fail.tcl chain shift_chain/clock-not-gated $(CHAIN_SIM) typ_1p20V_25C $(ST)/shift_chain/retention-running sarf_cfgbit_1 retention $(call RET_ARGS,typ_1p20V_25C) -running
 # The clock parked as long without the gate (RETB high, loops off) must lose
 # the pattern at slow (125 C leakage); at typ it is run for information only:
 # 25 C leakage does not undo a TSPC node within 50 us.
-$(RR)/negative-shift_chain-noretb-slow_1p08V_125C.txt: $(ST)/shift_chain/shift_chain_sim.spice scripts/chain_sim.tcl
-	@tclsh scripts/record.tcl $@ tclsh scripts/expect_fail.tcl chain shift_chain/parked-without-RETB $(CHAIN_SIM) slow_1p08V_125C $(ST)/shift_chain/retention-noretb-slow_1p08V_125C sarf_cfgbit_1 retention $(RET_ARGS) -noretb
-$(RR)/info-shift_chain-noretb-typ_1p20V_25C.txt: $(ST)/shift_chain/shift_chain_sim.spice scripts/chain_sim.tcl
-	@tclsh scripts/record.tcl $@ $(CHAIN_SIM) typ_1p20V_25C $(ST)/shift_chain/retention-noretb-typ_1p20V_25C sarf_cfgbit_1 retention $(RET_ARGS) -noretb
+$(RR)/negative-shift_chain-noretb-slow_1p08V_125C.txt: $(ST)/shift_chain/shift_chain_sim.spice scripts/chain_sim.tcl $(BB)/fo4/slow_1p08V_125C.txt
+	@tclsh scripts/record.tcl $@ tclsh scripts/expect_fail.tcl chain shift_chain/parked-without-RETB $(CHAIN_SIM) slow_1p08V_125C $(ST)/shift_chain/retention-noretb-slow_1p08V_125C sarf_cfgbit_1 retention $(call RET_ARGS,slow_1p08V_125C) -noretb
+$(RR)/info-shift_chain-noretb-typ_1p20V_25C.txt: $(ST)/shift_chain/shift_chain_sim.spice scripts/chain_sim.tcl $(BB)/fo4/typ_1p20V_25C.txt
+	@tclsh scripts/record.tcl $@ $(CHAIN_SIM) typ_1p20V_25C $(ST)/shift_chain/retention-noretb-typ_1p20V_25C sarf_cfgbit_1 retention $(call RET_ARGS,typ_1p20V_25C) -noretb
 
 REPORT_STRUCT := $(foreach k,$(TEST_CORNERS),$(foreach r,$(RINGS),$(RR)/ring_osc-$(r)-$(k).txt) $(RR)/shift_chain-sarf-$(k).txt $(RR)/shift_chain-kit-$(k).txt $(RR)/shift_chain-retention-$(k).txt) \
   $(RR)/negative-ring_osc-stopped.txt $(RR)/negative-shift_chain-running.txt \
