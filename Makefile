@@ -87,9 +87,12 @@ $(R)/input/bad_inputs.txt: scripts/bad_inputs.tcl scripts/views.tcl
 # with RETB) and bench 6 (GATE edges at the worst allowed moment) on every
 # retention flop, bench 1 on the flops without a loop (must FAIL), planted
 # fault 1 (must FAIL bench 1), bench 6 with the GATE edges just outside the
-# allowed moment (must FAIL), at every BENCH_CORNERS corner.  make report:
-# benches 2 and 4 too, and reports/retention.md, reports/energy.md.
+# allowed moment (must FAIL), at the BENCH_TEST_CORNERS (typ and slow, as
+# issue 5 asks; fast too would cost CI about 6 CPU-minutes of its 2-core
+# budget).  make report: all of these at every BENCH_CORNERS corner, benches
+# 2 and 4 too, and reports/retention.md, reports/energy.md.
 BENCH_CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
+BENCH_TEST_CORNERS := typ_1p20V_25C slow_1p08V_125C
 BB := $(B)/benches
 RET_CELLS := $(shell tclsh benches/cells.tcl retention)
 CTL_CELLS := $(shell tclsh benches/cells.tcl retention_control)
@@ -123,8 +126,8 @@ $(R)/negative/entry-$(1)-$(2).txt: $(BB)/entry/$(1)-$(2)/limits.txt
 endef
 # a flop without a loop: bench 1 must FAIL it at one corner at least
 define control_rules
-$(R)/negative/retention-$(1).txt: cells/$(1)/$(1).tcl $(B)/$(1)/$(1).gds $(GATE_DEPS) $(foreach k,$(BENCH_CORNERS),$(BB)/fo4/$(k).txt) benches/control.tcl benches/retention.tcl $(BENCH_LIB)
-	@tclsh scripts/record.tcl $$@ tclsh benches/control.tcl $(1) $(GATE_CELL) $(BB)/fo4 $(BB)/retention $(BENCH_CORNERS)
+$(R)/negative/retention-$(1).txt: cells/$(1)/$(1).tcl $(B)/$(1)/$(1).gds $(GATE_DEPS) $(foreach k,$(BENCH_TEST_CORNERS),$(BB)/fo4/$(k).txt) benches/control.tcl benches/retention.tcl $(BENCH_LIB)
+	@tclsh scripts/record.tcl $$@ tclsh benches/control.tcl $(1) $(GATE_CELL) $(BB)/fo4 $(BB)/retention $(BENCH_TEST_CORNERS)
 endef
 define loss_rules
 $(BB)/loss/$(1)-$(2)/figures.txt: cells/$(1)/$(1).tcl $(B)/$(1)/$(1).gds $(GATE_DEPS) $(BB)/fo4/$(2).txt benches/loss.tcl $(BENCH_LIB)
@@ -148,7 +151,7 @@ $(foreach k,$(BENCH_CORNERS),$(foreach c,$(PLANT_CELLS),$(eval $(call plant_rule
 $(BB)/energy/%/figures.txt: $(foreach c,$(ENERGY_CELLS),cells/$(c)/$(c).tcl $(B)/$(c)/$(c).gds) $(BB)/fo4/%.txt benches/energy.tcl $(BENCH_LIB)
 	@tclsh benches/energy.tcl $* $(BB)/fo4/$*.txt $(BB)/energy/$* $(foreach c,$(ENERGY_CELLS),cells/$(c)/$(c).tcl)
 
-BENCH_RESULTS := $(foreach k,$(BENCH_CORNERS),\
+BENCH_RESULTS := $(foreach k,$(BENCH_TEST_CORNERS),\
   $(foreach c,$(RET_CELLS),$(R)/retention/$(c)-$(k).txt $(R)/entry/$(c)-$(k).txt) \
   $(foreach c,$(RET_CELLS),$(R)/negative/entry-$(c)-$(k).txt) \
   $(foreach c,$(PLANT_CELLS),$(R)/planted/fault_1-$(c)-$(k).txt)) \
