@@ -8,7 +8,9 @@ KIT := $(PDK_ROOT)/ihp-sg13g2
 MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT := klayout -b -r
 TEST_CORNERS := typ_1p20V_25C slow_1p08V_125C
-DAMAGES := m1space nocontact swap cut lefpin boundary nohints
+DAMAGES := nocontact swap cut lefpin boundary
+# damages the kit's DRC must catch: checked together in one DRC run
+DRC_DAMAGES := m1space nohints
 MAKEFLAGS += -j$(shell nproc) --no-print-directory
 
 .PHONY: all views test results kit clean
@@ -49,6 +51,10 @@ $(R)/spice/$(1)-$(k).txt: $(B)/$(1)/$(1).gds cells/$(1)/$(1).tcl scripts/vectors
 $(foreach d,$(DAMAGES),
 $(R)/negative/$(1)-$(d).txt: $(B)/$(1)/$(1).gds cells/$(1)/$(1).tcl scripts/negative.tcl scripts/damage.tcl
 	@tclsh scripts/record.tcl $$@ tclsh scripts/negative.tcl $(1) $(d) $(B)/$(1)/negative-$(d))
+$(foreach d,$(DRC_DAMAGES),
+$(B)/negdrc/$(1)-$(d).gds: $(B)/$(1)/$(1).gds cells/$(1)/$(1).tcl scripts/negative.tcl scripts/damage.tcl scripts/abut_array.py
+	@mkdir -p $(B)/negdrc
+	@tclsh scripts/negative.tcl $(1) $(d) $(B)/$(1)/negative-$(d) -layout $$@ > $(B)/negdrc/$(1)-$(d).log 2>&1 || { cat $(B)/negdrc/$(1)-$(d).log; exit 1; })
 endef
 $(foreach c,$(CELLS),$(eval $(call cell_rules,$(c))))
 
@@ -71,6 +77,9 @@ $(R)/lef/sarf_lef.txt: $(B)/sarf.lef
 	@tclsh scripts/record.tcl $@ tclsh scripts/same_file.tcl lef lef/sarf.lef $(B)/sarf.lef
 $(R)/doc/cells_md.txt: $(B)/cells.md
 	@tclsh scripts/record.tcl $@ tclsh scripts/same_file.tcl doc doc/cells.md $(B)/cells.md
+NEG_DRC := $(foreach c,$(CELLS),$(foreach d,$(DRC_DAMAGES),$(c)/$(d)=$(B)/negdrc/$(c)-$(d).gds))
+$(R)/negative/drc-damages.txt: $(foreach p,$(NEG_DRC),$(lastword $(subst =, ,$(p)))) scripts/drc_regions.tcl scripts/drc_batch.py scripts/drc.tcl
+	@tclsh scripts/record.tcl $@ tclsh scripts/drc_regions.tcl $(B)/negdrc/run $(NEG_DRC)
 $(R)/negative/xor-kitcopy.txt: scripts/kit_copy.py scripts/xor_kit.tcl
 	@mkdir -p $(B)/kitcopy
 	@$(KLAYOUT) scripts/kit_copy.py -rd cell=sg13g2_inv_1 -rd name=sarf_kitcopy_1 -rd out=$(B)/kitcopy/sarf_kitcopy_1.gds
@@ -192,7 +201,7 @@ PER_CELL := template drc lvs xor lef verilog
 RESULTS := $(foreach s,$(PER_CELL),$(foreach c,$(CELLS),$(R)/$(s)/$(c).txt)) \
   $(foreach k,$(TEST_CORNERS),$(foreach c,$(CELLS),$(R)/spice/$(c)-$(k).txt)) \
   $(foreach d,$(DAMAGES),$(foreach c,$(CELLS),$(R)/negative/$(c)-$(d).txt)) \
-  $(R)/abutment/array.txt $(R)/lef/sarf_lef.txt $(R)/doc/cells_md.txt $(R)/negative/xor-kitcopy.txt $(R)/input/bad_inputs.txt \
+  $(R)/negative/drc-damages.txt $(R)/abutment/array.txt $(R)/lef/sarf_lef.txt $(R)/doc/cells_md.txt $(R)/negative/xor-kitcopy.txt $(R)/input/bad_inputs.txt \
   $(foreach p,$(PLANTED),$(R)/planted/$(p).txt) \
   $(BENCH_RESULTS)
 

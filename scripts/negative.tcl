@@ -3,11 +3,16 @@
 #   caught <cell>/<damage> by <check>      or      MISSED <cell>/<damage> by <check>
 #   tclsh scripts/negative.tcl <cell> <damage> <work dir> [pinA pinB]
 # (two pins override the description's swap_pair, for planted faults)
+#   tclsh scripts/negative.tcl <cell> m1space|nohints <work dir> -layout <out.gds>
+# only builds the layout the kit's DRC must reject (the damaged cell, or its
+# abutment array) into <out.gds>: make checks them all in one DRC run
+# (scripts/drc_regions.tcl), which costs a fifteenth of one run per damage.
 # Damages: m1space (drc), nocontact (lvs), swap (lvs, vectors), cut (lvs,
 # vectors), lefpin (lef), boundary (template), nohints (drc of the abutment
 # array: pSD bands that pass alone but not beside kit cells).  Exit status 1 when any check missed its damage.
 source [file join [file dirname [info script]] common.tcl]
 lassign $argv name damage work swap_a swap_b
+set layout_only [expr {$swap_a eq "-layout" ? $swap_b : ""}]
 set kit [kit_root negative]
 array set cell [read_description negative cells/$name/$name.tcl]
 set work [file normalize $work]
@@ -39,6 +44,7 @@ set v $work/views/$name
 switch -- $damage {
     m1space {
         build_damaged DAMAGE=m1space
+        if {$layout_only ne ""} { file copy -force $v.gds $layout_only; exit 0 }
         set ok [expect_fail drc tclsh $here/drc.tcl $v.gds $name $work/drc $name/m1space]
     }
     nocontact {
@@ -69,6 +75,7 @@ switch -- $damage {
     nohints {
         build_damaged DAMAGE=nohints
         exec klayout -b -r $here/abut_array.py -rd gds=$v.gds -rd out=$work/abut.gds
+        if {$layout_only ne ""} { file copy -force $work/abut.gds $layout_only; exit 0 }
         set ok [expect_fail abutment tclsh $here/drc.tcl $work/abut.gds sarf_abut $work/drc $name/nohints-array]
     }
     lefpin {

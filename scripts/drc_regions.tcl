@@ -1,0 +1,69 @@
+# Negative controls of the kit DRC, run once for all of them: each damaged
+# layout (label=file.gds) is placed in one batch GDS by drc_batch.py, the
+# kit's deck runs on it (scripts/drc.tcl), and every item of the report is
+# traced to its layout: by the cell it is reported in, or, for an item of the
+# batch's top cell, by the region that holds it.  One line per damage:
+#   caught <label> by drc: <n> items <category:count ...>
+#   MISSED <label> by drc: no item in its region
+# An item outside every region (the batch itself at fault) fails the run.
+#   tclsh scripts/drc_regions.tcl <work dir> <label=file.gds ...>
+source [file join [file dirname [info script]] common.tcl]
+set pairs [lassign $argv work]
+kit_root drc_regions
+set here [file dirname [file normalize [info script]]]
+file delete -force $work
+file mkdir $work
+foreach p $pairs {
+    lassign [split $p =] label gds
+    if {![file readable $gds]} { puts "MISSED $label by drc: no damaged layout ($gds)"; exit 1 }
+}
+if {[catch {exec klayout -b -r $here/drc_batch.py -rd pairs=[join $pairs] -rd out=$work/batch.gds -rd regions=$work/regions.txt 2>@1} err]} {
+    fail drc_regions "the batch layout was not built: $err"
+}
+# drc.tcl says FAIL (exit 1) on a batch with items: that is expected here
+catch {exec tclsh $here/drc.tcl $work/batch.gds sarf_negative_drc $work/drc negatives 2>@1} verdict
+set dbs [glob -nocomplain -directory $work/drc *.lyrdb]
+if {[llength $dbs] != 1} { fail drc_regions "no DRC report: $verdict" }
+set fh [open [lindex $dbs 0]]; set db [read $fh]; close $fh
+set fh [open $work/regions.txt]; set lines [split [string trim [read $fh]] \n]; close $fh
+set regions {}
+foreach l $lines {
+    if {[lindex $l 0] eq "cell"} { set owner_of([lindex $l 1]) [lindex $l 2] } else { lappend regions $l }
+}
+
+set stray {}
+foreach item [regexp -all -inline {<item>.*?</item>} $db] {
+    regexp {<category>'?([^<']*)'?</category>} $item -> cat
+    regexp {<cell>([^<]*)</cell>} $item -> cell
+    # an item inside a damaged layout's own cells belongs to it (the deck
+    # names a cell's orientation variants <cell>:r0, <cell>:m0, ...)
+    set base [regsub {:[^:]*$} $cell {}]
+    if {[info exists owner_of($base)]} { dict incr found($owner_of($base)) $cat; continue }
+    if {$cell ne "sarf_negative_drc" || ![regexp {\((-?[\d.]+),(-?[\d.]+)[;)]} $item -> x y]} {
+        lappend stray "$cat in $cell"; continue
+    }
+    set owner ""
+    foreach r $regions {
+        lassign $r label x1 y1 x2 y2
+        if {$x >= $x1 && $x <= $x2 && $y >= $y1 && $y <= $y2} { set owner $label; break }
+    }
+    if {$owner eq ""} { lappend stray "$cat at $x,$y"; continue }
+    dict incr found($owner) $cat
+}
+set ok 1
+foreach r $regions {
+    set label [lindex $r 0]
+    if {[info exists found($label)]} {
+        set n 0; set cats {}
+        dict for {c k} $found($label) { incr n $k; lappend cats $c:$k }
+        puts "caught $label by drc: $n items [join $cats { }]"
+    } else {
+        puts "MISSED $label by drc: no item in its region"
+        set ok 0
+    }
+}
+if {[llength $stray]} {
+    puts "drc_regions: [llength $stray] items outside every damaged layout ([join [lrange $stray 0 4] {; }]): the batch itself is at fault"
+    set ok 0
+}
+exit [expr {!$ok}]
