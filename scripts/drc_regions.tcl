@@ -6,6 +6,8 @@
 #   caught <label> by drc: <n> items <category:count ...>
 #   MISSED <label> by drc: no item in its region
 # An item outside every region (the batch itself at fault) fails the run.
+# A label ending in /undamaged is a clean cell put in as a control of the
+# tracing: it must get no item, or items are being given to the wrong layout.
 #   tclsh scripts/drc_regions.tcl <work dir> <label=file.gds ...>
 source [file join [file dirname [info script]] common.tcl]
 set pairs [lassign $argv work]
@@ -53,7 +55,14 @@ foreach item [regexp -all -inline {<item>.*?</item>} $db] {
 set ok 1
 foreach r $regions {
     set label [lindex $r 0]
-    if {[info exists found($label)]} {
+    if {[string match */undamaged $label]} {
+        if {[info exists found($label)]} {
+            puts "drc_regions: $label is a clean cell but got items ([dict keys $found($label)]): the tracing is wrong"
+            set ok 0
+        } else {
+            puts "clean $label: no item in its region, as it must"
+        }
+    } elseif {[info exists found($label)]} {
         set n 0; set cats {}
         dict for {c k} $found($label) { incr n $k; lappend cats $c:$k }
         puts "caught $label by drc: $n items [join $cats { }]"
