@@ -60,7 +60,7 @@ foreach r $regions {
             puts "drc_regions: $label is a clean cell but got items ([dict keys $found($label)]): the tracing is wrong"
             set ok 0
         } else {
-            puts "clean $label: no item in its region, as it must"
+            puts [format "%-10s %-22s PASS %s" tracing $label "clean cell: no item in its region"]
         }
     } elseif {[info exists found($label)]} {
         set n 0; set cats {}
