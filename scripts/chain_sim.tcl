@@ -82,18 +82,41 @@ proc deck {name sources samples tend {tmax {}} {meas {}}} {
     set fh [open $work/$name.spice w]; puts -nonewline $fh $deck; close $fh
     return [list $name $samples]
 }
-# Runs decks side by side (one ngspice each) and returns, per deck, the list
-# of wrong samples or {error <why>}.
-proc simulate {decks} {
+# Runs decks side by side (one ngspice each).  A run that ngspice aborts
+# ("timestep too small") is run again with its default sparse solver
+# instead of KLU, which the kit's own .spiceinit says does not yet work
+# for every simulation (seen here: the shift chain's so_s at slow, 1.7 ns
+# into the run, with KLU only).  A run that still stops short is no verdict
+# at all (exit 2): never a bit lost, and never a negative control's catch.
+proc run_decks {names} {
     global work
     set here [pwd]; cd $work
     set pids {}
-    foreach d $decks { lassign $d name; lappend pids [exec ngspice -b $name.spice > $name.log 2>@1 &] }
+    foreach name $names { lappend pids [exec ngspice -b $name.spice > $name.log 2>@1 &] }
+    foreach pid $pids { while {[alive $pid]} { after 2000 } }
+    set again {}
+    foreach name $names { if {[aborted $name.log]} { lappend again $name } }
+    set pids {}
+    foreach name $again {
+        file rename -force $name.log $name.klu.log
+        set fh [open $name.spice]; set t [read $fh]; close $fh
+        set fh [open $name.spice w]; puts -nonewline $fh [string map {".options klu " ".options "} $t]; close $fh
+        lappend pids [exec ngspice -b $name.spice > $name.log 2>@1 &]
+    }
     foreach pid $pids { while {[alive $pid]} { after 2000 } }
     cd $here
-    set out {}
-    foreach d $decks { lassign $d name samples; lappend out [judge $name $samples] }
-    return $out
+    foreach name $again {
+        if {[aborted $work/$name.log]} { fail chain "$::label: ngspice stopped short in $name, with KLU and without (see $work/$name.log)" }
+    }
+}
+proc aborted {log} {
+    set fh [open $log]; set t [read $fh]; close $fh
+    return [regexp {simulation\(s\) aborted|Timestep too small} $t]
+}
+# Runs decks and returns, per deck, the list of wrong samples.
+proc simulate {decks} {
+    run_decks [lmap d $decks {lindex $d 0}]
+    return [lmap d $decks {judge {*}$d}]
 }
 proc alive {pid} {
     if {[catch {open /proc/$pid/stat} fh]} { return 0 }
@@ -106,7 +129,7 @@ proc judge {name samples} {
     set bad {}
     foreach s $samples {
         lassign $s n p t want
-        if {![regexp -line -nocase "^$n\\s*=\\s*(\[-+0-9.eE\]+)" $log -> v]} { return [list error "no sample $n (see $work/$name.log)"] }
+        if {![regexp -line -nocase "^$n\\s*=\\s*(\[-+0-9.eE\]+)" $log -> v]} { fail chain "$::label: no sample $n (see $work/$name.log)" }
         if {abs($v - $want * $vdd) > 0.2 * $vdd} { lappend bad "$n=[format %.2f $v]" }
     }
     return $bad
@@ -171,7 +194,6 @@ if {$mode eq "rate"} {
         set res [simulate [lmap f $fs {rate_deck $f}]]
         set ok {}
         foreach f $fs r $res {
-            if {[lindex $r 0] eq "error"} { verdict chain $label 0 [lindex $r 1] }
             lappend ok [expr {![llength $r]}]
             lappend tried [format "%.0f:%s" [expr {$f/1e6}] [expr {[llength $r] ? "lost" : "clean"}]]
         }
@@ -184,9 +206,7 @@ if {$mode eq "rate"} {
         return [list $lo $hi]
     }
     lassign [delay_deck 100e6] dd T0 t00 ncross
-    set here [pwd]; cd $work
-    catch {exec ngspice -b delay_100MHz.spice > delay_100MHz.log 2>@1}
-    cd $here
+    run_decks delay_100MHz
     set fh [open $work/delay_100MHz.log]; set log [read $fh]; close $fh
     set d 0
     for {set c 1} {$c <= $ncross} {incr c} {
@@ -247,7 +267,6 @@ if {$mode eq "retention"} {
     # tmax 10 ns: ngspice's default (the 10 ps print step) would crawl through
     # the 50 us hold; edges are still resolved by breakpoints and the error control
     set bad [lindex [simulate [list [deck $name $src $samples $tend 10e-9]]] 0]
-    if {[lindex $bad 0] eq "error"} { verdict chain $label 0 [lindex $bad 1] }
     set held "$hold cycles at [format %.0f [expr {$fnom/1e6}]] MHz ([format %.1f [expr {$hold*$T*1e6}]] us)"
     set what [expr {$running ? "clock left running 32 cycles" : $noretb ? "clock parked without the gate (RETB high) $held" : "clock gated $held"}]
     set fh [open $work/figures.txt w]; puts $fh "hold_cycles $hold\nf_nominal_hz $fnom\nbad [llength $bad]"; close $fh

@@ -58,8 +58,16 @@ while 1 {
     set fh [open $work/ring.spice w]; puts -nonewline $fh $deck; close $fh
     set here [pwd]; cd $work
     catch {exec ngspice -b ring.spice > ring.log 2>@1}
+    set fh [open ring.log]; set log [read $fh]; close $fh
+    # aborted with KLU ("timestep too small"): once more with ngspice's
+    # default solver (see chain_sim.tcl)
+    if {[regexp {simulation\(s\) aborted|Timestep too small} $log]} {
+        file rename -force ring.log ring.klu.log
+        set fh [open ring.spice w]; puts -nonewline $fh [string map {".options klu " ".options "} $deck]; close $fh
+        catch {exec ngspice -b ring.spice > ring.log 2>@1}
+        set fh [open ring.log]; set log [read $fh]; close $fh
+    }
     cd $here
-    set fh [open $work/ring.log]; set log [read $fh]; close $fh
     set missing 0
     # a run that did not reach its end is no verdict (and no catch for -stopped)
     foreach o $outs {

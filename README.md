@@ -66,6 +66,18 @@ vectors_s), a LEF pin moved (lef), the boundary off the site grid
 (xor), bad inputs (no PDK_ROOT, no kit, missing or broken layout), a
 Liberty file with one delay table halved (resim), one whose related_pin
 names no pin (sta), and a model with a specify line dropped (specify).
+The two DRC damages of every cell (Metal1 spacing alone, pSD bands dropped in
+its abutment array) are checked in one run of the kit's deck
+(`scripts/drc_regions.tcl`, `scripts/drc_batch.py`): the damaged layouts are
+placed 20 um apart in one GDS and every item of the report is traced back to
+its layout by the cell it is reported in or the region that holds it, with
+one clean cell as a control of the tracing. The item counts equal those of
+separate runs; one run saves about 15 s of deck start-up per damage.
+
+Every ngspice run inherits `OMP_WAIT_POLICY=PASSIVE` from `scripts/common.tcl`:
+ngspice's second (OpenMP) thread busy-waits by default, and with more runs
+than cores three runs on two cores took 50 times longer (146 to 174 s
+against 3 to 4 s each).
 
 Tool note: the XOR runs KLayout's `strmxor` on every kit cell whose
 Activ/GatPoly/Metal1 extents equal the SARF cell's (`scripts/xor_extents.py`
