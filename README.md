@@ -103,9 +103,9 @@ gate-limit bisections, and the routed every_cell block (about 9 minutes).
 ngspice on the extracted netlists, each flop clocked by the clock gate as in
 the fabric; see `benches/README.md`. `make test` runs bench 1 (retention with
 RETB, 10,000 cycles), bench 6 (GATE edges at the worst allowed moment) and
-planted fault 1 at typ, slow and fast, with their negative controls;
-`make report` (or `make report-benches` for the benches alone) also runs the
-retention-loss, FO4 and energy benches and writes `reports/retention.md` and
+planted fault 1 at typ and slow, with their negative controls;
+`make report` (or `make report-benches` for the benches alone) runs them at
+fast too, and the retention-loss, FO4 and energy benches and writes `reports/retention.md` and
 `reports/energy.md`.
 
 ## Routed structures (`structures/`)

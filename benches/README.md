@@ -32,7 +32,8 @@ covers, and how their pins map to the bench's roles, is in the description
 | `entry.tcl` | 6: `limits` (the clock gate's limits by bisection, loaded by the flop; once per flop and corner), then `check` at the limits + 0.1 FO4 (must PASS) and - 0.1 FO4 (its negative control, must FAIL) |
 | `report.tcl` | reports/retention.md and reports/energy.md from the figures |
 
-`make test` runs 1, 5, 6 and the negative controls at every corner of
-BENCH_CORNERS; `make report` adds 2 and 4 and writes the reports
+`make test` runs 1, 5, 6 and the negative controls at the corners of
+BENCH_TEST_CORNERS (typ and slow); `make report` runs them at every corner
+of BENCH_CORNERS (fast too), adds 2 and 4 and writes the reports
 (`make report-benches`: the bench reports alone, without the structures).
 Each bench states its method in its header comment.
