@@ -90,13 +90,14 @@ so without it the Liberty files would never regenerate equal.
 
 ## Time
 
-Measured on this machine (8 vCPUs, Xeon 2.5 GHz), `make test` pinned to two
-of them (`taskset -c 0,1`, so `nproc` is 2) on a fresh clone: each corner's
-characterization takes 1275 to 1488 s on one core, and after 57 minutes the run
-was still in the typ-corner benches. So `make test` does not yet fit the
-60-minute budget on 2 cores (it does fit CI's on 8). What costs most: the
-three characterizations (constraint bisections are two thirds of each), bench 6's
-gate-limit bisections, and the routed every_cell block (about 9 minutes).
+Measured on this machine (Xeon 2.5 GHz), `CI=true taskset -c 0,1 make test`
+on a fresh clone (so `nproc` is 2; other jobs ran on the remaining cores):
+**2746 s (45.8 min) wall, 259 passed, 0 failed**, 5408 CPU-s in all. The
+Liberty regeneration is most of it: typ 1148 s, slow 1183 s, fast 1253 s,
+each on one core; then the routed every_cell block (425 CPU-s) and the kit
+DRC runs. The largest savings that brought it under the hour: ngspice's
+busy-waiting thread (see above), the DRC negative controls in one run, and
+the benches at typ and slow only (fast in `make report`).
 
 ## Benches (`benches/`, issue 5)
 
