@@ -58,10 +58,10 @@ Columns: the GATE moments of the inside run (fall/rise setup, fall/rise hold).
 | cell | corner | inside | outside | fall setup | rise setup | fall hold | rise hold |
 |---|---|---|---|---|---|---|---|
 | sarf_cfgbit_1 | typ_1p20V_25C | PASS | FAIL | 187 | 181 | -145 | -100 |
-| sarf_cfgbit_1 | slow_1p08V_125C | PASS | FAIL | 291 | 289 | -227 | -161 |
+| sarf_cfgbit_1 | slow_1p08V_125C | PASS | FAIL | 291 | 287 | -227 | -165 |
 | sarf_cfgbit_1 | fast_1p32V_m40C | PASS | FAIL | 120 | 121 | -94 | -68 |
 | sarf_tspcret_1 | typ_1p20V_25C | PASS | FAIL | 187 | 181 | -145 | -100 |
-| sarf_tspcret_1 | slow_1p08V_125C | PASS | FAIL | 291 | 289 | -227 | -161 |
+| sarf_tspcret_1 | slow_1p08V_125C | PASS | FAIL | 291 | 287 | -227 | -165 |
 | sarf_tspcret_1 | fast_1p32V_m40C | PASS | FAIL | 120 | 121 | -94 | -68 |
 | sarf_tspcretr_1 | typ_1p20V_25C | PASS | FAIL | 186 | 177 | -144 | -97 |
 | sarf_tspcretr_1 | slow_1p08V_125C | PASS | FAIL | 289 | 282 | -227 | -161 |
@@ -75,10 +75,10 @@ Bench 4 (energy): in energy.md.
 
 | bench | wall s |
 |---|---|
-| 1 controls (no loop, planted fault 1) | 769.6 |
-| 1 retention | 1223.9 |
-| 2 loss | 345.2 |
-| 3 fo4 | 181.6 |
-| 6 gate limits (bisection) | 2555.8 |
-| 6 inside | 842.8 |
-| 6 outside (control) | 806.6 |
+| 1 controls (no loop, planted fault 1) | 56.4 |
+| 1 retention | 96.3 |
+| 2 loss | 31.9 |
+| 3 fo4 | 13.1 |
+| 6 gate limits (bisection) | 466.3 |
+| 6 inside | 163.2 |
+| 6 outside (control) | 168.3 |
