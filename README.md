@@ -90,12 +90,12 @@ so without it the Liberty files would never regenerate equal.
 
 ## Time
 
-Measured on this machine (Xeon 2.5 GHz), `CI=true taskset -c 0,1 make test`
+Measured on this machine (Xeon 2.5 GHz), `CI=true taskset -c 0,1 bash .ci/run`
 on a fresh clone (so `nproc` is 2; other jobs ran on the remaining cores):
-**2746 s (45.8 min) wall, 259 passed, 0 failed**, 5408 CPU-s in all. The
-Liberty regeneration is most of it: typ 1148 s, slow 1183 s, fast 1253 s,
-each on one core; then the routed every_cell block (425 CPU-s) and the kit
-DRC runs. The largest savings that brought it under the hour: ngspice's
+**2630 s (43.8 min) wall, 259 passed, 0 failed** (an earlier run of the same
+checks: 2746 s, 5408 CPU-s in all). The Liberty regeneration is most of it:
+typ 1107 s, slow 1117 s, fast 1193 s, each on one core; then the routed
+every_cell block (route 393 s) and the kit DRC runs. The largest savings that brought it under the hour: ngspice's
 busy-waiting thread (see above), the DRC negative controls in one run, and
 the benches at typ and slow only (fast in `make report`).
 
