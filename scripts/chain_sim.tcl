@@ -83,11 +83,11 @@ proc deck {name sources samples tend {tmax {}} {meas {}}} {
     return [list $name $samples]
 }
 # Runs decks side by side (one ngspice each).  A run that ngspice aborts
-# ("timestep too small") is run again with its default sparse solver
-# instead of KLU, which the kit's own .spiceinit says does not yet work
-# for every simulation (seen here: the shift chain's so_s at slow, 1.7 ns
-# into the run, with KLU only).  A run that still stops short is no verdict
-# at all (exit 2): never a bit lost, and never a negative control's catch.
+# ("timestep too small") is run again with Gear integration instead of the
+# trapezoidal default (seen here: the shift chain's so_s at slow, 1.7 ns
+# into the run, with either solver; Gear goes through).  A run that still
+# stops short is no verdict at all (exit 2): never a bit lost, and never a
+# negative control's catch.
 proc run_decks {names} {
     global work
     set here [pwd]; cd $work
@@ -100,13 +100,13 @@ proc run_decks {names} {
     foreach name $again {
         file rename -force $name.log $name.klu.log
         set fh [open $name.spice]; set t [read $fh]; close $fh
-        set fh [open $name.spice w]; puts -nonewline $fh [string map {".options klu " ".options "} $t]; close $fh
+        set fh [open $name.spice w]; puts -nonewline $fh [regsub -line {^\.options .*$} $t {& method=gear}]; close $fh
         lappend pids [exec ngspice -b $name.spice > $name.log 2>@1 &]
     }
     foreach pid $pids { while {[alive $pid]} { after 2000 } }
     cd $here
     foreach name $again {
-        if {[aborted $work/$name.log]} { fail chain "$::label: ngspice stopped short in $name, with KLU and without (see $work/$name.log)" }
+        if {[aborted $work/$name.log]} { fail chain "$::label: ngspice stopped short in $name, trapezoidal and Gear (see $work/$name.log)" }
     }
 }
 proc aborted {log} {

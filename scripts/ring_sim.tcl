@@ -59,11 +59,10 @@ while 1 {
     set here [pwd]; cd $work
     catch {exec ngspice -b ring.spice > ring.log 2>@1}
     set fh [open ring.log]; set log [read $fh]; close $fh
-    # aborted with KLU ("timestep too small"): once more with ngspice's
-    # default solver (see chain_sim.tcl)
+    # aborted ("timestep too small"): once more with Gear integration (see chain_sim.tcl)
     if {[regexp {simulation\(s\) aborted|Timestep too small} $log]} {
         file rename -force ring.log ring.klu.log
-        set fh [open ring.spice w]; puts -nonewline $fh [string map {".options klu " ".options "} $deck]; close $fh
+        set fh [open ring.spice w]; puts -nonewline $fh [regsub -line {^\.options .*$} $deck {& method=gear}]; close $fh
         catch {exec ngspice -b ring.spice > ring.log 2>@1}
         set fh [open ring.log]; set log [read $fh]; close $fh
     }
