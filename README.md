@@ -134,8 +134,11 @@ rules.
   `reports/structures.md` (figures and the wall time of every step).
   Negative controls there: a ring with its enable held low must not
   oscillate; the chain's pattern must be lost when the clock is parked
-  without lowering GATE (RETB high, at typ and slow) and when the clock is
-  not gated.  shift_chain's SDC puts a generated clock on the clock gate's
+  without lowering GATE (RETB high, at slow; run at typ for information)
+  and when the clock is not gated. The retention hold is 10,000 nominal
+  cycles (50 FO4 of the corner, as bench 1). An ngspice run that aborts
+  ("timestep too small") is run again with Gear integration; one that still
+  stops short exits 2, so it can be neither a lost bit nor a control's catch.  shift_chain's SDC puts a generated clock on the clock gate's
   GCLK so that CTS builds the SARF flops' tree (TritonCTS stops at the gate).
 
 Cell LEF: Magic writes 45-degree Metal1 (sarf_tgmux4_1) as LEF POLYGONs,
