@@ -84,8 +84,8 @@ proc deck {name sources samples tend {tmax {}} {meas {}}} {
 }
 # Runs decks side by side (one ngspice each).  A run that ngspice aborts
 # ("timestep too small") is run again with Gear integration instead of the
-# trapezoidal default (seen here: the shift chain's so_s at slow, 1.7 ns
-# into the run, with either solver; Gear goes through).  A run that still
+# trapezoidal default (seen here: the shift chain's so_s at slow; Gear
+# carried the retention runs through, not the SARF 250 MHz rate run).  A run that still
 # stops short is no verdict at all (exit 2): never a bit lost, and never a
 # negative control's catch.
 proc run_decks {names} {
