@@ -95,23 +95,17 @@ proc run_decks {names} {
     foreach name $names { lappend pids [exec ngspice -b $name.spice > $name.log 2>@1 &] }
     foreach pid $pids { while {[alive $pid]} { after 2000 } }
     set again {}
-    foreach name $names { if {[aborted $name.log]} { lappend again $name } }
+    foreach name $names { if {[ngspice_aborted $name.log]} { lappend again $name } }
     set pids {}
     foreach name $again {
-        file rename -force $name.log $name.klu.log
-        set fh [open $name.spice]; set t [read $fh]; close $fh
-        set fh [open $name.spice w]; puts -nonewline $fh [regsub -line {^\.options .*$} $t {& method=gear}]; close $fh
+        gear_retry_deck $name.spice
         lappend pids [exec ngspice -b $name.spice > $name.log 2>@1 &]
     }
     foreach pid $pids { while {[alive $pid]} { after 2000 } }
     cd $here
     foreach name $again {
-        if {[aborted $work/$name.log]} { fail chain "$::label: ngspice stopped short in $name, trapezoidal and Gear (see $work/$name.log)" }
+        if {[ngspice_aborted $work/$name.log]} { fail chain "$::label: ngspice stopped short in $name, trapezoidal and Gear (see $work/$name.log)" }
     }
-}
-proc aborted {log} {
-    set fh [open $log]; set t [read $fh]; close $fh
-    return [regexp {simulation\(s\) aborted|Timestep too small} $t]
 }
 # Runs decks and returns, per deck, the list of wrong samples.
 proc simulate {decks} {

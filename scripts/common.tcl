@@ -11,6 +11,20 @@ proc fail {tool msg} { puts stderr "$tool: $msg"; exit 2 }
 set ::env(OMP_WAIT_POLICY) PASSIVE
 set ::env(OMP_NUM_THREADS) 1
 
+# An ngspice run that stopped short ("timestep too small"), from its log.
+proc ngspice_aborted {log} {
+    set fh [open $log]; set t [read $fh]; close $fh
+    return [regexp {simulation\(s\) aborted|Timestep too small} $t]
+}
+# Rewrites a deck for its second try: Gear integration instead of the
+# trapezoidal default; the first try's log is kept as <name>.trap.log.
+proc gear_retry_deck {deck} {
+    set name [file rootname $deck]
+    if {[file exists $name.log]} { file rename -force $name.log $name.trap.log }
+    set fh [open $deck]; set t [read $fh]; close $fh
+    set fh [open $deck w]; puts -nonewline $fh [regsub -line {^\.options .*$} $t {& method=gear}]; close $fh
+}
+
 # The kit must be there before any check means anything.
 proc kit_root {tool} {
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {

@@ -6,7 +6,8 @@
 #   tclsh scripts/negative.tcl <cell> m1space|nohints <work dir> -layout <out.gds>
 # only builds the layout the kit's DRC must reject (the damaged cell, or its
 # abutment array) into <out.gds>: make checks them all in one DRC run
-# (scripts/drc_regions.tcl), which costs a fifteenth of one run per damage.
+# (scripts/drc_regions.tcl): about 80 CPU-s for all, against about 550
+# for one run per damage.
 # Damages: m1space (drc), nocontact (lvs), swap (lvs, vectors), cut (lvs,
 # vectors), lefpin (lef), boundary (template), nohints (drc of the abutment
 # array: pSD bands that pass alone but not beside kit cells).  Exit status 1 when any check missed its damage.

@@ -58,15 +58,13 @@ while 1 {
     set fh [open $work/ring.spice w]; puts -nonewline $fh $deck; close $fh
     set here [pwd]; cd $work
     catch {exec ngspice -b ring.spice > ring.log 2>@1}
-    set fh [open ring.log]; set log [read $fh]; close $fh
-    # aborted ("timestep too small"): once more with Gear integration (see chain_sim.tcl)
-    if {[regexp {simulation\(s\) aborted|Timestep too small} $log]} {
-        file rename -force ring.log ring.klu.log
-        set fh [open ring.spice w]; puts -nonewline $fh [regsub -line {^\.options .*$} $deck {& method=gear}]; close $fh
+    # aborted ("timestep too small"): once more with Gear (see chain_sim.tcl)
+    if {[ngspice_aborted ring.log]} {
+        gear_retry_deck ring.spice
         catch {exec ngspice -b ring.spice > ring.log 2>@1}
-        set fh [open ring.log]; set log [read $fh]; close $fh
     }
     cd $here
+    set fh [open $work/ring.log]; set log [read $fh]; close $fh
     set missing 0
     # a run that did not reach its end is no verdict (and no catch for -stopped)
     foreach o $outs {
