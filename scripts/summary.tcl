@@ -4,11 +4,13 @@
 #   tclsh scripts/summary.tcl <results dir> <expected result files ...>
 set dir [lindex $argv 0]
 set expected [lrange $argv 1 end]
-set passed 0; set failed 0
+set passed 0; set failed 0; set failures {}
 foreach f $expected {
     set stage [file tail [file dirname $f]]
     if {![file readable $f]} {
-        lappend out($stage) "MISSING [file rootname [file tail $f]] ($stage): no result (its build step failed)"
+        set line "MISSING [file rootname [file tail $f]] ($stage): no result (its build step failed)"
+        lappend out($stage) $line
+        lappend failures $line
         incr failed
         continue
     }
@@ -16,11 +18,16 @@ foreach f $expected {
     regexp {# status (\d+) seconds ([\d.]+)} [lindex $lines end] -> status secs
     set time($stage) [expr {[info exists time($stage)] ? $time($stage) + $secs : $secs}]
     foreach l [lrange $lines 0 end-1] { lappend out($stage) $l }
-    if {$status == 0} { incr passed } else { incr failed }
+    if {$status == 0} { incr passed } else { incr failed; lappend failures {*}[lrange $lines 0 end-1] }
 }
 foreach stage [lsort [array names out]] {
     puts "== $stage ([format %.1f [expr {[info exists time($stage)] ? $time($stage) : 0}]] s summed over its checks)"
     foreach l $out($stage) { puts "  $l" }
+}
+# the failed checks once more at the end, where a CI log's tail shows them
+if {[llength $failures]} {
+    puts "== failed checks"
+    foreach l $failures { puts "  $l" }
 }
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
