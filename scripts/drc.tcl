@@ -16,6 +16,10 @@ set deck [file join $kit libs.tech/klayout/tech/drc/run_drc.py]
 catch {exec $py $deck --path=$gds --topcell=$top --run_dir=$run --no_density {*}[expr {$mp eq "all" ? {} : "--mp=$mp"}] > $run/run_drc.log 2>@1}
 set dbs [glob -nocomplain -directory $run *.lyrdb]
 if {[llength $dbs] != 1} { fail drc "$label: run_drc.py wrote no report (see $run/run_drc.log)" }
+# With several workers run_drc.py logs a table whose KLayout run died and
+# merges the others: a report that looks clean with part of the deck unrun.
+set fh [open $run/run_drc.log]; set log [read $fh]; close $fh
+if {[regexp -line {(\S+) generated an exception} $log -> table]} { fail drc "$label: table $table of the deck did not run (see $run/run_drc.log)" }
 set fh [open [lindex $dbs 0]]; set db [read $fh]; close $fh
 set n [regexp -all {<item>} $db]
 set cats {}
