@@ -1053,149 +1053,87 @@ MACRO sarf_tgmux4_1
         RECT 0.180 1.400 0.340 1.960 ;
         RECT 1.200 1.810 1.360 2.680 ;
         RECT 1.770 2.100 1.930 2.440 ;
-        RECT 1.730 2.015 1.855 2.140 ;
+        RECT 1.730 1.785 2.245 2.210 ;
+        RECT 2.280 1.785 2.795 2.210 ;
+        RECT 2.830 1.785 3.345 2.210 ;
+        RECT 3.380 1.785 3.895 2.210 ;
+        RECT 3.930 1.785 4.445 2.210 ;
+        RECT 4.480 1.785 4.995 2.210 ;
+        RECT 5.030 1.785 5.545 2.210 ;
+        RECT 5.580 1.785 6.095 2.210 ;
+        RECT 6.130 1.785 6.645 2.210 ;
+        RECT 2.005 1.460 2.520 1.885 ;
+        RECT 2.555 1.460 3.070 1.885 ;
+        RECT 3.105 1.460 3.620 1.885 ;
+        RECT 3.655 1.460 4.170 1.885 ;
+        RECT 4.205 1.460 4.720 1.885 ;
+        RECT 4.755 1.460 5.270 1.885 ;
+        RECT 5.305 1.460 5.820 1.885 ;
+        RECT 5.855 1.460 6.370 1.885 ;
+        RECT 6.405 1.460 6.920 1.885 ;
         RECT 1.815 2.055 1.930 2.100 ;
-        RECT 1.890 2.015 2.085 2.210 ;
         RECT 2.320 2.100 2.480 3.180 ;
-        RECT 2.280 2.015 2.405 2.140 ;
         RECT 2.365 2.055 2.480 2.100 ;
-        RECT 2.440 2.015 2.635 2.210 ;
         RECT 2.870 2.100 3.030 2.440 ;
-        RECT 2.830 2.015 2.955 2.140 ;
         RECT 2.915 2.055 3.030 2.100 ;
-        RECT 2.990 2.015 3.185 2.210 ;
         RECT 3.420 2.100 3.580 2.240 ;
-        RECT 3.380 2.015 3.505 2.140 ;
         RECT 3.465 2.055 3.580 2.100 ;
-        RECT 3.540 2.015 3.735 2.210 ;
         RECT 3.970 2.100 4.130 2.440 ;
-        RECT 3.930 2.015 4.055 2.140 ;
         RECT 4.015 2.055 4.130 2.100 ;
-        RECT 4.090 2.015 4.285 2.210 ;
         RECT 4.520 2.100 4.680 2.240 ;
-        RECT 4.480 2.015 4.605 2.140 ;
         RECT 4.565 2.055 4.680 2.100 ;
-        RECT 4.640 2.015 4.835 2.210 ;
         RECT 5.070 2.100 5.230 2.240 ;
-        RECT 5.030 2.015 5.155 2.140 ;
         RECT 5.115 2.055 5.230 2.100 ;
-        RECT 5.190 2.015 5.385 2.210 ;
         RECT 5.620 2.100 5.780 2.440 ;
-        RECT 5.580 2.015 5.705 2.140 ;
         RECT 5.665 2.055 5.780 2.100 ;
-        RECT 5.740 2.015 5.935 2.210 ;
         RECT 6.170 2.100 6.330 2.240 ;
-        RECT 6.130 2.015 6.255 2.140 ;
         RECT 6.215 2.055 6.330 2.100 ;
-        RECT 6.290 2.015 6.485 2.210 ;
-        RECT 1.775 1.785 2.085 2.095 ;
-        RECT 2.005 1.855 2.245 2.095 ;
         RECT 0.535 1.550 1.360 1.810 ;
         RECT 2.045 1.775 2.205 1.895 ;
-        RECT 2.325 1.805 2.615 2.095 ;
         RECT 2.575 1.895 2.595 2.055 ;
-        RECT 2.555 1.855 2.795 2.095 ;
         RECT 2.575 1.845 2.755 1.895 ;
-        RECT 2.875 1.805 3.165 2.095 ;
         RECT 3.125 1.895 3.145 2.055 ;
-        RECT 3.105 1.855 3.345 2.095 ;
         RECT 3.125 1.845 3.305 1.895 ;
-        RECT 3.425 1.805 3.715 2.095 ;
         RECT 3.675 1.895 3.695 2.055 ;
-        RECT 3.655 1.855 3.895 2.095 ;
         RECT 3.675 1.845 3.855 1.895 ;
-        RECT 3.975 1.805 4.265 2.095 ;
         RECT 4.225 1.895 4.245 2.055 ;
-        RECT 4.205 1.855 4.445 2.095 ;
         RECT 4.225 1.845 4.405 1.895 ;
-        RECT 4.525 1.805 4.815 2.095 ;
         RECT 4.775 1.895 4.795 2.055 ;
-        RECT 4.755 1.855 4.995 2.095 ;
         RECT 4.775 1.845 4.955 1.895 ;
-        RECT 5.075 1.805 5.365 2.095 ;
         RECT 5.325 1.895 5.345 2.055 ;
-        RECT 5.305 1.855 5.545 2.095 ;
         RECT 5.325 1.845 5.505 1.895 ;
-        RECT 5.625 1.805 5.915 2.095 ;
         RECT 5.875 1.895 5.895 2.055 ;
-        RECT 5.855 1.855 6.095 2.095 ;
         RECT 5.875 1.845 6.055 1.895 ;
-        RECT 6.175 1.805 6.465 2.095 ;
         RECT 6.425 1.895 6.445 2.055 ;
-        RECT 6.405 1.855 6.645 2.095 ;
         RECT 6.425 1.845 6.605 1.895 ;
-        RECT 2.005 1.690 2.130 1.815 ;
         RECT 2.090 1.730 2.205 1.775 ;
-        RECT 2.165 1.690 2.360 1.885 ;
-        RECT 2.535 1.785 2.635 1.885 ;
         RECT 2.595 1.775 2.755 1.845 ;
-        RECT 2.555 1.690 2.680 1.815 ;
         RECT 2.640 1.730 2.755 1.775 ;
-        RECT 2.715 1.690 2.910 1.885 ;
-        RECT 3.085 1.785 3.185 1.885 ;
         RECT 3.145 1.775 3.305 1.845 ;
-        RECT 3.105 1.690 3.230 1.815 ;
         RECT 3.190 1.730 3.305 1.775 ;
-        RECT 3.265 1.690 3.460 1.885 ;
-        RECT 3.635 1.785 3.735 1.885 ;
         RECT 3.695 1.775 3.855 1.845 ;
-        RECT 3.655 1.690 3.780 1.815 ;
         RECT 3.740 1.730 3.855 1.775 ;
-        RECT 3.815 1.690 4.010 1.885 ;
-        RECT 4.185 1.785 4.285 1.885 ;
         RECT 4.245 1.775 4.405 1.845 ;
-        RECT 4.205 1.690 4.330 1.815 ;
         RECT 4.290 1.730 4.405 1.775 ;
-        RECT 4.365 1.690 4.560 1.885 ;
-        RECT 4.735 1.785 4.835 1.885 ;
         RECT 4.795 1.775 4.955 1.845 ;
-        RECT 4.755 1.690 4.880 1.815 ;
         RECT 4.840 1.730 4.955 1.775 ;
-        RECT 4.915 1.690 5.110 1.885 ;
-        RECT 5.285 1.785 5.385 1.885 ;
         RECT 5.345 1.775 5.505 1.845 ;
-        RECT 5.305 1.690 5.430 1.815 ;
         RECT 5.390 1.730 5.505 1.775 ;
-        RECT 5.465 1.690 5.660 1.885 ;
-        RECT 5.835 1.785 5.935 1.885 ;
         RECT 5.895 1.775 6.055 1.845 ;
-        RECT 5.855 1.690 5.980 1.815 ;
         RECT 5.940 1.730 6.055 1.775 ;
-        RECT 6.015 1.690 6.210 1.885 ;
-        RECT 6.385 1.785 6.485 1.885 ;
         RECT 6.445 1.775 6.605 1.845 ;
-        RECT 6.405 1.690 6.530 1.815 ;
         RECT 6.490 1.730 6.605 1.775 ;
-        RECT 6.565 1.690 6.760 1.885 ;
         RECT 0.690 0.220 0.850 1.350 ;
         RECT 1.200 1.090 1.360 1.550 ;
-        RECT 2.050 1.460 2.360 1.770 ;
-        RECT 2.280 1.530 2.520 1.770 ;
         RECT 2.320 0.600 2.480 1.570 ;
-        RECT 2.600 1.460 2.910 1.770 ;
-        RECT 2.830 1.530 3.070 1.770 ;
         RECT 2.870 1.120 3.030 1.570 ;
-        RECT 3.150 1.460 3.460 1.770 ;
-        RECT 3.380 1.530 3.620 1.770 ;
         RECT 3.420 0.940 3.580 1.570 ;
-        RECT 3.700 1.460 4.010 1.770 ;
-        RECT 3.930 1.530 4.170 1.770 ;
         RECT 3.970 1.120 4.130 1.570 ;
-        RECT 4.250 1.460 4.560 1.770 ;
-        RECT 4.480 1.530 4.720 1.770 ;
         RECT 4.520 0.940 4.680 1.570 ;
-        RECT 4.800 1.460 5.110 1.770 ;
-        RECT 5.030 1.530 5.270 1.770 ;
         RECT 5.070 1.120 5.230 1.570 ;
-        RECT 5.350 1.460 5.660 1.770 ;
-        RECT 5.580 1.530 5.820 1.770 ;
         RECT 5.620 1.120 5.780 1.570 ;
-        RECT 5.900 1.460 6.210 1.770 ;
-        RECT 6.130 1.530 6.370 1.770 ;
         RECT 3.420 0.780 4.680 0.940 ;
         RECT 6.170 0.600 6.330 1.570 ;
-        RECT 6.450 1.460 6.760 1.770 ;
-        RECT 6.680 1.530 6.920 1.770 ;
         RECT 6.720 1.120 6.880 1.570 ;
         RECT 2.320 0.440 6.330 0.600 ;
   END

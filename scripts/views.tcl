@@ -55,13 +55,16 @@ lef write $cell.lef -pinonly
 
 # Bent (45-degree) Metal1 as obstruction: the router fractures a LEF POLYGON
 # into nothing it keeps spacing to, and the kit asks 0.22 um (M1.i) rather
-# than 0.18 (M1.b) beside a bent line.  Each Metal1 POLYGON of the OBS is
-# written as its bounding box grown by 0.04 um, so that the router's 0.18 um
+# than 0.18 (M1.b) beside a bent line.  Magic writes a bent line as a row of
+# small triangles; the triangles that touch (one bent line) are written as
+# one box, their bounding box grown by 0.04 um, so that the router's 0.18 um
 # from it is 0.22 um from the bent edge (conservative: it may only keep
-# wires farther away than needed).
+# wires farther away than needed).  One box per bent line, not per
+# triangle: the router's pin access took 84 s on sarf_tgmux4_1 with a box
+# per triangle (80 of them, overlapping), 5 to 6 s on the kit's mux4_1.
 proc lef_bent_metal1 {file} {
     set fh [open $file]; set lines [split [read $fh] \n]; close $fh
-    set out {}; set layer ""; set obs 0; set n 0
+    set out {}; set layer ""; set obs 0; set tris {}; set at -1
     foreach l $lines {
         if {[regexp {^\s*OBS\s*$} $l]} { set obs 1 }
         if {[regexp {^\s*END\s*$} $l]} { set obs 0 }
@@ -69,17 +72,38 @@ proc lef_bent_metal1 {file} {
         if {$obs && $layer eq "Metal1" && [regexp {^(\s*)POLYGON\s+(.*?)\s*;\s*$} $l -> ind pts]} {
             set xs {}; set ys {}
             foreach {x y} $pts { lappend xs $x; lappend ys $y }
-            set g 0.04
-            lappend out [format "%sRECT %.3f %.3f %.3f %.3f ;" $ind \
-                [expr {[tcl::mathfunc::min {*}$xs] - $g}] [expr {[tcl::mathfunc::min {*}$ys] - $g}] \
-                [expr {[tcl::mathfunc::max {*}$xs] + $g}] [expr {[tcl::mathfunc::max {*}$ys] + $g}]]
-            incr n
+            set box [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
+            lappend tris $box
+            if {$at < 0} { set at [llength $out]; set indent $ind }
             continue
         }
         lappend out $l
     }
+    # the triangles of one bent line: the connected groups of touching ones
+    set groups {}
+    foreach t $tris {
+        lassign $t a1 b1 a2 b2
+        set joined [list $t]; set rest {}
+        foreach grp $groups {
+            set hit 0
+            foreach u $grp {
+                lassign $u x1 y1 x2 y2
+                if {$a1 <= $x2 && $x1 <= $a2 && $b1 <= $y2 && $y1 <= $b2} { set hit 1; break }
+            }
+            if {$hit} { lappend joined {*}$grp } else { lappend rest $grp }
+        }
+        set groups [linsert $rest end $joined]
+    }
+    set g 0.04
+    set rects [lmap grp $groups {
+        set xs {}; set ys {}
+        foreach u $grp { lassign $u x1 y1 x2 y2; lappend xs $x1 $x2; lappend ys $y1 $y2 }
+        format "%sRECT %.3f %.3f %.3f %.3f ;" $indent [expr {[tcl::mathfunc::min {*}$xs] - $g}] [expr {[tcl::mathfunc::min {*}$ys] - $g}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + $g}] [expr {[tcl::mathfunc::max {*}$ys] + $g}]
+    }]
+    if {$at >= 0} { set out [linsert $out $at {*}$rects] }
     set fh [open $file w]; puts -nonewline $fh [join $out \n]; close $fh
-    return $n
+    return [llength $groups]
 }
 lef_bent_metal1 $cell.lef
 
