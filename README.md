@@ -141,6 +141,10 @@ rules.
   stops short exits 2, so it can be neither a lost bit nor a control's catch.  shift_chain's SDC puts a generated clock on the clock gate's
   GCLK so that CTS builds the SARF flops' tree (TritonCTS stops at the gate).
 
-Cell LEF: Magic writes 45-degree Metal1 (sarf_tgmux4_1) as LEF POLYGONs,
-to which the router keeps no spacing; `scripts/views.tcl` writes each as its
-bounding box grown by 0.04 um (M1.i 0.22 um less M1.b 0.18 um).
+Cell LEF: Magic writes 45-degree Metal1 (sarf_tgmux4_1) as LEF POLYGONs
+(a row of small triangles per bent line), to which the router keeps no
+spacing; `scripts/views.tcl` writes the triangles of one bent line as one
+obstruction box, their bounding box grown by 0.04 um (M1.i 0.22 um less M1.b
+0.18 um). A box per triangle (80 overlapping boxes) made OpenROAD's pin
+access on sarf_tgmux4_1 take 84 s, most of the pin access of the every_cell
+block; with a box per line the every_cell route took 239 s instead of 432 s.
