@@ -84,8 +84,9 @@ proc deck {name sources samples tend {tmax {}} {meas {}}} {
 }
 # Runs decks side by side (one ngspice each).  A run that ngspice aborts
 # ("timestep too small") is run again with Gear integration instead of the
-# trapezoidal default (seen here: the shift chain's so_s at slow; Gear
-# carried the retention runs through, not the SARF 250 MHz rate run).  A run that still
+# trapezoidal default (Gear carried the retention runs through at slow; the
+# SARF 250 MHz rate run at slow needed the step cap of the shift runs, see
+# rate_deck: with 200 ps steps it stopped with either integrator).  A run that still
 # stops short is no verdict at all (exit 2): never a bit lost, and never a
 # negative control's catch.
 proc run_decks {names} {
@@ -159,6 +160,17 @@ if {$mode eq "rate"} {
         dict set src $si [pwl $ds $e]
         return [list $src $ncyc $t0]
     }
+    # The longest time step (tmax) of the shift runs is a fraction of the
+    # period, but never longer than one stimulus edge (50 ps).  At the slow
+    # corner the 250 MHz run (T/20 = 200 ps) took 130 ps steps up to the
+    # clock edge at the flops (0.76 ns after the port's edge) and tried the
+    # next one across it; that Newton solve failed, and ngspice starts every
+    # retry from the failed iterate (PSP, loaded through OSDI, is evaluated
+    # at the last solution, with no prediction from the accepted points), so
+    # every shorter step failed as well, down to 2e-21 s, with every device
+    # reading NaN: "timestep too small", reported at so_s only because so_s
+    # is the deck's first unknown (nothing moves there).  Runs at 1 GHz and
+    # above (T/20 <= 50 ps) are unchanged.
     # d: every tap crossing of a 100 MHz run, less the clock edge before it
     proc delay_deck {f} {
         global tap stages nbits bits vdd
@@ -170,7 +182,7 @@ if {$mode eq "rate"} {
         if {[lindex $bits 0]} { incr ncross }
         set meas {}
         for {set c 1} {$c <= $ncross} {incr c} { lappend meas "x$c WHEN v($tap)=[expr {$vdd/2}] CROSS=$c" }
-        return [list [deck delay_100MHz $src {} [expr {$t0 + $ncyc*$T}] [expr {$T/50}] $meas] $T $t0 $ncross]
+        return [list [deck delay_100MHz $src {} [expr {$t0 + $ncyc*$T}] [expr {min($T/50, $e)}] $meas] $T $t0 $ncross]
     }
     proc rate_deck {f} {
         global tap stages nbits bits d
@@ -181,7 +193,7 @@ if {$mode eq "rate"} {
         for {set j 0} {$j < $nbits} {incr j} {
             lappend samples [list b$j $tap [expr {$t0 + ($j + $stages - 1)*$T + $d + $T/2}] [lindex $bits $j]]
         }
-        return [deck [format "rate_%.0fMHz" [expr {$f/1e6}]] $src $samples [expr {$t0 + $ncyc*$T + $d + $T}] [expr {$T/20}]]
+        return [deck [format "rate_%.0fMHz" [expr {$f/1e6}]] $src $samples [expr {$t0 + $ncyc*$T + $d + $T}] [expr {min($T/20, $e)}]]
     }
     proc round {fs} {
         global tried label
