@@ -90,14 +90,21 @@ so without it the Liberty files would never regenerate equal.
 
 ## Time
 
-Measured on this machine (Xeon 2.5 GHz), `CI=true taskset -c 0,1 bash .ci/run`
-on a fresh clone (so `nproc` is 2; other jobs ran on the remaining cores):
-**2630 s (43.8 min) wall, 259 passed, 0 failed** (an earlier run of the same
-checks: 2746 s, 5408 CPU-s in all). The Liberty regeneration is most of it:
-typ 1107 s, slow 1117 s, fast 1193 s, each on one core; then the routed
-every_cell block (route 393 s) and the kit DRC runs. The largest savings that brought it under the hour: ngspice's
-busy-waiting thread (see above), the DRC negative controls in one run, and
-the benches at typ and slow only (fast in `make report`).
+Measured with `CI=true taskset -c 0,1 bash .ci/run 0<&-` on a fresh clone
+(so `nproc` is 2; standard input closed, as in CI), on an 8-core Xeon at
+2.0 GHz whose other six cores were busy with ngspice and OpenROAD runs:
+**2875 s (47.9 min) wall, 259 passed, 0 failed**. The Liberty
+regeneration is most of it: typ 1188 s, slow 1205 s, fast 1457 s, each on
+one core; then the routed every_cell block (route 322 s) and the kit DRC
+runs. The same checks before the bent-line obstruction boxes (see Cell LEF
+below), same two cores, machine also loaded: 3209 s; on the earlier 2.5 GHz
+machine: 2630 s. The largest savings that brought it under the hour:
+ngspice's busy-waiting thread (see above), the DRC negative controls in one
+run, the benches at typ and slow only (fast in `make report`), and the
+router's pin access on sarf_tgmux4_1.
+
+When a check fails, `make test` names it again in a `== failed checks`
+block just above the closing count, where the tail of a CI log shows it.
 
 ## Benches (`benches/`, issue 5)
 
