@@ -145,7 +145,12 @@ rules.
   and when the clock is not gated. The retention hold is 10,000 nominal
   cycles (50 FO4 of the corner, as bench 1). An ngspice run that aborts
   ("timestep too small") is run again with Gear integration; one that still
-  stops short exits 2, so it can be neither a lost bit nor a control's catch.  shift_chain's SDC puts a generated clock on the clock gate's
+  stops short exits 2, so it can be neither a lost bit nor a control's catch.
+  The shift runs' longest time step is one stimulus edge (50 ps) at most:
+  with a step of a twentieth of the period, ngspice stepped across the
+  clock edge at the slow-corner flops and its Newton solve never recovered
+  (the SARF chain's 250 MHz run at slow stopped there with either
+  integrator; see `scripts/chain_sim.tcl`).  shift_chain's SDC puts a generated clock on the clock gate's
   GCLK so that CTS builds the SARF flops' tree (TritonCTS stops at the gate).
 
 Cell LEF: Magic writes 45-degree Metal1 (sarf_tgmux4_1) as LEF POLYGONs
