@@ -60,8 +60,9 @@ lef write $cell.lef -pinonly
 # one box, their bounding box grown by 0.04 um, so that the router's 0.18 um
 # from it is 0.22 um from the bent edge (conservative: it may only keep
 # wires farther away than needed).  One box per bent line, not per
-# triangle: the router's pin access took 84 s on sarf_tgmux4_1 with a box
-# per triangle (80 of them, overlapping), 5 to 6 s on the kit's mux4_1.
+# triangle: OpenROAD's pin access of one sarf_tgmux4_1 took 52 s with a box
+# per triangle (80 of them, overlapping), 27 s with one per line (18); the
+# kit's mux4_1 takes 5.5 s the same way.
 proc lef_bent_metal1 {file} {
     set fh [open $file]; set lines [split [read $fh] \n]; close $fh
     set out {}; set layer ""; set obs 0; set tris {}; set at -1
