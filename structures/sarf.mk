@@ -24,3 +24,6 @@ export PLACE_DENSITY ?= 0.60
 # (OpenROAD's spinning threads lose minutes when make runs other checks beside it).
 export NUM_CORES ?= 2
 export OMP_WAIT_POLICY ?= PASSIVE
+# The detailed router's net ordering seed (the flow's only seed): fixed, so a
+# route is the same on every machine and run.
+export OR_SEED = 42
