@@ -216,11 +216,32 @@ results: $(RESULTS)
 # whatever was ready while they were built and then never came back to
 # the long jobs until it reached them in the list.
 LONG_FIRST = $(foreach k,$(LIB_CORNERS),$(B)/lib/sarf_$(k).lib) $(R)/structures/every_cell-route.txt
+# The results expected are listed first (build/results/expected.txt), so
+# that the unmet list can tell a missing result from a passed one.  The
+# unmet list follows the closing count; it does not fail make test.
 test: kit
-	@rm -rf $(R); start=$$(date +%s); \
+	@rm -rf $(R); mkdir -p $(R); printf '%s\n' $(RESULTS) > $(R)/expected.txt; start=$$(date +%s); \
 	$(MAKE) -k views; $(MAKE) -k $(LONG_FIRST) results; \
 	tclsh scripts/summary.tcl $(R) $(RESULTS); rc=$$?; \
-	echo "make test: $$(( $$(date +%s) - start )) s wall on $$(nproc) cores"; exit $$rc
+	echo "make test: $$(( $$(date +%s) - start )) s wall on $$(nproc) cores"; \
+	tclsh scripts/unmet.tcl spec.tcl $(R) || rc=2; exit $$rc
+
+# The unmet list from the results and reports already there (runs nothing).
+.PHONY: unmet release
+unmet:
+	@tclsh scripts/unmet.tcl spec.tcl $(R)
+# make release VERSION=x.y.z: refused while the unmet list holds a row;
+# otherwise every view is built, the shipped views are written to
+# build/release/sarf-<version>/ and the version is tagged.
+release:
+	@tclsh scripts/unmet.tcl spec.tcl $(R) -refuse
+	@test -n "$(VERSION)" || { echo "release: give VERSION=x.y.z"; exit 2; }
+	@$(MAKE) all
+	@tclsh scripts/release.tcl $(VERSION) $(B)/release $(CELLS)
+
+# make print-VAR: a variable as make sets it (read by scripts/spec_flow.tcl)
+print-%:
+	@echo '$($*)'
 
 clean:
 	rm -rf $(B)

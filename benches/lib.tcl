@@ -63,7 +63,7 @@ proc deck_head {title section temp} {
 proc ngspice_run {tool kit work deckname deck} {
     file mkdir $work
     set fh [open [file join $work $deckname.spice] w]; puts -nonewline $fh $deck; close $fh
-    file copy -force [file join $kit libs.tech ngspice .spiceinit] [file join $work .spiceinit]
+    spiceinit $kit $work
     set ::env(PDK) ihp-sg13g2
     set here [pwd]; cd $work
     catch {exec ngspice -b $deckname.spice > $deckname.log 2>@1}

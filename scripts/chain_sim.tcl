@@ -37,7 +37,7 @@ if {![file readable $netlist]} { fail chain "$netlist: no such netlist" }
 set fh [open $netlist]; set text [read $fh]; close $fh
 if {![regexp -line "^\\.subckt\\s+$top\\s+(.*)$" $text -> ports]} { fail chain "$netlist has no subcircuit $top" }
 file mkdir $work
-file copy -force [file join $kit libs.tech/ngspice/.spiceinit] $work/.spiceinit
+spiceinit $kit $work
 set ::env(PDK) ihp-sg13g2
 
 proc prbs7 {n} {

@@ -385,7 +385,7 @@ lappend ctl "shell date +@T%s" "echo @END" "quit"
 write_file $work/char.cir [string map [list ".end\n" ".control\n[join $ctl \n]\n.endc\n.end\n"] $maindeck]
 
 # ---------------------------------------------------------------- run
-file copy -force [file join $kit libs.tech/ngspice/.spiceinit] $work/.spiceinit
+spiceinit $kit $work
 set ::env(PDK) ihp-sg13g2
 set here [pwd]; cd $work
 set t0 [clock seconds]

@@ -10,6 +10,18 @@ proc fail {tool msg} { puts stderr "$tool: $msg"; exit 2 }
 # started by a SARF driver inherits this.
 set ::env(OMP_WAIT_POLICY) PASSIVE
 set ::env(OMP_NUM_THREADS) 1
+# ngspice sets its own OpenMP thread count at every circuit setup from its
+# variable num_threads (2 when unset), over OMP_NUM_THREADS: seen here, every
+# run had two threads until .spiceinit set it.  Every SARF deck's folder
+# gets the kit's .spiceinit with num_threads=1: one thread per run.
+proc spiceinit {kit work} {
+    file mkdir $work
+    set fh [open [file join $kit libs.tech ngspice .spiceinit]]; set t [read $fh]; close $fh
+    set fh [open [file join $work .spiceinit] w]
+    puts $fh "$t\n* SARF: one thread per ngspice run (scripts/common.tcl)\nset num_threads=1"
+    close $fh
+    set ::env(PDK) ihp-sg13g2
+}
 
 # An ngspice run that stopped short ("timestep too small"), from its log.
 proc ngspice_aborted {log} {

@@ -159,7 +159,7 @@ set rd [expr {$relup ? "RISE" : "FALL"}]; set od [expr {$outup ? "RISE" : "FALL"
 append deck ".meas tran d TRIG v($rel) VAL=[expr {$vdd / 2}] $rd=1 TD=$t0 TARG v($out) VAL=[expr {$vdd / 2}] $od=1 TD=$t0\n.end\n"
 file mkdir $work
 set fh [open $work/resim.spice w]; puts -nonewline $fh $deck; close $fh
-file copy -force [file join $kit libs.tech/ngspice/.spiceinit] $work/.spiceinit
+spiceinit $kit $work
 set ::env(PDK) ihp-sg13g2
 set here [pwd]; cd $work
 catch {exec ngspice -b resim.spice > resim.log 2>@1}

@@ -31,7 +31,7 @@ foreach r $rings {
 }
 if {"rst_n" ni $ports} { fail ring "$top has no port rst_n" }
 file mkdir $work
-file copy -force [file join $kit libs.tech/ngspice/.spiceinit] $work/.spiceinit
+spiceinit $kit $work
 set ::env(PDK) ihp-sg13g2
 set half [expr {$vdd / 2.0}]
 set tend 400e-9

@@ -55,7 +55,7 @@ foreach {ins outs} $cell(vectors) {
 }
 append deck ".end\n"
 set fh [open $work/vectors.spice w]; puts -nonewline $fh $deck; close $fh
-file copy -force [file join $kit libs.tech/ngspice/.spiceinit] $work/.spiceinit
+spiceinit $kit $work
 
 set ::env(PDK) ihp-sg13g2
 set here [pwd]; cd $work
