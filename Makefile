@@ -9,6 +9,8 @@ MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magic
 KLAYOUT := klayout -b -r
 TEST_CORNERS := typ_1p20V_25C slow_1p08V_125C
 DAMAGES := nocontact swap cut lefpin boundary
+# the swap control needs two inputs to swap (cell(swap_pair) in the description)
+SWAP_CELLS := $(shell tclsh scripts/described.tcl swap_pair $(CELLS))
 # damages the kit's DRC must catch: checked together in one DRC run
 DRC_DAMAGES := m1space nohints
 MAKEFLAGS += -j$(shell nproc) --no-print-directory
@@ -86,6 +88,30 @@ $(R)/negative/xor-kitcopy.txt: scripts/kit_copy.py scripts/xor_kit.tcl
 	@mkdir -p $(B)/kitcopy
 	@$(KLAYOUT) scripts/kit_copy.py -rd cell=sg13g2_inv_1 -rd name=sarf_kitcopy_1 -rd out=$(B)/kitcopy/sarf_kitcopy_1.gds
 	@tclsh scripts/record.tcl $@ tclsh scripts/expect_fail.tcl xor sarf_kitcopy_1/renamed-kit-cell tclsh scripts/xor_kit.tcl $(B)/kitcopy/sarf_kitcopy_1.gds sarf_kitcopy_1
+# The spec (issue 10): the flows' timing values against spec.tcl, damaged
+# copies one step past each value (must fail) and changes that leave every
+# value the flow uses as it was (must pass); the unmet list's gate on its
+# fixture; make release refusing while the list holds a row.
+SPEC_DEPS := spec.tcl scripts/spec_flow.tcl scripts/spec_damage.tcl scripts/liberty.tcl scripts/corners.tcl \
+  structures/structures.mk structures/sarf.mk $(wildcard structures/*/config.mk structures/*/constraint.sdc lib/*.lib)
+SPEC_DAMAGES := $(shell tclsh scripts/spec_damage.tcl -list)
+SPEC_INSIDE := $(shell tclsh scripts/spec_damage.tcl -inside)
+$(R)/spec/flow.txt: $(SPEC_DEPS)
+	@tclsh scripts/record.tcl $@ tclsh scripts/spec_flow.tcl spec.tcl
+$(R)/negative/spec-%.txt: $(SPEC_DEPS)
+	@a=$$(tclsh scripts/spec_damage.tcl $* $(B)/spec) || exit 1; \
+	tclsh scripts/record.tcl $@ tclsh scripts/expect_fail.tcl spec spec/$* tclsh scripts/spec_flow.tcl spec.tcl $$a -label $*
+$(R)/spec/inside-%.txt: $(SPEC_DEPS)
+	@a=$$(tclsh scripts/spec_damage.tcl $* $(B)/spec) || exit 1; \
+	tclsh scripts/record.tcl $@ tclsh scripts/spec_flow.tcl spec.tcl $$a -label $*
+$(R)/spec/unmet-cases.txt: scripts/unmet.tcl scripts/unmet_cases.tcl $(shell find tests/cases/unmet -type f)
+	@tclsh scripts/record.tcl $@ tclsh scripts/unmet_cases.tcl tests/cases/unmet
+$(R)/spec/release-refused.txt: spec.tcl scripts/unmet.tcl scripts/release_refused.tcl Makefile
+	@tclsh scripts/record.tcl $@ tclsh scripts/release_refused.tcl $(R)
+SPEC_RESULTS := $(R)/spec/flow.txt $(R)/spec/unmet-cases.txt $(R)/spec/release-refused.txt \
+  $(foreach d,$(SPEC_DAMAGES),$(R)/negative/spec-$(d).txt) $(foreach d,$(SPEC_INSIDE),$(R)/spec/inside-$(d).txt)
+$(if $(SPEC_DAMAGES),,$(error SPEC_DAMAGES is empty: scripts/spec_damage.tcl did not load))
+
 # Planted faults: tests/cases/planted_*.tcl, each a damage its checks must catch.
 PLANTED := $(sort $(basename $(notdir $(wildcard tests/cases/planted_*.tcl))))
 $(R)/planted/%.txt: tests/cases/%.tcl scripts/planted.tcl scripts/negative.tcl scripts/damage.tcl
@@ -113,6 +139,9 @@ PLANT_CELLS := $(shell tclsh benches/cells.tcl planted)
 GATE_CELL := $(firstword $(shell tclsh benches/cells.tcl gate))
 BENCH_LIB := benches/lib.tcl scripts/common.tcl scripts/corners.tcl
 GATE_DEPS := cells/$(GATE_CELL)/$(GATE_CELL).tcl $(B)/$(GATE_CELL)/$(GATE_CELL).gds
+# An empty list would drop its checks without a word: it stops make instead.
+$(foreach v,CELLS SWAP_CELLS RET_CELLS CTL_CELLS LOSS_CELLS ENERGY_CELLS PLANT_CELLS GATE_CELL PLANTED,\
+  $(if $($(v)),,$(error $(v) is empty: a cell description or tests/cases did not load)))
 bench_args = cells/$(1)/$(1).tcl $(B)/$(1)/$(1)_pex.spice cells/$(GATE_CELL)/$(GATE_CELL).tcl $(B)/$(GATE_CELL)/$(GATE_CELL)_pex.spice $(2) $(BB)/fo4/$(2).txt
 
 $(BB)/fo4/%.txt: benches/fo4.tcl $(BENCH_LIB) | kit
@@ -170,19 +199,22 @@ BENCH_RESULTS := $(foreach k,$(BENCH_TEST_CORNERS),\
 # The report reads the figures each bench leaves in its work dir (under
 # build/benches, not build/results, which every make test starts by
 # deleting); a bench that make test ran already is not run again.
+# A figure counts when its bench ran to a verdict (PASS, or FAIL for a
+# control) and wrote it now: a crash (exit 2) or an old file does not.
+FIGURES = tclsh scripts/figures_run.tcl $$@
 define figure_rules
 $(BB)/retention/$(1)-$(2)/figures.txt: cells/$(1)/$(1).tcl $(B)/$(1)/$(1).gds $(GATE_DEPS) $(BB)/fo4/$(2).txt benches/retention.tcl $(BENCH_LIB)
-	@tclsh benches/retention.tcl $(call bench_args,$(1),$(2)) $(BB)/retention/$(1)-$(2) || test -f $$@
+	@$(FIGURES) tclsh benches/retention.tcl $(call bench_args,$(1),$(2)) $(BB)/retention/$(1)-$(2)
 endef
 define entry_figures
 $(BB)/entry/$(1)-$(2)/figures.txt: $(BB)/entry/$(1)-$(2)/limits.txt
-	@tclsh benches/entry.tcl check $(call bench_args,$(1),$(2)) $$< $(BB)/entry/$(1)-$(2) || test -f $$@
+	@$(FIGURES) tclsh benches/entry.tcl check $(call bench_args,$(1),$(2)) $$< $(BB)/entry/$(1)-$(2)
 $(BB)/entry-outside/$(1)-$(2)/figures.txt: $(BB)/entry/$(1)-$(2)/limits.txt
-	@tclsh benches/entry.tcl check $(call bench_args,$(1),$(2)) $$< $(BB)/entry-outside/$(1)-$(2) $(1)/outside -0.1 || test -f $$@
+	@$(FIGURES) tclsh benches/entry.tcl check $(call bench_args,$(1),$(2)) $$< $(BB)/entry-outside/$(1)-$(2) $(1)/outside -0.1
 endef
 define planted_figures
 $(BB)/planted/$(1)/retention-$(2)/figures.txt: $(BB)/planted/$(1)/views/$(1)_pex.spice $(GATE_DEPS) $(BB)/fo4/$(2).txt benches/retention.tcl $(BENCH_LIB)
-	@tclsh benches/planted.tcl check $(1) $(BB)/planted/$(1) $(GATE_CELL) $(2) $(BB)/fo4/$(2).txt || test -f $$@
+	@$(FIGURES) tclsh benches/planted.tcl check $(1) $(BB)/planted/$(1) $(GATE_CELL) $(2) $(BB)/fo4/$(2).txt
 endef
 $(foreach k,$(BENCH_CORNERS),$(foreach c,$(RET_CELLS) $(CTL_CELLS),$(eval $(call figure_rules,$(c),$(k)))))
 $(foreach k,$(BENCH_CORNERS),$(foreach c,$(RET_CELLS),$(eval $(call entry_figures,$(c),$(k)))))
@@ -202,9 +234,10 @@ report-benches: $(REPORT_FIGURES) benches/report.tcl
 PER_CELL := template drc lvs xor lef verilog
 RESULTS := $(foreach s,$(PER_CELL),$(foreach c,$(CELLS),$(R)/$(s)/$(c).txt)) \
   $(foreach k,$(TEST_CORNERS),$(foreach c,$(CELLS),$(R)/spice/$(c)-$(k).txt)) \
-  $(foreach d,$(DAMAGES),$(foreach c,$(CELLS),$(R)/negative/$(c)-$(d).txt)) \
+  $(foreach d,$(filter-out swap,$(DAMAGES)),$(foreach c,$(CELLS),$(R)/negative/$(c)-$(d).txt)) \
+  $(foreach c,$(SWAP_CELLS),$(R)/negative/$(c)-swap.txt) \
   $(R)/negative/drc-damages.txt $(R)/abutment/array.txt $(R)/lef/sarf_lef.txt $(R)/doc/cells_md.txt $(R)/negative/xor-kitcopy.txt $(R)/input/bad_inputs.txt \
-  $(foreach p,$(PLANTED),$(R)/planted/$(p).txt) \
+  $(foreach p,$(PLANTED),$(R)/planted/$(p).txt) $(SPEC_RESULTS) \
   $(BENCH_RESULTS)
 
 results: $(RESULTS)

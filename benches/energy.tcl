@@ -166,7 +166,10 @@ proc delay_pass {skews} {
         for {set j 0} {$j < [llength $sks]} {incr j} {
             set s _${i}_${c}_$j
             set td [meas $log td$s]; set tc [meas $log tc$s]; set tq [meas $log tq$s]
-            if {$td eq "" || $tq eq "" || $tc eq "" || $tq < $tc} { lappend l {} } else { lappend l [list [expr {$tq - $td}] [expr {$tc - $td}] [expr {$tq - $tc}]] }
+            # D and CLK edges are the bench's own: missing, the run says nothing;
+            # only a Q that never follows is "no capture"
+            if {$td eq "" || $tc eq ""} { fail $tool "no D or CLK edge measured for $s (see $work/delay$npass.log)" }
+            if {$tq eq "" || $tq < $tc} { lappend l {} } else { lappend l [list [expr {$tq - $td}] [expr {$tc - $td}] [expr {$tq - $tc}]] }
         }
         dict set out $key $l
     }
@@ -213,24 +216,26 @@ set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
 # ------------------------------------------------------------ figures
 set figs [list fo4_s [fmt $fo4] cycle_s [fmt $T] wall_s $secs]
 set qref [meas $elog qref]
-if {$qref eq ""} { verdict $tool $cornername 0 "no driver reference charge (see $work/energy.log)" }
+# a measurement missing: the run says nothing (no verdict)
+if {$qref eq ""} { fail $tool "$cornername: no driver reference charge (see $work/energy.log)" }
 set bad {}
 set i 0
 foreach d $duts {
     set name [lindex $d 0]
     set qdd [meas $elog qdd_$i]; set qdrv [meas $elog qdrv_$i]
-    if {$qdd eq "" || $qdrv eq ""} { lappend bad "$name: no charge measured"; incr i; continue }
+    if {$qdd eq "" || $qdrv eq ""} { fail $tool "$cornername: $name: no charge measured (see $work/energy.log)" }
     set e [expr {-($qdd + $qdrv - $qref) * $vdd / $N}]
     set wrong 0
     foreach k {5 10 15 20 25 30 35 40 41 42} {
         set q [meas $elog qs_${i}_$k]
-        if {$q eq "" || abs($q - [d_at_edge $k] * $vdd) > 0.1 * $vdd} { incr wrong }
+        if {$q eq ""} { fail $tool "$cornername: $name: no Q sample qs_${i}_$k (see $work/energy.log)" }
+        if {abs($q - [d_at_edge $k] * $vdd) > 0.1 * $vdd} { incr wrong }
     }
     if {$wrong} { lappend bad "$name: Q did not follow D in $wrong of 10 samples" }
     set leak {}
     foreach v {1 0} {
         set il [meas $llog il_${i}_$v]; set ql [meas $llog ql_${i}_$v]
-        if {$il eq "" || $ql eq ""} { lappend bad "$name: no leakage for $v"; set il 0; set ql -1 }
+        if {$il eq "" || $ql eq ""} { fail $tool "$cornername: $name: no leakage measured for $v (see $work/leakage.log)" }
         if {abs($ql - $v * $vdd) > 0.1 * $vdd} { lappend bad "$name: stored $v not kept for the leakage (Q [format %.3f $ql] V)" }
         lappend leak [expr {-$il * $vdd}]
     }

@@ -239,14 +239,15 @@ foreach side {s h} {
     foreach v {1 0} {
         set s _${side}$v
         set what "[dict get {s setup h hold} $side] side, stored $v"
-        foreach k {qmin qmax qnew gmax gcap} { set m($k) [meas $log $k$s]; if {$m($k) eq ""} { verdict $tool "$label $cornername" 0 "no measurement $k$s (see $work/entry.log)" } }
+        # a measurement missing: the run says nothing (no verdict)
+        foreach k {qmin qmax qnew gmax gcap} { set m($k) [meas $log $k$s]; if {$m($k) eq ""} { fail $tool "$label $cornername: no measurement $k$s (see $work/entry.log)" } }
         if {$m(gmax) > $lo} { lappend bad "$what: GCLK pulse [format %.2f $m(gmax)] V while gated" }
         if {$m(gcap) < $hi} { lappend bad "$what: GCLK only [format %.2f $m(gcap)] V on the capturing edge" }
         if {$v && $m(qmin) < $hi} { lappend bad "$what: Q fell to [format %.3f $m(qmin)] V" }
         if {!$v && $m(qmax) > $lo} { lappend bad "$what: Q rose to [format %.3f $m(qmax)] V" }
         if {abs($m(qnew) - (1 - $v) * $vdd) > 0.1 * $vdd} { lappend bad "$what: complement not captured (Q [format %.3f $m(qnew)] V)" }
         if {$hasqn} {
-            foreach k {qnmin qnmax qnnew} { set m($k) [meas $log $k$s] }
+            foreach k {qnmin qnmax qnnew} { set m($k) [meas $log $k$s]; if {$m($k) eq ""} { fail $tool "$label $cornername: no measurement $k$s (see $work/entry.log)" } }
             if {$v && ($m(qnmax) > $lo || $m(qnnew) < $hi)} { lappend bad "$what: QN wrong" }
             if {!$v && ($m(qnmin) < $hi || $m(qnnew) > $lo)} { lappend bad "$what: QN wrong" }
         }

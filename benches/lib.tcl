@@ -24,7 +24,8 @@ proc bench_description {tool file} {
 # Cells whose description lists a bench, sorted: benches never name a cell.
 proc benches_of {file} {
     set cell(benches) {}
-    if {[catch {source $file}]} { return {} }
+    # a description that does not load must not drop its cell silently
+    if {[catch {source $file} err]} { fail cells "$file: $err" }
     return $cell(benches)
 }
 proc cells_with {bench} {
@@ -59,15 +60,20 @@ proc kit_cells {kit} { return [file join $kit libs.ref sg13g2_stdcell spice sg13
 proc deck_head {title section temp} {
     return "* $title\n.lib cornerMOSlv.lib $section\n.temp $temp\n.option method=gear\n"
 }
-# Runs ngspice in batch in <work>; returns the log text.
-proc ngspice_run {tool kit work deckname deck} {
+# Runs ngspice in batch in <work>; returns the log text.  ngspice missing or
+# killed, or (unless may_abort: the caller retries) a run that stopped short,
+# is no verdict: exit 2.
+proc ngspice_run {tool kit work deckname deck {may_abort 0}} {
     file mkdir $work
     set fh [open [file join $work $deckname.spice] w]; puts -nonewline $fh $deck; close $fh
     spiceinit $kit $work
     set ::env(PDK) ihp-sg13g2
     set here [pwd]; cd $work
-    catch {exec ngspice -b $deckname.spice > $deckname.log 2>@1}
+    if {[catch {exec ngspice -b $deckname.spice > $deckname.log 2>@1} err] && [lindex $::errorCode 0] ne "CHILDSTATUS"} {
+        cd $here; fail $tool "ngspice did not run: $err"
+    }
     cd $here
+    if {!$may_abort && [ngspice_aborted [file join $work $deckname.log]]} { fail $tool "ngspice stopped short (see [file join $work $deckname.log])" }
     set fh [open [file join $work $deckname.log]]; set log [read $fh]; close $fh
     return $log
 }

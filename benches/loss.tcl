@@ -68,23 +68,26 @@ append deck ".save [join $saves]\n"
 # one (a coarse step misplaces a crossing by some 10 %).
 proc run_pass {tend tmax} {
     global deck tool kit work fo4
-    incr ::npass; return [ngspice_run $tool $kit $work loss$::npass "$deck.tran [fmt [expr {$fo4/10}]] [fmt $tend] 0 [fmt $tmax]\n.end\n"]
+    # may_abort: pass 1 is retried below, pass 2 checked after it
+    incr ::npass; return [ngspice_run $tool $kit $work loss$::npass "$deck.tran [fmt [expr {$fo4/10}]] [fmt $tend] 0 [fmt $tmax]\n.end\n" 1]
 }
 set t0 [clock milliseconds]; set npass 0
 # a regenerative flip taken with a huge step can stop the run ("timestep
 # too small"): pass 1 is then run again with a 10x smaller maximum step
 set tmax1 [expr {$limit / 1000.0}]
 set log [run_pass $tend $tmax1]
-for {set retry 0} {$retry < 2 && [string match "*simulation(s) aborted*" $log]} {incr retry} {
+for {set retry 0} {$retry < 2 && [ngspice_aborted $work/loss$npass.log]} {incr retry} {
     set tmax1 [expr {$tmax1 / 10}]
     set log [run_pass $tend $tmax1]
 }
-if {[string match "*simulation(s) aborted*" $log]} { verdict $tool "$label $cornername" 0 "ngspice stopped (see $work/loss$npass.log)" }
+if {[ngspice_aborted $work/loss$npass.log]} { fail $tool "$label $cornername: ngspice stopped (see $work/loss$npass.log)" }
 set log2 $log
 set tx {}
 foreach v {1 0} { set x [meas $log tx$v]; if {$x ne ""} { lappend tx [expr {$x - $tpark}] } }
 if {[llength $tx]} {
     set log2 [run_pass [expr {$tpark + 1.5 * [tcl::mathfunc::max {*}$tx]}] [expr {[tcl::mathfunc::min {*}$tx] / 500.0}]]
+    # a pass 2 that stopped short must not fall back on pass 1's figure
+    if {[ngspice_aborted $work/loss$npass.log]} { fail $tool "$label $cornername: ngspice stopped in pass 2 (see $work/loss$npass.log)" }
 }
 set secs [expr {([clock milliseconds] - $t0) / 1000.0}]
 set figs [list cycle_s [fmt $T] limit_s [fmt $limit] wall_s $secs]
@@ -95,7 +98,7 @@ foreach v {1 0} {
     set tx [meas $log2 tx$v]
     # pass 2 missed it (a crossing past its end): pass 1's figure
     if {$tx eq ""} { set tx [meas $log tx$v] }
-    if {$qw eq "" || $qe eq ""} { verdict $tool "$label $cornername" 0 "no measurement (see $work/loss*.log)" }
+    if {$qw eq "" || $qe eq ""} { fail $tool "$label $cornername: no measurement (see $work/loss*.log)" }
     # the write itself must have happened, or the figure means nothing
     if {abs($qw - $v * $vdd) > 0.1 * $vdd} { set ok 0; lappend text "stored $v not written (Q [format %.3f $qw] V)"; continue }
     if {$tx ne ""} {

@@ -56,7 +56,8 @@ foreach f [lsort [glob -nocomplain [file join $dir planted * retention-* figures
 }
 foreach {c k f x} $rows {
     set d [figures $f]
-    if {$d eq {}} continue
+    # a run that left no figures is shown, not dropped
+    if {$d eq {}} { append r "| $c | $k | MISSING | $x | - | - | - |\n"; continue }
     addwall [expr {$x eq "PASS" ? "1 retention" : "1 controls (no loop, planted fault 1)"}] $d
     set v [expr {[get $d pass] eq "1" ? "PASS" : "FAIL"}]
     append r "| $c | $k | $v | $x | [get $d q1_min %.3f] | [get $d q0_max %.3f] | [si $d hold_s 1e6 %.1f] |\n"
@@ -66,7 +67,7 @@ append r "Time from the park until Q crosses VDD/2.\n\n| cell | corner | stored 
 foreach c [cellsin loss] {
     foreach k $corners {
         set d [figures [file join $dir loss $c-$k figures.txt]]
-        if {$d eq {}} continue
+        if {$d eq {}} { append r "| $c | $k | MISSING | - | - | - |\n"; continue }
         addwall "2 loss" $d
         append r "| $c | $k | [si $d loss1_s 1 %.3g] | [si $d loss1_cycles 1 %.3g] | [si $d loss0_s 1 %.3g] | [si $d loss0_cycles 1 %.3g] |\n"
     }
@@ -80,8 +81,8 @@ append r "| cell | corner | inside | outside | fall setup | rise setup | fall ho
 foreach c [cellsin entry] {
     foreach k $corners {
         set d [figures [file join $dir entry $c-$k figures.txt]]
-        if {$d eq {}} continue
         set o [figures [file join $dir entry-outside $c-$k figures.txt]]
+        if {$d eq {}} { append r "| $c | $k | MISSING | [expr {$o eq {} ? "MISSING" : ([get $o pass] eq "1" ? "PASS" : "FAIL")}] | - | - | - | - |\n"; continue }
         if {[dict exists $d limits_wall_s]} { addwall "6 gate limits (bisection)" [dict create wall_s [dict get $d limits_wall_s]] }
         addwall "6 inside" $d; addwall "6 outside (control)" $o
         set v [expr {[get $d pass] eq "1" ? "PASS" : "FAIL"}]
@@ -103,7 +104,7 @@ append e "D and CLK pin charge drawn from inv_1 drivers. SARF cells: extracted n
 append e "kit flop: the kit's schematic netlist (no wiring parasitics). Ratios are to the kit flop.\n\n"
 foreach k $corners {
     set d [figures [file join $dir energy $k figures.txt]]
-    if {$d eq {}} continue
+    if {$d eq {}} { append e "## $k\n\nMISSING: no figures ([file join $dir energy $k figures.txt])\n\n"; continue }
     addwall energy $d
     set names {}; set ref {}
     dict for {key v} $d { if {[regexp {^(.*)\.kit$} $key -> n]} { if {$v} { set ref $n } else { lappend names $n } } }

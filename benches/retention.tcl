@@ -98,7 +98,8 @@ set lo [expr {0.1 * $vdd}]; set hi [expr {0.9 * $vdd}]
 foreach v {1 0} {
     set nv [expr {1 - $v}]
     foreach k [list qmin$v qmax$v qend$v qnew$v gmax$v rmax$v] { set m($k) [meas $log $k] }
-    foreach k [array names m] { if {$m($k) eq ""} { verdict $tool "$label $cornername" 0 "no measurement $k (see $work/retention.log)" } }
+    # a measurement missing: the run says nothing (no verdict)
+    foreach k [array names m] { if {$m($k) eq ""} { fail $tool "$label $cornername: no measurement $k (see $work/retention.log)" } }
     lappend figs q${v}_min [fmt $m(qmin$v)] q${v}_max [fmt $m(qmax$v)]
     if {$m(gmax$v) > $lo} { lappend bad "stored $v: GCLK not parked (max [format %.2f $m(gmax$v)] V)" }
     if {$m(rmax$v) > $lo} { lappend bad "stored $v: RETB not asserted (max [format %.2f $m(rmax$v)] V)" }
@@ -112,7 +113,7 @@ foreach v {1 0} {
     if {[role $tool [array get F] qn] ne ""} {
         foreach k [list qnmin$v qnmax$v qnnew$v] {
             set m($k) [meas $log $k]
-            if {$m($k) eq ""} { verdict $tool "$label $cornername" 0 "no measurement $k (see $work/retention.log)" }
+            if {$m($k) eq ""} { fail $tool "$label $cornername: no measurement $k (see $work/retention.log)" }
         }
         if {$v && ($m(qnmax$v) > $lo || $m(qnnew$v) < $hi)} { lappend bad "stored 1: QN [format %.3f $m(qnmax$v)] V in the hold, [format %.3f $m(qnnew$v)] V after" }
         if {!$v && ($m(qnmin$v) < $hi || $m(qnnew$v) > $lo)} { lappend bad "stored 0: QN [format %.3f $m(qnmin$v)] V in the hold, [format %.3f $m(qnnew$v)] V after" }

@@ -2,6 +2,10 @@
 # corner on the extracted netlists of every cell; nothing here names a cell.
 # Corners are data (scripts/corners.tcl).
 LIB_CORNERS := $(shell echo 'source scripts/corners.tcl; puts [dict keys $$corners]' | tclsh)
+$(if $(LIB_CORNERS),,$(error LIB_CORNERS is empty: scripts/corners.tcl did not load))
+# characterize.tcl re-reads an old ngspice log under CHARACTERIZE_REUSE (for
+# work on the writer alone): never in a build or a test.
+unexport CHARACTERIZE_REUSE
 LIB_K0 := $(firstword $(LIB_CORNERS))
 LIB_DESCS := $(foreach c,$(CELLS),cells/$(c)/$(c).tcl)
 LIB_DEPS := scripts/characterize.tcl scripts/arcs.tcl scripts/liberty.tcl scripts/liberty_write.tcl \

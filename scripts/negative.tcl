@@ -55,7 +55,8 @@ switch -- $damage {
     swap - cut {
         if {$damage eq "swap"} {
             if {$swap_a ne ""} { set cell(swap_pair) [list $swap_a $swap_b] }
-            if {[llength $cell(swap_pair)] != 2} { puts "n/a $name/swap: symmetric cell, no swap_pair"; exit 0 }
+            # (make runs this control only on cells whose description has a pair)
+            if {[llength $cell(swap_pair)] != 2} { fail negative "$name: cell(swap_pair) must name two inputs" }
             build_damaged [list DAMAGE=swap "SWAP=$cell(swap_pair)"]
         } else {
             if {[llength $cell(inner_cut)] != 5} { fail negative "$name: cell(inner_cut) must be {layer x1 y1 x2 y2}" }

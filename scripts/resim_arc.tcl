@@ -23,7 +23,7 @@ lassign [corner $tool $cornername] section vdd temp
 foreach f [list $libfile $netlist] { if {![file readable $f]} { fail $tool "$cn: $f: no such file" } }
 set lib [read_library $tool $libfile]
 set cg [lindex [lib_groups [lindex $lib 3] cell $cn] 0]
-if {$cg eq ""} { verdict resim "$cn $cornername" 0 "no cell $cn in $libfile" }
+if {$cg eq ""} { fail $tool "$cn $cornername: no cell $cn in $libfile" }
 if {![info exists cell(complement)]} { set cell(complement) {} }
 set partner [dict create]
 foreach {s m} $cell(complement) { dict set partner $s $m; dict set partner $m $s }
@@ -86,7 +86,7 @@ foreach t [lib_groups [lindex $pg 3] timing] {
     set ty [lib_attr [lindex $t 3] timing_type combinational]
     if {[lib_attr [lindex $t 3] related_pin] eq $rel && ![string match *three_state_disable $ty] && [llength [lib_groups [lindex $t 3] $table]]} { set tg $t; break }
 }
-if {$tg eq ""} { verdict resim "$cn $cornername" 0 "$libfile has no $table of $out related to $rel" }
+if {$tg eq ""} { fail $tool "$cn $cornername: $libfile has no $table of $out related to $rel" }
 set tab [lib_table [lindex [lib_groups [lindex $tg 3] $table] 0]]
 # a point between grid points, inside the grid: midway in the third cell
 set i1 [dict get $tab index_1]; set i2 [dict get $tab index_2]
@@ -162,10 +162,14 @@ set fh [open $work/resim.spice w]; puts -nonewline $fh $deck; close $fh
 spiceinit $kit $work
 set ::env(PDK) ihp-sg13g2
 set here [pwd]; cd $work
-catch {exec ngspice -b resim.spice > resim.log 2>@1}
+# ngspice missing or killed, a run that stopped short, no delay: no verdict
+if {[catch {exec ngspice -b resim.spice > resim.log 2>@1} err] && [lindex $::errorCode 0] ne "CHILDSTATUS"} {
+    cd $here; fail $tool "$cn: ngspice did not run: $err"
+}
 cd $here
+if {[ngspice_aborted $work/resim.log]} { fail $tool "$cn $cornername: ngspice stopped short (see $work/resim.log)" }
 set fh [open $work/resim.log]; set log [read $fh]; close $fh
-if {![regexp -line -nocase {^d\s*=\s*(\S+)} $log -> got]} { verdict resim "$cn $cornername" 0 "no delay measured (see $work/resim.log)" }
+if {![regexp -line -nocase {^d\s*=\s*(\S+)} $log -> got]} { fail $tool "$cn $cornername: no delay measured (see $work/resim.log)" }
 set got [expr {$got * 1e9}]
 set err [expr {($got - $want) / $want}]
 verdict resim "$cn $cornername" [expr {abs($err) <= 0.10}] \

@@ -8,6 +8,8 @@
 # controls): sdc:<structure>, config:<structure>, lib:<corner>, sarfmk,
 # sta:<script>.
 source [file join [file dirname [info script]] common.tcl]
+# make's own jobserver settings must not reach the makes run here
+foreach v {MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES} { unset -nocomplain ::env($v) }
 set label flow
 set over [dict create]
 set specfile [lindex $argv 0]
@@ -108,7 +110,6 @@ proc derate_add {arglist} {
 
 # --- the flow's own variables, as ORFS sets them for a structure's config
 proc orfs_vars {config vars} {
-    foreach v {MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES} { unset -nocomplain ::env($v) }
     if {![info exists ::env(FLOW_HOME)]} { fail spec "FLOW_HOME is not set" }
     set cmd [list make -s -f $::env(FLOW_HOME)/Makefile DESIGN_CONFIG=[file normalize $config] \
         SARF_HOME=[pwd] SARF_LEF=[file normalize lef/sarf.lef] SARF_LIB_DIR=[file normalize lib] \
@@ -123,7 +124,7 @@ proc orfs_vars {config vars} {
 }
 
 # the make rules' STA corners and the SPEF each reads
-set tc [exec make -s print-TEST_CORNERS]
+if {[catch {exec make -s print-TEST_CORNERS 2>@1} tc] || $tc eq ""} { fail spec "make print-TEST_CORNERS: $tc" }
 set rules [slurp structures/structures.mk]
 set sta_spef [lsort -unique [lmap {all f} [regexp -all -inline {ORFS_BASE,\$\(1\)\)/(\S+\.spef)} $rules] {set f}]]
 

@@ -32,8 +32,10 @@ if {$rc || ![llength $res]} {
 }
 set base [file dirname [lindex $res 0]]
 set rpt [string map {/results/ /reports/} $base]/5_route_drc.rpt
-set n 0
-if {[file readable $rpt]} { set fh [open $rpt]; set n [regexp -all {violation type} [read $fh]]; close $fh }
+# the router's own report is the verdict (a violation left exits 0); the
+# flow always writes it, so a missing one means the route did not finish
+if {![file readable $rpt]} { fail route "$name: no router DRC report $rpt (see $work/flow.log)" }
+set fh [open $rpt]; set n [regexp -all {violation type} [read $fh]]; close $fh
 set fh [open $base/6_final.v]; set v [read $fh]; close $fh
 set insts [regexp -all -line {^\s*(sg13g2|sarf)_\S+\s+\S+\s*\(} $v]
 verdict route $name [expr {$n == 0}] "$secs s, $insts cell instances, $n router DRC violations ($base)"

@@ -15,7 +15,14 @@ foreach f $expected {
         continue
     }
     set fh [open $f]; set lines [split [string trim [read $fh]] \n]; close $fh
-    regexp {# status (\d+) seconds ([\d.]+)} [lindex $lines end] -> status secs
+    # a result cut short (no status line) is a failure, never the last file's status
+    if {![regexp {# status (\d+) seconds ([\d.]+)} [lindex $lines end] -> status secs]} {
+        set line "UNREADABLE [file rootname [file tail $f]] ($stage): no status line (the check was cut short)"
+        lappend out($stage) $line
+        lappend failures $line
+        incr failed
+        continue
+    }
     set time($stage) [expr {[info exists time($stage)] ? $time($stage) + $secs : $secs}]
     foreach l [lrange $lines 0 end-1] { lappend out($stage) $l }
     if {$status == 0} { incr passed } else { incr failed; lappend failures {*}[lrange $lines 0 end-1] }

@@ -59,8 +59,12 @@ spiceinit $kit $work
 
 set ::env(PDK) ihp-sg13g2
 set here [pwd]; cd $work
-catch {exec ngspice -b vectors.spice > vectors.log 2>@1}
+# ngspice missing or killed, or a run that stopped short: no verdict
+if {[catch {exec ngspice -b vectors.spice > vectors.log 2>@1} err] && [lindex $::errorCode 0] ne "CHILDSTATUS"} {
+    cd $here; fail vectors_s "ngspice did not run: $err"
+}
 cd $here
+if {[ngspice_aborted $work/vectors.log]} { fail vectors_s "ngspice stopped short (see $work/vectors.log)" }
 set fh [open $work/vectors.log]; set log [read $fh]; close $fh
 
 set bad {}
@@ -70,7 +74,7 @@ foreach {ins outs} $cell(vectors) {
     foreach {p v} $outs {
         if {$v eq "x"} continue
         if {![regexp -line -nocase "^s_${k}_$p\\s*=\\s*(\\S+)" $log -> got]} {
-            verdict vectors_s "$label $cornername" 0 "no sample at step $k for $p (see $work/vectors.log)"
+            fail vectors_s "$label $cornername: no sample at step $k for $p (see $work/vectors.log)"
         }
         set target [dict get {0 0.0 1 1.0 z 0.5} $v]
         if {abs($got - $target * $vdd) > 0.1 * $vdd} { lappend bad "step $k $p=[format %.3f $got] want $v" }

@@ -13,9 +13,45 @@ DRC and a hand-written schematic.
     make test    # every check; the CI runs exactly this (.ci/run)
 
 Both need `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`, and
-Magic, Netgen, KLayout (with `strmxor`), ngspice and Icarus Verilog on the
-PATH; `PYTHON_EXE` is the Python that runs the kit's `run_drc.py`.
+Magic, Netgen, KLayout (with `strmxor`), ngspice, Icarus Verilog, OpenROAD,
+OpenSTA and Yosys on the PATH, OpenROAD-flow-scripts in `FLOW_HOME`, and
+tclsh with tcllib; `PYTHON_EXE` is the Python that runs the kit's
+`run_drc.py`. `.ci/run` installs the Debian packages (`apt-get update`, then
+tcl, tcllib, klayout for `strmxor`, make, gawk, git) and names, one line
+each, any tool of the machine image that is missing, before `make test`.
 `make` and `make test` use every core that `nproc` reports.
+
+## How far from done: the spec and the unmet list
+
+`spec.tcl` (data only) holds every row of the brief: the cells of the first
+release, the Liberty corners (the kit's 1.5 V set too), the test structures,
+the required figures, the targets set by issues, the faults CI plants, the
+padded die of phase 2 and the options after it, each with where its figure
+or verdict comes from (a result of `make test`, or a committed report and
+the target that regenerates it) and its limit.  `make test` ends, after its
+closing count, with a block `== unmet (N)`: one line per row not built or
+not met, its figure beside its limit.  The list does not fail `make test`.
+
+    make unmet                   # the same list from the results and reports already there
+    make release VERSION=x.y.z   # refused while the list holds a row
+
+It also holds the timing values the flows use (each structure's SDC clocks,
+port delays, clock groups, uncertainty and derates; the Liberty limits per
+pin class; which SARF Liberty file the flow takes at which corner; which
+extraction rules go with which STA corner: this platform has one set,
+OpenRCX's `rcx_patterns.rules`, read at every corner).  The spec test
+(`scripts/spec_flow.tcl`) reads the committed SDC, asks ORFS for the
+variables it really uses (a plain `RCX_RULES` in a design config is
+overridden by the platform's; `override` is not), scans the STA scripts and
+parses the Liberty files, and must find each value equal.  Its controls
+(`scripts/spec_damage.tcl`) are copies one step past each value (the clock
+period's last digit up and down, a port delay, a late derate 1.01 and an
+early 0.99, in the SDC and in the STA script, a clock uncertainty,
+max_transition up and down, max_capacitance, another RC rules file, two
+corners' Liberty files swapped), each of which must fail, and changes that
+leave every value the flow uses as it was, which must pass.  The unmet
+list's own gate runs on a fixture (`tests/cases/unmet/`): each limit at its
+value and one step past it, each source found and not.
 
 ## Layout of the repository
 
@@ -77,7 +113,18 @@ separate runs; one run saves about 15 s of deck start-up per damage.
 Every ngspice run inherits `OMP_WAIT_POLICY=PASSIVE` from `scripts/common.tcl`:
 ngspice's second (OpenMP) thread busy-waits by default, and with more runs
 than cores three runs on two cores took 50 times longer (146 to 174 s
-against 3 to 4 s each).
+against 3 to 4 s each).  And every deck's folder gets the kit's `.spiceinit`
+with `set num_threads=1` (`spiceinit` in `scripts/common.tcl`): ngspice sets
+its thread count from that variable (2 when unset) at each circuit setup,
+over `OMP_NUM_THREADS`; seen here, every run had two threads before.  One
+thread gave the same measured delay to the last digit.
+
+Nothing is skipped: a check that cannot run (a tool missing, an input
+missing, a simulation stopped short, a router report absent) exits 2 and
+counts as failed, and a negative control counts a catch only on a FAIL
+verdict (exit 1).  A result file cut short (no status line) is a failure.
+A control that does not apply to a cell is not made for it (the swap of two
+inputs only on cells whose description names a pair).
 
 Tool note: the XOR runs KLayout's `strmxor` on every kit cell whose
 Activ/GatPoly/Metal1 extents equal the SARF cell's (`scripts/xor_extents.py`

@@ -109,9 +109,10 @@ load average near 40 (so these are upper bounds):
 
 Per corner the session spends about 4 % on leakage, 40 % on the 7x7 sweeps
 and 56 % on the constraint bisections; the retention flop with reset alone
-takes about a quarter. Each ngspice runs one thread (`OMP_NUM_THREADS=1`,
-`OMP_WAIT_POLICY=PASSIVE`: the default spinning threads burnt 30 % more CPU
-for no gain), so on the CI's 2 cores the three corners take about
+takes about a quarter. Each ngspice runs one thread (`set num_threads=1` in
+the deck folder's `.spiceinit`, which ngspice reads over `OMP_NUM_THREADS`,
+and `OMP_WAIT_POLICY=PASSIVE`: the default spinning threads burnt 30 % more
+CPU for no gain), so on the CI's 2 cores the three corners take about
 3 x 13 min / 2, some 20 minutes of the 60-minute budget, on a fresh clone
 (with build/ kept, nothing is re-run unless a cell or a script changed). The regenerated files are
 byte-identical from run to run on the same machine.
