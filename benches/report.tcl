@@ -82,11 +82,12 @@ foreach c [cellsin entry] {
     foreach k $corners {
         set d [figures [file join $dir entry $c-$k figures.txt]]
         set o [figures [file join $dir entry-outside $c-$k figures.txt]]
-        if {$d eq {}} { append r "| $c | $k | MISSING | [expr {$o eq {} ? "MISSING" : ([get $o pass] eq "1" ? "PASS" : "FAIL")}] | - | - | - | - |\n"; continue }
+        set vo [expr {$o eq {} ? "-" : ([get $o pass] eq "1" ? "PASS" : "FAIL")}]
+        # a run that left no figures is shown, not dropped
+        if {$d eq {}} { append r "| $c | $k | MISSING | $vo | - | - | - | - |\n"; continue }
         if {[dict exists $d limits_wall_s]} { addwall "6 gate limits (bisection)" [dict create wall_s [dict get $d limits_wall_s]] }
         addwall "6 inside" $d; addwall "6 outside (control)" $o
         set v [expr {[get $d pass] eq "1" ? "PASS" : "FAIL"}]
-        set vo [expr {$o eq {} ? "-" : ([get $o pass] eq "1" ? "PASS" : "FAIL")}]
         append r "| $c | $k | $v | $vo | [si $d at_fs 1e12 %.0f] | [si $d at_rs 1e12 %.0f] | [si $d at_fh 1e12 %.0f] | [si $d at_rh 1e12 %.0f] |\n"
     }
 }

@@ -1,6 +1,7 @@
 # Check one cell (GDS + LEF MACRO) against the template numbers in doc/template.md.
 #   klayout -b -r scripts/check_template.py -rd gds=<file.gds> -rd lef=<file.lef> -rd cell=<name> -rd template=doc/template.md
-# Prints "template <cell> PASS" or "template <cell> FAIL <reasons>"; exits 1 on FAIL.
+# Prints "template <cell> PASS" or "template <cell> FAIL <reasons>"; exits 1 on FAIL,
+# 2 with a one-line message when the check could not run (input missing or unreadable).
 # The numbers come only from the note's ```template block, so the note is the single source of truth;
 # the geometry is measured by the same code that measured the kit (measure_template.measure).
 import os, re, sys
@@ -8,6 +9,10 @@ import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure_template import measure, lef_blocks, lef_layer
+
+class NoVerdict(Exception):
+    pass
+
 
 EPS = 0.0005  # half a database unit of 0.001 um: values are compared as exact
 INFO_ONLY = {"nwell_lowest_y", "psd_high_lowest_y"}  # kit cells notch these freely
@@ -27,7 +32,7 @@ def check(gds, lef, name, tpl):
     ly = pya.Layout()
     ly.read(gds)
     if not ly.has_cell(name):
-        return ["no cell %s in %s" % (name, gds)]
+        raise NoVerdict("no cell %s in %s" % (name, gds))
     m = measure(ly, ly.cell(name))
     if "height" not in m:
         return ["no prBoundary (189/4)"]
@@ -61,6 +66,9 @@ def check(gds, lef, name, tpl):
     # LEF: the MACRO of this cell, picked out of a file that may hold many
     mac = lef_blocks(lef, "MACRO").get(name)
     if mac is None:
+        # the geometry's faults are a verdict still; alone, a missing MACRO is none
+        if not bad:
+            raise NoVerdict("no MACRO %s in %s" % (name, lef))
         return bad + ["no MACRO %s in %s" % (name, lef)]
     size = lef_layer(mac, "SIZE")
     if not size or [round(float(x), 4) for x in size.split("BY")] != [round(w, 4), round(h, 4)]:
@@ -86,7 +94,9 @@ def check(gds, lef, name, tpl):
 
 try:
     bad = check(gds, lef, cell, template)
-except Exception as e:  # an unreadable input is a FAIL too, still on one line
-    bad = ["%s: %s" % (type(e).__name__, e)]
+except Exception as e:  # an unreadable input: no verdict, on one line
+    msg = str(e) if isinstance(e, NoVerdict) else "%s: %s" % (type(e).__name__, e)
+    print("template: %s: %s" % (cell, " ".join(msg.split())), file=sys.stderr)
+    sys.exit(2)
 print("%-10s %-22s %s" % ("template", cell, "FAIL " + "; ".join(bad) if bad else "PASS matches doc/template.md"))
 sys.exit(1 if bad else 0)

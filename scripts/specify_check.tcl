@@ -8,10 +8,11 @@ source [file join [file dirname [info script]] liberty.tcl]
 lassign $argv libfile vfile desc
 array set cell [read_description specify $desc]
 set cn $cell(name)
-if {![file readable $vfile]} { verdict specify $cn 0 "$vfile: no such file" }
+# a missing input or a statement it cannot read: no verdict
+if {![file readable $vfile]} { fail specify "$cn: $vfile: no such file" }
 set lib [read_library specify $libfile]
 set cg [lindex [lib_groups [lindex $lib 3] cell $cn] 0]
-if {$cg eq ""} { verdict specify $cn 0 "no cell $cn in $libfile" }
+if {$cg eq ""} { fail specify "$cn: no cell $cn in $libfile" }
 # Liberty
 set L {}
 foreach pg [lib_groups [lindex $cg 3] pin] {
@@ -31,7 +32,7 @@ foreach pg [lib_groups [lindex $cg 3] pin] {
 }
 # Verilog
 set fh [open $vfile]; set text [read $fh]; close $fh
-if {![regexp {specify(.*?)endspecify} $text -> spec]} { verdict specify $cn 0 "$vfile has no specify block" }
+if {![regexp {specify(.*?)endspecify} $text -> spec]} { fail specify "$cn: $vfile has no specify block" }
 regsub -all {//[^\n]*} $spec {} spec
 set V {}
 set id {[A-Za-z_][A-Za-z0-9_]*}
@@ -52,7 +53,7 @@ foreach stmt [split $spec ";"] {
         }
         continue
     }
-    verdict specify $cn 0 "cannot read '$s' in $vfile"
+    fail specify "$cn: cannot read '$s' in $vfile"
 }
 set L [lsort -unique $L]; set V [lsort -unique $V]
 if {![llength [lsearch -all $V "width *"]]} { set L [lsearch -all -inline -not $L "width *"] }

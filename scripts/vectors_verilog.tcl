@@ -37,10 +37,15 @@ append tb "    if (errors == 0) \$display(\"VECTORS OK $step\"); else \$display(
 append tb "    \$finish;\n  end\nendmodule\n"
 set fh [open $work/tb.v w]; puts -nonewline $fh $tb; close $fh
 
+# A model that does not compile is a FAIL (iverilog names its file:line);
+# iverilog missing, killed, or stopping with no such diagnostic: no verdict.
 if {[catch {exec iverilog -g2012 -o $work/tb.vvp $work/tb.v $model 2>@1} err]} {
+    if {[lindex $::errorCode 0] ne "CHILDSTATUS" || ![regexp -line {^[^:\s]+:\d+: } $err]} { fail vectors_v "$label: iverilog did not run: $err" }
     verdict vectors_v $label 0 "does not compile: [lindex [split $err \n] 0]"
 }
-catch {exec vvp -n $work/tb.vvp} log
+# vvp missing or killed, or no result line printed: no verdict
+if {[catch {exec vvp -n $work/tb.vvp} log] && [lindex $::errorCode 0] ni {CHILDSTATUS NONE}} { fail vectors_v "$label: vvp did not run: $log" }
 set fh [open $work/tb.log w]; puts $fh $log; close $fh
+if {![regexp {VECTORS (OK|BAD) \d+} $log]} { fail vectors_v "$label: vvp printed no result (see $work/tb.log)" }
 set ok [regexp {VECTORS OK (\d+)} $log -> n]
 verdict vectors_v $label $ok [expr {$ok ? "$n steps" : [lindex [split $log \n] 0]}]

@@ -16,25 +16,29 @@ set map 1/0//5/0//8/0
 # XOR needs equal extents); the others differ already
 proc extents {gds} {
     set d [dict create]
-    foreach line [split [exec klayout -b -r [file join [file dirname [info script]] xor_extents.py] -rd gds=$gds 2>@1] \n] {
+    # klayout missing or failing: no verdict
+    if {[catch {exec klayout -b -r [file join [file dirname [info script]] xor_extents.py] -rd gds=$gds 2>@1} out]} { fail xor "klayout on $gds: $out" }
+    foreach line [split $out \n] {
         if {[regexp {^(\S+) (\d+/\d+:.*)$} $line -> c e]} { dict set d $c $e }
     }
     return $d
 }
 set ours [extents $gds]
-if {![dict exists $ours $top]} { verdict xor $label 0 "$gds has no top cell $top" }
+if {![dict exists $ours $top]} { fail xor "$label: $gds has no top cell $top" }
 set theirs [extents $lib/gds/sg13g2_stdcell.gds]
 set same {}
 foreach k $kitcells {
-    if {![dict exists $theirs $k]} { verdict xor $label 0 "the kit GDS has no cell $k" }
+    if {![dict exists $theirs $k]} { fail xor "$label: the kit GDS has no cell $k" }
     if {[dict get $theirs $k] eq [dict get $ours $top]} { lappend same $k }
 }
 set equal {}
 foreach k $same {
     # strmxor exits 0 when the chosen layers are identical and 1 when they
     # differ, but also 1 on a bad input: its message tells them apart.
+    # A bad input, strmxor missing or killed, or any other status: no verdict.
     set rc [catch {exec strmxor -s --top-a=$top --top-b=$k --a-layer-map=$map -as --b-layer-map=$map -bs $gds $lib/gds/sg13g2_stdcell.gds 2>@1} out]
-    if {[string match *ERROR* $out]} { verdict xor $label 0 "strmxor: $out" }
+    if {$rc && !([lindex $::errorCode 0] eq "CHILDSTATUS" && [lindex $::errorCode 2] == 1)} { fail xor "$label: strmxor against $k did not run: $out" }
+    if {[string match *ERROR* $out]} { fail xor "$label: strmxor against $k: $out" }
     if {!$rc} { lappend equal $k }
 }
 verdict xor $label [expr {[llength $equal] == 0}] \
