@@ -149,8 +149,14 @@ proc bench_netlist {id} {
         }
         append out "V${id}_$p ${id}_$p 0 PWL($pwl)\n"
     }
+    # each load through a 0 V source: the charge it takes is measured on the
+    # same time points as the supply's (internal power = supply charge minus
+    # load charge; an exact C V^2 subtracted from an integrated supply
+    # charge left 8-10 % errors at the fastest points)
     foreach p $C($cn,outputs) {
-        if {![dict exists $B($id,extra) $p]} { append out "C${id}_$p ${id}_$p 0 \{cl\}\n" }
+        if {![dict exists $B($id,extra) $p]} {
+            append out "V${id}_${p}_ld ${id}_$p ${id}_${p}_ld 0\nC${id}_$p ${id}_${p}_ld 0 \{cl\}\n"
+        }
     }
     dict for {p line} $B($id,extra) { append out [string map [list @ ${id}_ @VDD ${id}_vdd] $line]\n }
     set nodes {}
@@ -202,6 +208,11 @@ proc circuit_text {title ids params opts} {
     append t ".end\n"
     return $t
 }
+# the outputs of a bench that carry a load (not held by a source)
+proc load_outputs {id} {
+    global B C
+    return [lmap o $C($B($id,cell),outputs) { expr {[dict exists $B($id,extra) $o] ? [continue] : $o} }]
+}
 proc saves {ids} {
     global B
     set v {}
@@ -210,6 +221,7 @@ proc saves {ids} {
             foreach {k val} [lrange $m 1 end] {
                 if {$k in {from out}} { lappend v "v(${id}_$val)" }
                 if {$k eq "charge"} { lappend v "i(v${id}_$val)" }
+                if {[lindex $m 0] eq "energy" && $k eq "key"} { foreach o [load_outputs $id] { lappend v "i(v${id}_${o}_ld)" } }
                 if {$k eq "current"} { lappend v "i(v${id}_$val)" }
             }
         }
@@ -264,11 +276,16 @@ proc meas_lines {ids W tag} {
                     }
                 }
                 energy {
-                    # charge drawn from the bench's supply during the phase, and
-                    # the static current just before it (to take leakage out)
+                    # charge drawn from the bench's supply during the phase, the
+                    # static current just before it (to take leakage out), and
+                    # the charge each load takes in the phase
                     lappend lines "meas tran $n INTEG i(v${id}_vdd) FROM=[fmt $ts] TO=[fmt $te]"
                     set n2 m[incr nmeas]; set M($n2) [list $tag $id $key.static]
                     lappend lines "meas tran $n2 AVG i(v${id}_vdd) FROM=[fmt [expr {$ts - 0.2*$W}]] TO=[fmt [expr {$ts - 0.02*$W}]]"
+                    foreach o [load_outputs $id] {
+                        set n3 m[incr nmeas]; set M($n3) [list $tag $id $key.load.$o]
+                        lappend lines "meas tran $n3 INTEG i(v${id}_${o}_ld) FROM=[fmt $ts] TO=[fmt $te]"
+                    }
                 }
                 charge {
                     lappend lines "meas tran $n INTEG i(v${id}_[dict get $d charge]) FROM=[fmt $ts] TO=[fmt $te]"

@@ -35,6 +35,14 @@ proc energy_at {i j id key} {
     set is [res "P $i $j" $id $key.static]
     return [expr {-$::vdd * ($qd - $is * [sweep_width_ij $i $j])}]
 }
+# the charge the supply put into the loads in a phase (C): what the rising
+# outputs' loads took, on the same time points as the supply's charge (a
+# falling output's load discharges to ground, not from the supply)
+proc load_charge {i j id key} {
+    set q 0.0
+    foreach o [load_outputs $id] { set q [expr {$q + max(0.0, [res "P $i $j" $id $key.load.$o])}] }
+    return $q
+}
 proc settled {cn id key up i j} {
     set v [res "P $i $j" $id $key]
     set want [expr {$up ? $::vdd : 0.0}]
@@ -110,8 +118,11 @@ proc power_text {cn a} {
         for {set i 0} {$i < [llength $slews]} {incr i} {
             set r {}
             for {set j 0} {$j < [llength $loads]} {incr j} {
-                set cl [expr {[lindex $loads $j] * $cu}]
-                set e [expr {([energy_at $i $j $id $key] - $nrise * $cl * $vdd * $vdd) / $nshare}]
+                set ql [load_charge $i $j $id $key]
+                # the bench must have done what the arc says: nrise loads charged
+                set nq [llength [lmap o [load_outputs $id] { expr {[res "P $i $j" $id $key.load.$o] > 0.5 * [lindex $loads $j] * $cu * $vdd ? 1 : [continue]} }]]
+                if {$nq != $nrise} { fail $::tool "$cn: bench $id ($key) at ($i,$j) charged $nq loads, the arc says $nrise" }
+                set e [expr {([energy_at $i $j $id $key] - $vdd * $ql) / $nshare}]
                 lappend r [expr {$e / $eu}]
             }
             lappend rows $r
