@@ -463,7 +463,8 @@ proc constr_layout {id sc sr} {
     if {[dict get $d type] eq "mpw"} { set lo $rc; set hi [expr {$R + $rc}] } else { set lo [expr {-$R}]; set hi $R }
     set tclk [expr {$tk + $cr / 2.0}]
     if {$mode eq "hold_fall"} { set tclk [expr {$tk + $wh + $rr / 2.0}] }
-    return [dict create rc $rc rr $rr wp $wp tk $tk wh $wh tstop $tstop lo $lo hi $hi tclk $tclk \
+    # delta: half the bracket the search opens around a neighbour's result
+    return [dict create rc $rc rr $rr wp $wp tk $tk wh $wh tstop $tstop lo $lo hi $hi tclk $tclk delta [expr {max(5e-12, 0.01 * $R)}] \
         from [expr {$tk - $R - $rc}] width [expr {$tstop - $K * $wp}]]
 }
 # measures of a constraint bench in one bisection step
@@ -481,19 +482,24 @@ proc constr_meas {id L} {
     lappend l "let f_$id = [expr {$fv ? 0 : $::vdd}]" "meas tran f_$id FIND v($o) AT=[fmt [expr {[dict get $L tstop] - 0.01e-9}]]"
     return $l
 }
-# the clock's 50 % time of the capturing edge (sk: a number or $mid_<id>)
+# the clock's 50 % time of the capturing edge (sk: a number or $x_<id>)
 proc constr_clock {id L sk} {
     global B
     if {[dict get $B($id,constr) mode] eq "mpw_low"} { return "([fmt [dict get $L tclk]] + $sk)" }
     return [fmt [dict get $L tclk]]
 }
-proc constr_pass {id L} {
+# the output ends at the level it must (a vector expression)
+proc constr_final {id} {
     global B vmid
-    set d $B($id,constr)
-    set fv [dict get $d final]
-    set fin [expr {$fv ? "(f_$id gt $vmid)" : "(f_$id lt $vmid)"}]
-    if {[dict get $d expect] eq "stay"} { return "(q_$id gt 0.5) and $fin" }
-    return "((q_$id - [constr_clock $id $L \$mid_$id]) lt 1.1*\$d0_$id) and $fin"
+    return [expr {[dict get $B($id,constr) final] ? "(f_$id gt $vmid)" : "(f_$id lt $vmid)"}]
+}
+# pass at the skew $x_<id>: the output stays, or changes with its delay from
+# the clock no more than 10 % above the safe end's, and ends where it must
+proc constr_pass {id L} {
+    global B
+    set fin [constr_final $id]
+    if {[dict get $B($id,constr) expect] eq "stay"} { return "(q_$id gt 0.5) and $fin" }
+    return "((q_$id - [constr_clock $id $L \$x_$id]) lt 1.1*\$d0_$id) and $fin"
 }
 
 # ---- leakage: each input state (sequential cells: the description's vectors)

@@ -9,13 +9,19 @@
 #
 # One deck per corner: every bench of every cell is a separate instance with
 # its own supply in one circuit, swept over the 7x7 (slew, load) points with
-# alterparam/reset; leakage and the constraint bisections are two more
+# alter (no reset); leakage and the constraint searches are two more
 # circuits sourced in the same session.
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] liberty.tcl]
 source [file join [file dirname [info script]] arcs.tcl]
 
 set tool characterize
+# -numerics reference|reference2: the same benches at converged numerics
+# (tighter tolerances, smaller steps, finer bisection), for the reference
+# the production tables are checked against; reference2 is tighter still,
+# to show that reference has converged.
+set numerics production
+if {[lindex $argv 0] eq "-numerics"} { set argv [lassign $argv - numerics] }
 if {[llength $argv] < 5} { fail $tool "usage: characterize.tcl <corner> <out.lib> <work dir> <build dir> <description.tcl ...>" }
 set argv [lassign $argv cornername outlib work builddir]
 set descs $argv
@@ -127,26 +133,74 @@ proc phases {id plist {ramp rmp} {w w}} {
 proc meas {id args} { lappend ::B($id,meas) $args }
 
 # Netlist text of one bench.
+# The PWL of input p of bench id: {time level} pairs, each time a SPICE
+# parameter expression of the circuit (w, rmp, tk, sk_<id>, ...).
+proc pwl_pairs {id p} {
+    global B C vdd
+    set cn $B($id,cell)
+    set evs {}
+    foreach e $B($id,events) { if {[lindex $e 0] eq $p} { lappend evs [lrange $e 1 end] } }
+    if {![llength $evs]} { fail $::tool "bench $id ($cn): input $p is never set" }
+    lassign [lindex $evs 0] t0 v0
+    if {$t0 ne "0"} { fail $::tool "bench $id ($cn): $p has no initial value" }
+    set level [expr {$v0 ? $vdd : 0}]
+    set pairs [list [list 0 $level]]
+    foreach e [lrange $evs 1 end] {
+        lassign $e t v r
+        set new [expr {$v ? $vdd : 0}]
+        lappend pairs [list $t $level] [list "$t+$r" $new]
+        set level $new
+    }
+    return $pairs
+}
+# a parameter expression's value, the parameters given as a dict
+proc param_value {e P} {
+    foreach {k v} $P { set ::PV($k) $v }
+    return [expr [regsub -all {\m[A-Za-z_][A-Za-z0-9_]*} $e {$::PV(&)}]]
+}
+# ngspice lines that set a bench's sources and loads for one point, without
+# reset (alter keeps the parsed circuit: a quarter less CPU than alterparam
+# and reset, the same results): each input's PWL evaluated at the point's
+# parameters P; with a parameter sk given, the inputs whose times move with
+# it are left to constr_alter_run.
+proc bench_alters {id P {sk ""}} {
+    global B C
+    set cn $B($id,cell)
+    set l {}
+    foreach p $C($cn,inputs) {
+        set pairs [pwl_pairs $id $p]
+        set v0 [lmap pr $pairs { list [param_value [lindex $pr 0] [dict merge $P [list $sk 0]]] [lindex $pr 1] }]
+        if {$sk ne ""} {
+            set v1 [lmap pr $pairs { param_value [lindex $pr 0] [dict merge $P [list $sk 1]] }]
+            set k [lmap a $v0 b $v1 { expr {double($b - [lindex $a 0])} }]
+            if {[lsearch -not -exact $k 0.0] >= 0} {
+                # time-level pairs at sk = 0, and each time's sk coefficient
+                lappend l "compose pb_${id}_$p values [join [lmap a $v0 { format "%.12g %s" {*}$a }]]" \
+                    "compose pk_${id}_$p values [join [lmap x $k { format "(%g) 0" $x }]]"
+                lappend ::B($id,skpins) $p
+                continue
+            }
+        }
+        lappend l "alter @v${id}_$p\[pwl\] = \[ [join [lmap a $v0 { format "%.12g %s" {*}$a }]] \]"
+    }
+    if {[dict exists $P cl]} { foreach o [load_outputs $id] { lappend l "alter c${id}_$o = [fmt [dict get $P cl]]" } }
+    return $l
+}
+# per run of a constraint search: the inputs that move with sk put at the
+# skew held in the string variable x_<id>
+proc constr_alter_run {id} {
+    set l [list "let xv = \$x_$id"]
+    foreach p [lsort -unique $::B($id,skpins)] {
+        lappend l "let pw_${id}_$p = pb_${id}_$p + pk_${id}_$p * xv" "alter @v${id}_$p\[pwl\] = pw_${id}_$p"
+    }
+    return $l
+}
 proc bench_netlist {id} {
     global B C vdd
     set cn $B($id,cell)
     set out "* bench $id: $cn\nV${id}_vdd ${id}_vdd 0 $vdd\n"
-    # per pin: sorted events -> PWL
-    set bypin [dict create]
-    foreach e $B($id,events) { dict lappend bypin [lindex $e 0] [lrange $e 1 end] }
     foreach p $C($cn,inputs) {
-        if {![dict exists $bypin $p]} { fail $::tool "bench $id ($cn): input $p is never set" }
-        set evs [dict get $bypin $p]
-        lassign [lindex $evs 0] t0 v0
-        if {$t0 ne "0"} { fail $::tool "bench $id ($cn): $p has no initial value" }
-        set level [expr {$v0 ? $vdd : 0}]
-        set pwl "0 $level"
-        foreach e [lrange $evs 1 end] {
-            lassign $e t v r
-            set new [expr {$v ? $vdd : 0}]
-            append pwl " \{$t\} $level \{$t+$r\} $new"
-            set level $new
-        }
+        set pwl [join [lmap pr [pwl_pairs $id $p] { format "{%s} %s" {*}$pr }]]
         append out "V${id}_$p ${id}_$p 0 PWL($pwl)\n"
     }
     # each load through a 0 V source: the charge it takes is measured on the
@@ -230,10 +284,19 @@ proc saves {ids} {
     return "save [lsort -unique $v]"
 }
 proc write_file {name text} { set fh [open $name w]; puts -nonewline $fh $text; close $fh }
-# accurate enough for 2 % at the fastest points (checked against 0.5 ps steps)
-set sweep_opts "method=gear trtol=1 reltol=1e-5"
-# the bisection looks at crossings tens of ps apart
-set constr_opts "method=gear trtol=1 reltol=1e-3"
+# sweep: accurate enough for 2 % at the fastest points (checked against
+# 0.5 ps steps).  Constraints: pass/fail judged at reltol 3e-5, measured on
+# sarf_tspc_1 at typ against the converged reference (every entry): 1e-3
+# was up to 91 ps off, 1e-4 up to 7 ps, 3e-5 within 3.6 ps.  The reference
+# itself moved by at most 0.4 ps from reference2.  Longest step: the run's
+# phase width over maxdiv.
+set NUMERICS {
+    production {sweep_opts "method=gear trtol=1 reltol=1e-5" sweep_maxdiv 20 constr_opts "method=gear trtol=1 reltol=3e-5" constr_maxdiv 20 nbis 10 tol 1e-12}
+    reference  {sweep_opts "method=gear trtol=1 reltol=1e-7" sweep_maxdiv 400 constr_opts "method=gear trtol=1 reltol=1e-6" constr_maxdiv 400 nbis 24 tol 2e-14}
+    reference2 {sweep_opts "method=gear trtol=1 reltol=1e-8" sweep_maxdiv 1000 constr_opts "method=gear trtol=1 reltol=1e-7" constr_maxdiv 1000 nbis 28 tol 1e-14}
+}
+if {![dict exists $NUMERICS $numerics]} { fail $tool "unknown numerics $numerics (known: [dict keys $NUMERICS])" }
+dict with NUMERICS $numerics {}
 
 # A transient run that ngspice aborts ("timestep too small") leaves a short
 # plot whose measures fail: read as a cell that does not switch, it would
@@ -349,8 +412,8 @@ foreach id $benches(sweep) {
             # capacitance and passive power need the smallest load only
             if {[info exists B($id,caponly)] && $j > 0} { incr j; continue }
             set W [sweep_width $s $c]
-            lappend ctl "alterparam w = [fmt $W]" "alterparam rmp = [fmt [ramp_of $s]]" "alterparam cl = [fmt [expr {$c * $cu}]]"
-            lappend ctl "reset" {*}[tran_lines [expr {$W / 200.0}] [expr {$maxph * $W}] [expr {$W / 20.0}] "P $id $i $j"]
+            lappend ctl {*}[bench_alters $id [dict create w $W rmp [ramp_of $s] cl [expr {$c * $cu}]]]
+            lappend ctl {*}[tran_lines [expr {$W / 200.0}] [expr {$maxph * $W}] [expr {$W / $sweep_maxdiv}] "P $id $i $j"]
             lappend ctl "echo @P $i $j" [meas_lines $ids $W "P $i $j"] "destroy all"
             incr j
         }
@@ -362,7 +425,84 @@ foreach id $benches(sweep) {
 # observed output does what it must (changes, with its delay from the clock
 # no more than 10 % above the one at the safe end, or stays) and holds that
 # level at the end.
-set NBIS 7
+set NBIS $nbis
+set TOL $tol
+# The skew predicted for point (i, j) from the points searched before it
+# (rows in order): linear along the first row and column, bilinear inside;
+# a pulse width (the diagonal only) from the points before it.
+proc constr_predict {id i j mpw} {
+    set ::pid $id
+    if {$mpw} { set j $i }
+    if {$i == 0 && $j == 0} { return "" }
+    if {$mpw} {
+        return [expr {$i == 1 ? [r 0 0] : "2*[r [expr {$i-1}] [expr {$i-1}]] - [r [expr {$i-2}] [expr {$i-2}]]"}]
+    }
+    if {$i == 0} { return [expr {$j == 1 ? [r 0 0] : "2*[r 0 [expr {$j-1}]] - [r 0 [expr {$j-2}]]"}] }
+    if {$j == 0} { return [expr {$i == 1 ? [r 0 0] : "2*[r [expr {$i-1}] 0] - [r [expr {$i-2}] 0]"}] }
+    return "[r [expr {$i-1}] $j] + [r $i [expr {$j-1}]] - [r [expr {$i-1}] [expr {$j-1}]]"
+}
+proc r {a b} { return "(\$r_${::pid}_${a}_$b)" }
+# The search on the skew sk of one constraint point (ngspice control lines).
+# First the safe end (the reference delay d0 at sk = hi, which must pass).
+# Then a bracket around the neighbouring point's result (+-delta, two runs;
+# where the boundary lies outside it, the side it lies on is kept whole).
+# Then, for a pin whose output must change, regula falsi (Illinois) on the
+# clock-to-output push-out p = delay - d0 as g = ln(p / 0.1 d0) (pass: g < 0
+# and the final level right; the push-out grows near-exponentially as the
+# skew nears the limit, so g is near-linear in it; p is floored at
+# 0.001 d0), wherever both ends of the bracket captured; bisection where
+# one end did not capture (g undefined), and always for an output that must
+# stay and for a pulse width (not monotone).  Stops when the bracket is
+# narrower than TOL or after NSEARCH runs.  The result is the passing end.
+proc constr_search {id L tran nb} {
+    global B NBIS TOL constr_delta
+    set d $B($id,constr)
+    set rf [expr {[dict get $d type] ne "mpw" && [dict get $d expect] eq "change"}]
+    set lo0 [fmt [dict get $L lo]]; set hi0 [fmt [dict get $L hi]]
+    set clk [constr_clock $id $L (\$x_$id)]
+    set l {}
+    # one run at sk = $x_<id>: g_<id>, ok_<id>, cap_<id> (captured: the
+    # crossing was found and the output ends where it must)
+    set run [list {*}[constr_alter_run $id] {*}$tran {*}[constr_meas $id $L] \
+        "let pu = (q_$id - $clk) - (\$d0_$id)" "if pu lt 1e-3*(\$d0_$id)" "let pu = 1e-3*(\$d0_$id)" "end" \
+        "let g = ln(pu / (0.1*(\$d0_$id)))" "set g_$id = \"\$&g\"" \
+        "let ok = [constr_pass $id $L]" "set ok_$id = \"\$&ok\"" \
+        "let cap = (q_$id lt 0.5) and [constr_final $id]" "set cap_$id = \"\$&cap\"" "destroy all" \
+        "echo @S $id \$x_$id \$g_$id \$ok_$id \$cap_$id"]
+    # a run's outcome moves one end of the bracket
+    set move [list "if (\$ok_$id)" "set hi_$id = \$x_$id" "set ghi_$id = \$g_$id" \
+        "if (\$side_$id) gt 0" "let gl = (\$glo_$id) / 2" "set glo_$id = \"\$&gl\"" "end" "set side_$id = 1" \
+        "else" "set lo_$id = \$x_$id" "set glo_$id = \$g_$id" "set gdef_$id = \$cap_$id" \
+        "if (\$side_$id) lt 0" "let gh = (\$ghi_$id) / 2" "set ghi_$id = \"\$&gh\"" "end" "set side_$id = -1" "end"]
+    # the safe end
+    lappend l "set x_$id = $hi0" {*}[constr_alter_run $id] {*}$tran {*}[constr_meas $id $L]
+    lappend l "echo @R [dict get $L ci] [dict get $L cj] $id \$&q_$id \$&f_$id"
+    lappend l "let d0 = q_$id - [constr_clock $id $L $hi0]" "set d0_$id = \"\$&d0\"" "destroy all"
+    lappend l "set lo_$id = $lo0" "set hi_$id = $hi0" "set ghi_$id = -4.6" \
+        "set glo_$id = 1" "set gdef_$id = 0" "set side_$id = 0" "set n_$id = 0"
+    if {$nb ne ""} {
+        # the predicted skew (an expression of earlier points' results),
+        # then steps of delta, 3 delta, 9 delta away from it until the
+        # boundary is bracketed (each run strictly inside the full range)
+        set delta [fmt [dict get $L delta]]
+        set in "let inside = (x gt $lo0) and (x lt $hi0)"
+        lappend l "let x = $nb" "set x_$id = \"\$&x\"" $in "if inside" {*}$run {*}$move "end" "let st = $delta" "set br_$id = 0"
+        lappend l "repeat 4" "if (\$br_$id) lt 0.5" \
+            "if (\$side_$id) gt 0" "let x = (\$hi_$id) - st" "else" "let x = (\$lo_$id) + st" "end" \
+            "set x_$id = \"\$&x\"" $in "set br_$id = 1" "if inside" "set sd_$id = \$side_$id" {*}$run {*}$move \
+            "let same = (\$sd_$id) eq (\$side_$id)" "if same" "set br_$id = 0" "end" "end" "let st = 3*st" "end" "end"
+    }
+    lappend l "repeat $NBIS" "let w = (\$hi_$id) - (\$lo_$id)" "if w gt $TOL"
+    if {$rf} {
+        lappend l "if (\$gdef_$id)" "let x = (\$hi_$id) - (\$ghi_$id) * ((\$hi_$id) - (\$lo_$id)) / ((\$ghi_$id) - (\$glo_$id))" \
+            "let m = 0.02 * w" "if x lt ((\$lo_$id) + m)" "let x = (\$lo_$id) + m" "end" \
+            "if x gt ((\$hi_$id) - m)" "let x = (\$hi_$id) - m" "end" "else" "let x = ((\$lo_$id) + (\$hi_$id)) / 2" "end"
+    } else {
+        lappend l "let x = ((\$lo_$id) + (\$hi_$id)) / 2"
+    }
+    lappend l "set x_$id = \"\$&x\"" {*}$run {*}$move "end" "end"
+    return $l
+}
 if {[info exists benches(constr)]} {
     foreach id $benches(constr) {
         set d $B($id,constr)
@@ -375,22 +515,16 @@ if {[info exists benches(constr)]} {
             foreach sr $cslews {
                 # min_pulse_width has the constrained slew only: the diagonal
                 if {[dict get $d type] eq "mpw" && $ci != $cj} { incr cj; continue }
-                set L [constr_layout $id $sc $sr]
+                set L [dict merge [constr_layout $id $sc $sr] [dict create ci $ci cj $cj]]
                 set W [dict get $L width]
-                set tran [tran_lines [expr {$W / 200.0}] [dict get $L tstop] [expr {$W / 20.0}] "C $id $ci $cj"]
-                foreach k {wp tk wh} { lappend ctl "alterparam $k = [fmt [dict get $L $k]]" }
-                lappend ctl "alterparam rmpc = [fmt [dict get $L rc]]" "alterparam rmpr = [fmt [dict get $L rr]]" "alterparam sk_$id = [fmt [dict get $L hi]]"
-                # the safe end: the reference delay
-                lappend ctl "reset" {*}$tran {*}[constr_meas $id $L]
-                lappend ctl "echo @R $ci $cj $id \$&q_$id \$&f_$id"
-                lappend ctl "let d0 = q_$id - [constr_clock $id $L [dict get $L hi]]" "set d0_$id = \"\$&d0\""
-                lappend ctl "set lo_$id = [fmt [dict get $L lo]]" "set hi_$id = [fmt [dict get $L hi]]" "destroy all"
-                lappend ctl "repeat $NBIS"
-                lappend ctl "let mid = (\$lo_$id + \$hi_$id) / 2" "set mid_$id = \"\$&mid\"" "alterparam sk_$id = \$mid_$id"
-                lappend ctl "reset" {*}$tran {*}[constr_meas $id $L]
-                lappend ctl "let ok = [constr_pass $id $L]"
-                lappend ctl "if ok" "set hi_$id = \$mid_$id" "else" "set lo_$id = \$mid_$id" "end"
-                lappend ctl "destroy all" "end"
+                set tran [tran_lines [expr {$W / 200.0}] [dict get $L tstop] [expr {$W / $constr_maxdiv}] "C $id $ci $cj"]
+                set B($id,skpins) {}
+                lappend ctl {*}[bench_alters $id [dict create wp [dict get $L wp] tk [dict get $L tk] wh [dict get $L wh] \
+                    rmpc [dict get $L rc] rmpr [dict get $L rr]] sk_$id]
+                # the neighbour whose result starts the search: the point
+                # before in the row, or the row's first point above
+                lappend ctl {*}[constr_search $id $L $tran [constr_predict $id $ci $cj [expr {[dict get $d type] eq "mpw"}]]]
+                lappend ctl "set r_${id}_${ci}_$cj = \$hi_$id"
                 lappend ctl "echo @C $ci $cj $id \$hi_$id \$lo_$id"
                 incr cj
             }
