@@ -84,3 +84,50 @@ $(foreach c,$(CELLS),$(eval $(call ds_rule,$(c))))
 DS_RESULTS := $(R)/doc/compare_md.txt $(foreach c,$(CELLS),$(R)/doc/datasheet-$(c).txt)
 results: $(DS_RESULTS)
 RESULTS += $(DS_RESULTS)
+
+# The converged reference (issue 11): every cell characterized again with
+# -numerics reference (the same benches at tight tolerances, small steps and
+# a fine search; reference2, tighter still, moved it by at most 0.4 ps on
+# sarf_tspc_1), cell by cell so that the cells run side by side, merged per
+# corner.  make reference copies the merged files into reports/reference/
+# (committed: hours of CPU); make test checks every constraint and
+# internal-power entry of the regenerated Liberty files against them.
+REF_CORNERS := typ_1p20V_25C slow_1p08V_125C
+define ref_rules
+$(B)/reference/$(2)/$(1).lib: $(LIB_DEPS) scripts/merge_lib.tcl | kit
+	@mkdir -p $(B)/reference/$(2)
+	@tclsh scripts/characterize.tcl -numerics reference $(2) $$@.tmp $(B)/reference/$(2)/$(1) $(B) cells/$(1)/$(1).tcl > $(B)/reference/$(2)/$(1).log 2>&1 \
+	  || { tail -3 $(B)/reference/$(2)/$(1).log; exit 1; }; mv $$@.tmp $$@
+endef
+$(foreach k,$(REF_CORNERS),$(foreach c,$(CELLS),$(eval $(call ref_rules,$(c),$(k)))))
+$(foreach k,$(REF_CORNERS),$(eval $(B)/reference/sarf_$(k).lib: $(foreach c,$(CELLS),$(B)/reference/$(k)/$(c).lib) ; @tclsh scripts/merge_lib.tcl $$@ $$^))
+.PHONY: reference
+report: reference
+reference: $(foreach k,$(REF_CORNERS),$(B)/reference/sarf_$(k).lib)
+	@mkdir -p reports/reference; for k in $(REF_CORNERS); do cp $(B)/reference/sarf_$$k.lib reports/reference/sarf_$$k.lib; done
+
+# make test: the regenerated files against the committed reference; the
+# check's controls: the reference itself with one setup entry moved 5.1 ps
+# up or down and one internal-power entry 3.1 % up or down (must fail), and
+# moved 4.9 ps or 2.9 % (must pass).
+REF_DAMAGES := constraint-up:0.0051 constraint-down:-0.0051 power-up:0.031 power-down:-0.031
+REF_INSIDE := constraint-up:0.0049 constraint-down:-0.0049 power-up:0.029 power-down:-0.029
+REF_K0 := $(firstword $(REF_CORNERS))
+define refcheck_rules
+$(R)/refcheck/sarf_$(1).txt: $(B)/lib/sarf_$(1).lib reports/reference/sarf_$(1).lib scripts/reference_check.tcl
+	@tclsh scripts/record.tcl $$@ tclsh scripts/reference_check.tcl $(B)/lib/sarf_$(1).lib reports/reference/sarf_$(1).lib
+endef
+$(foreach k,$(REF_CORNERS),$(eval $(call refcheck_rules,$(k))))
+define refdamage_rules
+$(R)/$(3)/refcheck-$(firstword $(subst :, ,$(1))).txt: reports/reference/sarf_$(REF_K0).lib scripts/reference_check.tcl scripts/refcheck_damage.tcl
+	@mkdir -p $(B)/refcheck
+	@tclsh scripts/refcheck_damage.tcl reports/reference/sarf_$(REF_K0).lib $(B)/refcheck/$(3)-$(firstword $(subst :, ,$(1))).lib $(firstword $(subst -, ,$(1))) $(lastword $(subst :, ,$(1))) > /dev/null
+	@tclsh scripts/record.tcl $$@ $(if $(filter negative,$(3)),tclsh scripts/expect_fail.tcl refcheck $(firstword $(subst :, ,$(1)))) tclsh scripts/reference_check.tcl $(B)/refcheck/$(3)-$(firstword $(subst :, ,$(1))).lib reports/reference/sarf_$(REF_K0).lib -label -$(3)-$(firstword $(subst :, ,$(1)))
+endef
+$(foreach d,$(REF_DAMAGES),$(eval $(call refdamage_rules,$(d),,negative)))
+$(foreach d,$(REF_INSIDE),$(eval $(call refdamage_rules,$(d),,refcheck)))
+REF_RESULTS := $(foreach k,$(REF_CORNERS),$(R)/refcheck/sarf_$(k).txt) \
+  $(foreach d,$(REF_DAMAGES),$(R)/negative/refcheck-$(firstword $(subst :, ,$(d))).txt) \
+  $(foreach d,$(REF_INSIDE),$(R)/refcheck/refcheck-$(firstword $(subst :, ,$(d))).txt)
+results: $(REF_RESULTS)
+RESULTS += $(REF_RESULTS)

@@ -486,7 +486,10 @@ proc constr_search {id L tran nb} {
         # boundary is bracketed (each run strictly inside the full range)
         set delta [fmt [dict get $L delta]]
         set in "let inside = (x gt $lo0) and (x lt $hi0)"
-        lappend l "let x = $nb" "set x_$id = \"\$&x\"" $in "if inside" {*}$run {*}$move "end" "let st = $delta" "set br_$id = 0"
+        # (a prediction outside the range is tried at its edge: a pulse
+        # width as short as its ramp passing ends the search at once)
+        lappend l "let x = $nb" "if x lt $lo0" "let x = $lo0 + 0.5*$TOL" "end" "if x gt $hi0" "let x = $hi0 - 0.5*$TOL" "end" \
+            "set x_$id = \"\$&x\"" $in "if inside" {*}$run {*}$move "end" "let st = $delta" "set br_$id = 0"
         lappend l "repeat 4" "if (\$br_$id) lt 0.5" \
             "if (\$side_$id) gt 0" "let x = (\$hi_$id) - st" "else" "let x = (\$lo_$id) + st" "end" \
             "set x_$id = \"\$&x\"" $in "set br_$id = 1" "if inside" "set sd_$id = \$side_$id" {*}$run {*}$move \
@@ -501,6 +504,20 @@ proc constr_search {id L tran nb} {
         lappend l "let x = ((\$lo_$id) + (\$hi_$id)) / 2"
     }
     lappend l "set x_$id = \"\$&x\"" {*}$run {*}$move "end" "end"
+    if {[dict get $d type] eq "mpw"} {
+        # A pulse width need not pass above its limit (a low pulse of 6.0 ns
+        # failing between 4.2 and 6.9 ns passing was seen): widths at a
+        # quarter, half and three quarters of the way to the safe end are
+        # tried, and from the widest that fails the search runs again, so
+        # that the table holds a width above which every width tried passes.
+        lappend l "set pf_$id = 0" "let pv = (\$hi_$id)"
+        foreach q {0.25 0.5 0.75} {
+            lappend l "let x = pv + $q * ($hi0 - pv)" "set x_$id = \"\$&x\"" {*}$run "if (\$ok_$id) lt 0.5" "set pf_$id = \$x_$id" "end"
+        }
+        lappend l "if (\$pf_$id) gt 0" "set lo_$id = \$pf_$id" "set hi_$id = $hi0" \
+            "repeat $NBIS" "let w = (\$hi_$id) - (\$lo_$id)" "if w gt $TOL" "let x = ((\$lo_$id) + (\$hi_$id)) / 2" \
+            "set x_$id = \"\$&x\"" {*}$run {*}$move "end" "end" "end"
+    }
     return $l
 }
 if {[info exists benches(constr)]} {
