@@ -20,12 +20,19 @@ corner the kit ships is adding a line there). `make test` regenerates them into
   `CONSTRAINT_4x4`, `mpw_CONSTRAINT_4x4`).
 - **One ngspice batch session per corner.** The main deck is the leakage
   circuit; its `.control` block then `source`s one small circuit per bench
-  and sweeps it with `alterparam`/`reset`. (One circuit holding every bench
-  was tried first: every device then pays for every other bench's time
-  points, a third slower on the 2:1 mux alone.) Simulator options: gear,
+  and sweeps it with `alter`: each input's PWL is evaluated in Tcl at the
+  point and set whole (`alter @v[pwl] = [...]`), each load set by `alter`,
+  no `reset` (a quarter less CPU than `alterparam` + `reset`, the same
+  results; `remcirc` after a bench was tried and saved nothing: what grows
+  per `source` is the model library's loading). In a constraint search the
+  inputs whose times move with the skew are set from vectors, base plus
+  coefficient times the skew. (One circuit holding every bench was tried
+  first: every device then pays for every other bench's time points, a
+  third slower on the 2:1 mux alone.) Simulator options: gear,
   `trtol=1 reltol=1e-5` for the delay tables (within 2 % of 0.5 ps steps at
-  the fastest points; the default options were 60 % off there), `reltol=1e-3`
-  for the bisections.
+  the fastest points; the default options were 60 % off there; trapezoidal
+  integration was tried: 4 % off on energies at reltol 1e-5, kept out),
+  `reltol=3e-5` for the constraint searches (see the reference below).
 - An input table slew *s* is a linear ramp of 0-100 % time *s* / 0.6 (slew
   derate 1, 20-80 % thresholds).
 
@@ -42,13 +49,13 @@ otherwise).
 |---|---|
 | cell_rise/fall | 50 % of the related input to 50 % of the output, in the phase |
 | rise/fall_transition | 20-80 % (80-20 %) of the output |
-| internal_power | charge drawn from the bench's supply over the phase x VDD, minus the leakage current before it x the phase, minus C_load VDD^2 per rising output; shared equally by the outputs that switch in the phase (flop Q/QN) |
+| internal_power | charge drawn from the bench's supply over the phase x VDD, minus the leakage current before it x the phase, minus VDD x the charge the rising outputs' loads took, each load measured through a 0 V source in series on the same time points (an exact C VDD^2 subtracted from an integrated supply charge left 8-10 % errors at the fastest points); shared equally by the outputs that switch in the phase (flop Q/QN); the number of loads charged must be the arc's |
 | pin capacitance | charge through the input's source over its edge / VDD, at the smallest load, for each of the 7 slews (mean; `_range` min, max) |
 | passive internal_power (inputs) | supply energy of an input edge that changes no output (7 slews); written only where the bench shows every output unchanged |
 | leakage_power | mean supply current over the end of each state held 1 us (after an edge the current takes hundreds of ns to fall to its DC value); comb/tri-state: every input state; flops and gates: the states of the description's vectors, with the outputs in `when` |
 | three_state_disable | the output held at VDD/2 by a source: from the enable's 50 % to the output current falling to 10 % of what it carried (load-independent, as the kit's tables); the transition is that current's fall from 80 % to 20 % |
-| setup/hold, recovery/removal | bisection (7 steps + the reference) on the skew of the constrained pin to the clock's 50 %, over +-(0.3 ns + 0.4 (ramp_c + ramp_r)), for each of the 4x4 (constrained, related) slews of `CONSTRAINT_4x4`; pass: the output changes as it must with its delay from the clock no more than 10 % above the one at the safe end, or stays where it must stay, and holds the right level at the end |
-| min_pulse_width | the same bisection on the clock's pulse width (high: rise_constraint, low: fall_constraint), for the 4 slews of `mpw_CONSTRAINT_4x4`; the smallest width searched is the ramp itself, so a value equal to the ramp means "no limit above a full-swing pulse" |
+| setup/hold, recovery/removal | a search on the skew of the constrained pin to the clock's 50 %, within +-(0.3 ns + 0.4 (ramp_c + ramp_r)), for each of the 4x4 (constrained, related) slews of `CONSTRAINT_4x4`, points in row order; pass: the output changes as it must with its delay from the clock no more than 10 % above the one at the safe end, or stays where it must stay, and holds the right level at the end. First the safe end (its delay d0); then the skew predicted from the points before (linear along the first row and column, bilinear inside), and steps of delta, 3 delta, 9 delta from it (delta = max(5 ps, 1 % of the range)) until the limit is bracketed; then, where the output must change and both ends captured, regula falsi (Illinois) on ln(push-out / 0.1 d0) (the push-out grows near-exponentially towards the limit, so this is near-linear), else bisection; until the bracket is under 1 ps or 10 runs. The table holds the passing end |
+| min_pulse_width | the same search on the clock's pulse width (high: rise_constraint, low: fall_constraint), for the 4 slews of `mpw_CONSTRAINT_4x4`, by bisection; the smallest width searched is the ramp itself, so a value equal to the ramp means "no limit above a full-swing pulse". A width need not pass above its limit (pass/fail is not monotone): widths a quarter, half and three quarters of the way to the safe end are tried, and from the widest that fails the search runs again, so the table holds a width above which every width tried passes |
 
 ## Description fields (cells/<name>/<name>.tcl)
 
@@ -96,6 +103,21 @@ Arcs come from the kind:
 | sta | OpenSTA reads the file with no warning or error and knows every cell | a copy whose first `related_pin` names no pin must FAIL |
 | resim | one arc per cell and corner, re-simulated by `scripts/resim_arc.tcl` (its own deck: the description's vectors replayed to the first step where one input alone moves the first output; that edge with the table's slew, the table's load), at a point midway between grid points (slew 0.2517 ns, load 0.0519 pF), within 10 % of the table interpolated there | a copy with that table halved must FAIL (every cell, first corner) |
 | specify | the Verilog `specify` delay paths and setup/hold/recovery/removal checks are the Liberty's (`$width` compared only when the model has one) | the first cell's model with its first specify line dropped must FAIL |
+| refcheck | every constraint entry within 5 ps and every internal-power entry within 3 % (of a tenth of its table's largest magnitude where the entry is smaller) of the converged reference `reports/reference/sarf_<corner>.lib` (typ and slow) | the reference with one setup entry 5.1 ps up and 5.1 ps down, one internal-power entry 3.1 % up and down must FAIL; 4.9 ps and 2.9 % must PASS |
+
+## The converged reference
+
+`make reference` (part of `make report`) characterizes every cell again,
+cell by cell, with `-numerics reference`: the same benches at gear
+`reltol=1e-7` (tables) and `1e-6` (constraints), the longest step a 400th of
+the phase, the searches closed to 0.02 ps; merged per corner into
+`reports/reference/sarf_<corner>.lib` (committed: it costs hours of CPU).
+`-numerics reference2` (1e-8, 1e-7, a 1000th) moved no constraint entry of
+sarf_tspc_1 at typ by more than 0.4 ps and no internal-power entry by more
+than 0.05 %: the reference has converged. Against it, on sarf_tspc_1 at
+typ: the constraint bisections at reltol 1e-3 were up to 91.5 ps off (55
+of 198 entries past 5 ps), at 1e-4 up to 7 ps; the searches at 3e-5 are
+within 3.6 ps.
 
 ## Time
 
