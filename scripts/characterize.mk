@@ -106,18 +106,25 @@ report: reference
 reference: $(foreach k,$(REF_CORNERS),$(B)/reference/sarf_$(k).lib)
 	@mkdir -p reports/reference; for k in $(REF_CORNERS); do cp $(B)/reference/sarf_$$k.lib reports/reference/sarf_$$k.lib; done
 
-# make test: the regenerated files against the committed reference; the
-# check's controls: the reference itself with one setup entry moved 5.1 ps
-# up or down and one internal-power entry 3.1 % up or down (must fail), and
-# moved 4.9 ps or 2.9 % (must pass).
+# make report: reports/reference.md, the committed Liberty files against the
+# committed reference (entries past 5 ps / 3 % per corner; the unmet list
+# reads it).  make test: that report equals the one regenerated from the
+# committed files, and the check's controls: the reference itself with one
+# setup entry moved 5.1 ps up or down and one internal-power entry 3.1 % up
+# or down (must fail), and moved 4.9 ps or 2.9 % (must pass).
+REF_DEPS := scripts/reference_report.tcl scripts/reference_check.tcl scripts/liberty.tcl \
+  $(foreach k,$(REF_CORNERS),lib/sarf_$(k).lib reports/reference/sarf_$(k).lib)
+reports/reference.md: $(REF_DEPS)
+	@tclsh scripts/reference_report.tcl $@ lib reports/reference $(REF_CORNERS)
+report: reports/reference.md
+$(B)/doc/reference.md: $(REF_DEPS)
+	@mkdir -p $(B)/doc
+	@tclsh scripts/reference_report.tcl $@ lib reports/reference $(REF_CORNERS)
+$(R)/doc/reference_md.txt: $(B)/doc/reference.md
+	@tclsh scripts/record.tcl $@ tclsh scripts/same_file.tcl doc reports/reference.md $<
 REF_DAMAGES := constraint-up:0.0051 constraint-down:-0.0051 power-up:0.031 power-down:-0.031
 REF_INSIDE := constraint-up:0.0049 constraint-down:-0.0049 power-up:0.029 power-down:-0.029
 REF_K0 := $(firstword $(REF_CORNERS))
-define refcheck_rules
-$(R)/refcheck/sarf_$(1).txt: $(B)/lib/sarf_$(1).lib reports/reference/sarf_$(1).lib scripts/reference_check.tcl
-	@tclsh scripts/record.tcl $$@ tclsh scripts/reference_check.tcl $(B)/lib/sarf_$(1).lib reports/reference/sarf_$(1).lib
-endef
-$(foreach k,$(REF_CORNERS),$(eval $(call refcheck_rules,$(k))))
 define refdamage_rules
 $(R)/$(3)/refcheck-$(firstword $(subst :, ,$(1))).txt: reports/reference/sarf_$(REF_K0).lib scripts/reference_check.tcl scripts/refcheck_damage.tcl
 	@mkdir -p $(B)/refcheck
@@ -126,7 +133,7 @@ $(R)/$(3)/refcheck-$(firstword $(subst :, ,$(1))).txt: reports/reference/sarf_$(
 endef
 $(foreach d,$(REF_DAMAGES),$(eval $(call refdamage_rules,$(d),,negative)))
 $(foreach d,$(REF_INSIDE),$(eval $(call refdamage_rules,$(d),,refcheck)))
-REF_RESULTS := $(foreach k,$(REF_CORNERS),$(R)/refcheck/sarf_$(k).txt) \
+REF_RESULTS := $(R)/doc/reference_md.txt \
   $(foreach d,$(REF_DAMAGES),$(R)/negative/refcheck-$(firstword $(subst :, ,$(d))).txt) \
   $(foreach d,$(REF_INSIDE),$(R)/refcheck/refcheck-$(firstword $(subst :, ,$(d))).txt)
 results: $(REF_RESULTS)
