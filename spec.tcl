@@ -69,6 +69,11 @@ set spec(rows) {
     target/hop/tg4/slow_1p08V_125C {needs {routing hop time per hop, SARF/kit (make report)} from {table reports/structures.md {} {slow_1p08V_125C tg4} {per hop, SARF / kit}} limit {<= 0.70} issue 15}
     target/hop/tg2/typ_1p20V_25C   {needs {routing hop time per hop, SARF/kit (make report)} from {table reports/structures.md {} {typ_1p20V_25C tg2} {per hop, SARF / kit}} limit {<= 0.70} issue 15}
     target/hop/tg2/slow_1p08V_125C {needs {routing hop time per hop, SARF/kit (make report)} from {table reports/structures.md {} {slow_1p08V_125C tg2} {per hop, SARF / kit}} limit {<= 0.70} issue 15}
+    target/liberty-reference/typ_1p20V_25C  {needs {every constraint entry within 5 ps, every internal-power entry within 3 % of the converged reference: entries past (make report)} from {table reports/reference.md {} typ_1p20V_25C {past 5 ps / 3 %}} limit {<= 0} issue 11}
+    target/liberty-reference/slow_1p08V_125C {needs {every constraint entry within 5 ps, every internal-power entry within 3 % of the converged reference: entries past (make report)} from {table reports/reference.md {} slow_1p08V_125C {past 5 ps / 3 %}} limit {<= 0} issue 11}
+    target/characterizer-cpu/typ_1p20V_25C   {needs {characterizer CPU per corner, all cells, against the one before issue 11 run side by side (doc/characterizer_cpu.md)} from {table doc/characterizer_cpu.md {} typ_1p20V_25C {new / before}} limit {<= 0.60} issue 11}
+    target/characterizer-cpu/slow_1p08V_125C {needs {characterizer CPU per corner, all cells, against the one before issue 11 run side by side (doc/characterizer_cpu.md)} from {table doc/characterizer_cpu.md {} slow_1p08V_125C {new / before}} limit {<= 0.60} issue 11}
+    target/characterizer-cpu/fast_1p32V_m40C {needs {characterizer CPU per corner, all cells, against the one before issue 11 run side by side (doc/characterizer_cpu.md)} from {table doc/characterizer_cpu.md {} fast_1p32V_m40C {new / before}} limit {<= 0.60} issue 11}
     target/shift-rate/typ_1p20V_25C  {needs {8-stage shift rate, SARF/kit (make report)} from {table reports/structures.md {} typ_1p20V_25C {SARF / kit}} limit {>= 1.2} issue 16}
     target/shift-rate/slow_1p08V_125C {needs {8-stage shift rate, SARF/kit (make report)} from {table reports/structures.md {} slow_1p08V_125C {SARF / kit}} limit {>= 1.2} issue 16}
 

@@ -114,7 +114,7 @@ reference: $(foreach k,$(REF_CORNERS),$(B)/reference/sarf_$(k).lib)
 # or down (must fail), and moved 4.9 ps or 2.9 % (must pass).
 REF_DEPS := scripts/reference_report.tcl scripts/reference_check.tcl scripts/liberty.tcl \
   $(foreach k,$(REF_CORNERS),lib/sarf_$(k).lib reports/reference/sarf_$(k).lib)
-reports/reference.md: $(REF_DEPS)
+reports/reference.md: $(REF_DEPS) | reference
 	@tclsh scripts/reference_report.tcl $@ lib reports/reference $(REF_CORNERS)
 report: reports/reference.md
 $(B)/doc/reference.md: $(REF_DEPS)

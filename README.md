@@ -73,7 +73,11 @@ value and one step past it, each source found and not.
   `scripts/corners.tcl`, characterized from the extracted netlists by
   `scripts/characterize.tcl` (one ngspice session per corner; see
   `doc/characterization.md`); committed, and `make test` fails when they
-  differ from the regenerated ones. `doc/datasheets/<cell>.md` and
+  differ from the regenerated ones. `reports/reference/sarf_<corner>.lib`
+  (typ, slow): the same benches at converged numerics (`make reference`,
+  hours of CPU); `reports/reference.md` counts the constraint and
+  internal-power entries of `lib/` past 5 ps / 3 % of it (the unmet list
+  reads it). `doc/datasheets/<cell>.md` and
   `doc/compare.md` are generated from them.
 - `build/`: everything generated (never committed).
 
