@@ -10,8 +10,8 @@ leakage is cell_leakage_power; energy is the arc's internal energy.
 |---|---|---|---|---|---|---|---|
 | sarf_cfgbit_1 | sg13g2_dfrbp_1 | CLK->Q | 0.48 | 0.88 | 2.40 | 0.87 | 0.15 |
 | sarf_cgret_1 | sg13g2_slgcp_1 | CLK->GCLK | 0.82 | 0.98 | 1.45 | 0.79 | 1.33 |
-| sarf_cgret_2 | sg13g2_slgcp_1 | CLK->GCLK | 0.88 | 0.88 | 1.45 | 0.95 | 1.91 |
-| sarf_chbuf_1 | sg13g2_buf_1 | A->X | 1.00 | 1.06 | 1.22 | 0.79 | 1.10 |
+| sarf_cgret_2 | sg13g2_slgcp_1 | CLK->GCLK | 0.88 | 0.88 | 1.45 | 0.95 | 1.92 |
+| sarf_chbuf_1 | sg13g2_buf_1 | A->X | 1.00 | 1.06 | 1.22 | 0.79 | 1.11 |
 | sarf_tbuf_2 | sg13g2_ebufn_2 | A->Z | 1.00 | 0.60 | 1.91 | 0.85 | 1.40 |
 | sarf_tbuf_4 | sg13g2_ebufn_4 | A->Z | 0.87 | 0.57 | 1.69 | 0.73 | 1.17 |
 | sarf_tgmux2_1 | sg13g2_mux2_1 | A0->X | 0.80 | 0.99 | 0.60 | 0.37 | 0.77 |

@@ -19,8 +19,8 @@ Area 25.4016 um2.
 |---|---|---|---|
 | Q | output | - | IQ |
 | QN | output | - | !IQ |
-| D | input | 0.003993 |  |
-| CLK | input | 0.006705 |  |
+| D | input | 0.003994 |  |
+| CLK | input | 0.006706 |  |
 | RETB | input | 0.004565 |  |
 
 ## Figures per corner
@@ -29,9 +29,9 @@ CLK -> Q at the third table point (input slew, load) of each corner's tables; en
 
 | corner | delay rise (ns) | delay fall (ns) | transition rise/fall (ns) | energy (pJ) | leakage (pW) | setup / hold (ns) |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | 0.2855 | 0.3118 | 0.204 / 0.153 | 0.00869 | 492.7 | D: 0.324 / 0.185 |
-| slow_1p08V_125C | 0.4164 | 0.4753 | 0.314 / 0.25 | 0.00703 | 1199 | D: 0.448 / 0.247 |
-| fast_1p32V_m40C | 0.2004 | 0.2135 | 0.133 / 0.105 | 0.0107 | 1.157e+05 | D: 0.232 / 0.154 |
+| typ_1p20V_25C | 0.2855 | 0.3118 | 0.204 / 0.153 | 0.0087 | 492.8 | D: 0.311 / 0.157 |
+| slow_1p08V_125C | 0.4164 | 0.4753 | 0.314 / 0.25 | 0.00703 | 1199 | D: 0.431 / 0.203 |
+| fast_1p32V_m40C | 0.2004 | 0.2135 | 0.133 / 0.105 | 0.0107 | 1.157e+05 | D: 0.208 / 0.129 |
 
 ## Against sg13g2_dfrbp_1 (typ_1p20V_25C)
 
@@ -39,6 +39,6 @@ CLK -> Q at the third table point (input slew, load) of each corner's tables; en
 |---|---|---|---|
 | area (um2) | 25.4 | 52.62 | 0.48 |
 | delay CLK->Q / CLK->Q (ns) | 0.2986 | 0.3385 | 0.88 |
-| input capacitance CLK / CLK (pF) | 0.006705 | 0.002796 | 2.40 |
-| leakage (pW) | 492.7 | 567 | 0.87 |
-| energy per transition (pJ) | 0.008689 | 0.05823 | 0.15 |
+| input capacitance CLK / CLK (pF) | 0.006706 | 0.002796 | 2.40 |
+| leakage (pW) | 492.8 | 567 | 0.87 |
+| energy per transition (pJ) | 0.008701 | 0.05823 | 0.15 |

@@ -18,7 +18,7 @@ Area 7.2576 um2.
 | pin | direction | capacitance (pF) | Liberty function |
 |---|---|---|---|
 | X | output | - | A |
-| A | input | 0.002759 |  |
+| A | input | 0.00276 |  |
 
 ## Figures per corner
 
@@ -26,9 +26,9 @@ A -> X at the third table point (input slew, load) of each corner's tables; ener
 
 | corner | delay rise (ns) | delay fall (ns) | transition rise/fall (ns) | energy (pJ) | leakage (pW) | setup / hold (ns) |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | 0.2264 | 0.2131 | 0.169 / 0.129 | 0.00634 | 87.69 |  |
-| slow_1p08V_125C | 0.3272 | 0.311 | 0.262 / 0.213 | 0.00505 | 468.5 |  |
-| fast_1p32V_m40C | 0.1576 | 0.1506 | 0.11 / 0.0894 | 0.0082 | 145.8 |  |
+| typ_1p20V_25C | 0.2264 | 0.2131 | 0.169 / 0.129 | 0.00636 | 87.69 |  |
+| slow_1p08V_125C | 0.3272 | 0.311 | 0.262 / 0.213 | 0.00506 | 468.5 |  |
+| fast_1p32V_m40C | 0.1576 | 0.1506 | 0.11 / 0.0894 | 0.00823 | 145.8 |  |
 
 ## Against sg13g2_buf_1 (typ_1p20V_25C)
 
@@ -36,6 +36,6 @@ A -> X at the third table point (input slew, load) of each corner's tables; ener
 |---|---|---|---|
 | area (um2) | 7.258 | 7.258 | 1.00 |
 | delay A->X / A->X (ns) | 0.2197 | 0.2064 | 1.06 |
-| input capacitance A / A (pF) | 0.002759 | 0.002263 | 1.22 |
+| input capacitance A / A (pF) | 0.00276 | 0.002263 | 1.22 |
 | leakage (pW) | 87.69 | 110.3 | 0.79 |
-| energy per transition (pJ) | 0.006344 | 0.005759 | 1.10 |
+| energy per transition (pJ) | 0.006365 | 0.005759 | 1.11 |

@@ -18,8 +18,8 @@ Area 18.1440 um2.
 | pin | direction | capacitance (pF) | Liberty function |
 |---|---|---|---|
 | Z | output | - | A (Z while TE_B) |
-| A | input | 0.005004 |  |
-| TE_B | input | 0.005856 |  |
+| A | input | 0.005005 |  |
+| TE_B | input | 0.005858 |  |
 
 ## Figures per corner
 
@@ -29,7 +29,7 @@ A -> Z at the third table point (input slew, load) of each corner's tables; ener
 |---|---|---|---|---|---|---|
 | typ_1p20V_25C | 0.2132 | 0.1798 | 0.0962 / 0.0771 | 0.0136 | 201.1 |  |
 | slow_1p08V_125C | 0.3132 | 0.2582 | 0.149 / 0.122 | 0.0108 | 1222 |  |
-| fast_1p32V_m40C | 0.1511 | 0.1252 | 0.0648 / 0.0549 | 0.0174 | 295.1 |  |
+| fast_1p32V_m40C | 0.1511 | 0.1252 | 0.0648 / 0.0549 | 0.0175 | 295.1 |  |
 
 ## Against sg13g2_ebufn_2 (typ_1p20V_25C)
 
@@ -37,6 +37,6 @@ A -> Z at the third table point (input slew, load) of each corner's tables; ener
 |---|---|---|---|
 | area (um2) | 18.14 | 18.14 | 1.00 |
 | delay A->Z / A->Z (ns) | 0.1965 | 0.3249 | 0.60 |
-| input capacitance A / A (pF) | 0.005004 | 0.002617 | 1.91 |
+| input capacitance A / A (pF) | 0.005005 | 0.002617 | 1.91 |
 | leakage (pW) | 201.1 | 236.4 | 0.85 |
-| energy per transition (pJ) | 0.01356 | 0.009682 | 1.40 |
+| energy per transition (pJ) | 0.01358 | 0.009682 | 1.40 |

@@ -18,10 +18,10 @@ Area 14.5152 um2.
 | pin | direction | capacitance (pF) | Liberty function |
 |---|---|---|---|
 | X | output | - | (S & A1) | (!S & A0) |
-| A0 | input | 0.001669 |  |
-| A1 | input | 0.002287 |  |
-| S | input | 0.002515 |  |
-| SN | input | 0.002875 |  |
+| A0 | input | 0.001671 |  |
+| A1 | input | 0.00229 |  |
+| S | input | 0.002516 |  |
+| SN | input | 0.002877 |  |
 
 ## Figures per corner
 
@@ -29,9 +29,9 @@ A0 -> X at the third table point (input slew, load) of each corner's tables; ene
 
 | corner | delay rise (ns) | delay fall (ns) | transition rise/fall (ns) | energy (pJ) | leakage (pW) | setup / hold (ns) |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | 0.2649 | 0.2474 | 0.169 / 0.129 | 0.00674 | 91.94 |  |
-| slow_1p08V_125C | 0.3801 | 0.3601 | 0.26 / 0.212 | 0.00534 | 639 |  |
-| fast_1p32V_m40C | 0.1855 | 0.1768 | 0.109 / 0.089 | 0.00882 | 150.3 |  |
+| typ_1p20V_25C | 0.2649 | 0.2474 | 0.169 / 0.129 | 0.00676 | 92.18 |  |
+| slow_1p08V_125C | 0.3801 | 0.3601 | 0.26 / 0.212 | 0.00535 | 639.2 |  |
+| fast_1p32V_m40C | 0.1855 | 0.1768 | 0.109 / 0.089 | 0.00885 | 150.6 |  |
 
 ## Against sg13g2_mux2_1 (typ_1p20V_25C)
 
@@ -39,6 +39,6 @@ A0 -> X at the third table point (input slew, load) of each corner's tables; ene
 |---|---|---|---|
 | area (um2) | 14.52 | 18.14 | 0.80 |
 | delay A0->X / A0->X (ns) | 0.2561 | 0.2598 | 0.99 |
-| input capacitance A0 / A0 (pF) | 0.001669 | 0.002781 | 0.60 |
-| leakage (pW) | 91.94 | 246.3 | 0.37 |
-| energy per transition (pJ) | 0.006738 | 0.008804 | 0.77 |
+| input capacitance A0 / A0 (pF) | 0.001671 | 0.002781 | 0.60 |
+| leakage (pW) | 92.18 | 246.3 | 0.37 |
+| energy per transition (pJ) | 0.006758 | 0.008804 | 0.77 |

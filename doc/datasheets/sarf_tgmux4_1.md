@@ -18,14 +18,14 @@ Area 27.2160 um2.
 | pin | direction | capacitance (pF) | Liberty function |
 |---|---|---|---|
 | X | output | - | (!S1 & !S0 & A0) | (!S1 & S0 & A1) | (S1 & !S0 & A2) | (S1 & S0 & A3) |
-| A0 | input | 0.00478 |  |
-| A1 | input | 0.00134 |  |
-| A2 | input | 0.004778 |  |
-| A3 | input | 0.001328 |  |
-| S0 | input | 0.004465 |  |
-| S0N | input | 0.004241 |  |
-| S1 | input | 0.001899 |  |
-| S1N | input | 0.002288 |  |
+| A0 | input | 0.004782 |  |
+| A1 | input | 0.001342 |  |
+| A2 | input | 0.004779 |  |
+| A3 | input | 0.00133 |  |
+| S0 | input | 0.004468 |  |
+| S0N | input | 0.004243 |  |
+| S1 | input | 0.001901 |  |
+| S1N | input | 0.00229 |  |
 
 ## Figures per corner
 
@@ -33,9 +33,9 @@ A0 -> X at the third table point (input slew, load) of each corner's tables; ene
 
 | corner | delay rise (ns) | delay fall (ns) | transition rise/fall (ns) | energy (pJ) | leakage (pW) | setup / hold (ns) |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | 0.3103 | 0.282 | 0.169 / 0.129 | 0.00626 | 88.34 |  |
-| slow_1p08V_125C | 0.4527 | 0.4143 | 0.261 / 0.213 | 0.00496 | 852.1 |  |
-| fast_1p32V_m40C | 0.218 | 0.2044 | 0.109 / 0.0891 | 0.0082 | 146.6 |  |
+| typ_1p20V_25C | 0.3103 | 0.282 | 0.169 / 0.129 | 0.00628 | 88.34 |  |
+| slow_1p08V_125C | 0.4527 | 0.4143 | 0.261 / 0.213 | 0.00497 | 852.1 |  |
+| fast_1p32V_m40C | 0.218 | 0.2044 | 0.109 / 0.0891 | 0.00823 | 146.6 |  |
 
 ## Against sg13g2_mux4_1 (typ_1p20V_25C)
 
@@ -43,6 +43,6 @@ A0 -> X at the third table point (input slew, load) of each corner's tables; ene
 |---|---|---|---|
 | area (um2) | 27.22 | 38.1 | 0.71 |
 | delay A0->X / A0->X (ns) | 0.2961 | 0.33 | 0.90 |
-| input capacitance A0 / A0 (pF) | 0.00478 | 0.002782 | 1.72 |
+| input capacitance A0 / A0 (pF) | 0.004782 | 0.002782 | 1.72 |
 | leakage (pW) | 88.34 | 465 | 0.19 |
-| energy per transition (pJ) | 0.006264 | 0.01539 | 0.41 |
+| energy per transition (pJ) | 0.006284 | 0.01539 | 0.41 |

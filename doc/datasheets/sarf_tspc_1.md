@@ -18,8 +18,8 @@ Area 18.1440 um2.
 | pin | direction | capacitance (pF) | Liberty function |
 |---|---|---|---|
 | Q | output | - | IQ |
-| D | input | 0.003872 |  |
-| CLK | input | 0.005939 |  |
+| D | input | 0.003874 |  |
+| CLK | input | 0.00594 |  |
 
 ## Figures per corner
 
@@ -27,9 +27,9 @@ CLK -> Q at the third table point (input slew, load) of each corner's tables; en
 
 | corner | delay rise (ns) | delay fall (ns) | transition rise/fall (ns) | energy (pJ) | leakage (pW) | setup / hold (ns) |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | 0.2443 | 0.2788 | 0.17 / 0.128 | 0.00767 | 2630 | D: 0.309 / 0.185 |
-| slow_1p08V_125C | 0.3566 | 0.4237 | 0.263 / 0.211 | 0.0064 | 1163 | D: 0.432 / 0.232 |
-| fast_1p32V_m40C | 0.1689 | 0.1931 | 0.111 / 0.0877 | 0.0093 | 6.527e+05 | D: 0.201 / 0.139 |
+| typ_1p20V_25C | 0.2443 | 0.2789 | 0.17 / 0.128 | 0.00769 | 2630 | D: 0.284 / 0.156 |
+| slow_1p08V_125C | 0.3566 | 0.4237 | 0.263 / 0.211 | 0.00641 | 1163 | D: 0.395 / 0.199 |
+| fast_1p32V_m40C | 0.1689 | 0.1931 | 0.111 / 0.0877 | 0.00933 | 6.527e+05 | D: 0.183 / 0.129 |
 
 ## Against sg13g2_dfrbp_1 (typ_1p20V_25C)
 
@@ -37,6 +37,6 @@ CLK -> Q at the third table point (input slew, load) of each corner's tables; en
 |---|---|---|---|
 | area (um2) | 18.14 | 52.62 | 0.34 |
 | delay CLK->Q / CLK->Q (ns) | 0.2616 | 0.3385 | 0.77 |
-| input capacitance CLK / CLK (pF) | 0.005939 | 0.002796 | 2.12 |
+| input capacitance CLK / CLK (pF) | 0.00594 | 0.002796 | 2.12 |
 | leakage (pW) | 2630 | 567 | 4.64 |
-| energy per transition (pJ) | 0.007666 | 0.05823 | 0.13 |
+| energy per transition (pJ) | 0.007687 | 0.05823 | 0.13 |

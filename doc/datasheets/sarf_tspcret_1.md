@@ -18,9 +18,9 @@ Area 25.4016 um2.
 | pin | direction | capacitance (pF) | Liberty function |
 |---|---|---|---|
 | Q | output | - | IQ |
-| D | input | 0.003993 |  |
+| D | input | 0.003994 |  |
 | CLK | input | 0.006705 |  |
-| RETB | input | 0.004576 |  |
+| RETB | input | 0.004577 |  |
 
 ## Figures per corner
 
@@ -28,9 +28,9 @@ CLK -> Q at the third table point (input slew, load) of each corner's tables; en
 
 | corner | delay rise (ns) | delay fall (ns) | transition rise/fall (ns) | energy (pJ) | leakage (pW) | setup / hold (ns) |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | 0.2843 | 0.3144 | 0.181 / 0.139 | 0.0152 | 747.9 | D: 0.324 / 0.185 |
-| slow_1p08V_125C | 0.4137 | 0.4772 | 0.281 / 0.227 | 0.0124 | 960.2 | D: 0.463 / 0.247 |
-| fast_1p32V_m40C | 0.2036 | 0.2146 | 0.119 / 0.0946 | 0.0186 | 1.952e+05 | D: 0.232 / 0.154 |
+| typ_1p20V_25C | 0.2843 | 0.3144 | 0.181 / 0.139 | 0.0152 | 747.9 | D: 0.312 / 0.162 |
+| slow_1p08V_125C | 0.4137 | 0.4772 | 0.281 / 0.227 | 0.0124 | 960.2 | D: 0.431 / 0.209 |
+| fast_1p32V_m40C | 0.2036 | 0.2146 | 0.119 / 0.0946 | 0.0187 | 1.952e+05 | D: 0.208 / 0.134 |
 
 ## Against sg13g2_dfrbp_1 (typ_1p20V_25C)
 
@@ -40,4 +40,4 @@ CLK -> Q at the third table point (input slew, load) of each corner's tables; en
 | delay CLK->Q / CLK->Q (ns) | 0.2994 | 0.3385 | 0.88 |
 | input capacitance CLK / CLK (pF) | 0.006705 | 0.002796 | 2.40 |
 | leakage (pW) | 747.9 | 567 | 1.32 |
-| energy per transition (pJ) | 0.01521 | 0.05823 | 0.26 |
+| energy per transition (pJ) | 0.01523 | 0.05823 | 0.26 |

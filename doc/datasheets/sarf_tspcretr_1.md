@@ -29,9 +29,9 @@ CLK -> Q at the third table point (input slew, load) of each corner's tables; en
 
 | corner | delay rise (ns) | delay fall (ns) | transition rise/fall (ns) | energy (pJ) | leakage (pW) | setup / hold (ns) |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | 0.3566 | 0.322 | 0.199 / 0.137 | 0.0163 | 1104 | D: 0.278 / 0.139 |
-| slow_1p08V_125C | 0.5452 | 0.4837 | 0.31 / 0.223 | 0.0131 | 2062 | D: 0.402 / 0.185 |
-| fast_1p32V_m40C | 0.2453 | 0.2234 | 0.13 / 0.0937 | 0.0206 | 6134 | D: 0.185 / 0.124 |
+| typ_1p20V_25C | 0.3566 | 0.322 | 0.199 / 0.137 | 0.0163 | 1104 | D: 0.262 / 0.121 |
+| slow_1p08V_125C | 0.5452 | 0.4837 | 0.31 / 0.223 | 0.0131 | 2062 | D: 0.364 / 0.152 |
+| fast_1p32V_m40C | 0.2453 | 0.2234 | 0.13 / 0.0937 | 0.0206 | 6134 | D: 0.18 / 0.108 |
 
 ## Against sg13g2_dfrbp_1 (typ_1p20V_25C)
 
@@ -41,4 +41,4 @@ CLK -> Q at the third table point (input slew, load) of each corner's tables; en
 | delay CLK->Q / CLK->Q (ns) | 0.3393 | 0.3385 | 1.00 |
 | input capacitance CLK / CLK (pF) | 0.007099 | 0.002796 | 2.54 |
 | leakage (pW) | 1104 | 567 | 1.95 |
-| energy per transition (pJ) | 0.01631 | 0.05823 | 0.28 |
+| energy per transition (pJ) | 0.01633 | 0.05823 | 0.28 |
