@@ -291,9 +291,9 @@ proc write_file {name text} { set fh [open $name w]; puts -nonewline $fh $text; 
 # itself moved by at most 0.4 ps from reference2.  Longest step: the run's
 # phase width over maxdiv.
 set NUMERICS {
-    production {sweep_opts "method=gear trtol=1 reltol=1e-5" sweep_maxdiv 20 constr_opts "method=gear trtol=1 reltol=3e-5" constr_maxdiv 20 nbis 10 tol 1e-12}
-    reference  {sweep_opts "method=gear trtol=1 reltol=1e-7" sweep_maxdiv 400 constr_opts "method=gear trtol=1 reltol=1e-6" constr_maxdiv 400 nbis 24 tol 2e-14}
-    reference2 {sweep_opts "method=gear trtol=1 reltol=1e-8" sweep_maxdiv 1000 constr_opts "method=gear trtol=1 reltol=1e-7" constr_maxdiv 1000 nbis 28 tol 1e-14}
+    production {sweep_opts "method=gear trtol=1 reltol=1e-5" sweep_maxdiv 20 passive_opts "method=gear trtol=1 reltol=1e-7" passive_maxdiv 100 constr_opts "method=gear trtol=1 reltol=3e-5" constr_maxdiv 20 nbis 10 tol 1e-12}
+    reference  {sweep_opts "method=gear trtol=1 reltol=1e-7" sweep_maxdiv 400 passive_opts "method=gear trtol=1 reltol=1e-7" passive_maxdiv 400 constr_opts "method=gear trtol=1 reltol=1e-6" constr_maxdiv 400 nbis 24 tol 2e-14}
+    reference2 {sweep_opts "method=gear trtol=1 reltol=1e-8" sweep_maxdiv 1000 passive_opts "method=gear trtol=1 reltol=1e-8" passive_maxdiv 1000 constr_opts "method=gear trtol=1 reltol=1e-7" constr_maxdiv 1000 nbis 28 tol 1e-14}
 }
 if {![dict exists $NUMERICS $numerics]} { fail $tool "unknown numerics $numerics (known: [dict keys $NUMERICS])" }
 dict with NUMERICS $numerics {}
@@ -401,7 +401,11 @@ foreach id $benches(leak) {
 proc sweep_width {s c} { return [expr {1.5 * [ramp_of $s] + 1.0e-9 + 30.0e3 * $c * $::cu}] }
 foreach id $benches(sweep) {
     set ids [list $id]
-    write_file $work/s_$id.cir [circuit_text "$B($id,cell) sweep bench" $ids "w=1n rmp=0.1n cl=1f" $sweep_opts]
+    # a pin's capacitance and passive power: energies of tens of aJ, which
+    # the table tolerances leave several per cent off; cheap (7 points)
+    set opts [expr {[info exists B($id,caponly)] ? $passive_opts : $sweep_opts}]
+    set maxdiv [expr {[info exists B($id,caponly)] ? $passive_maxdiv : $sweep_maxdiv}]
+    write_file $work/s_$id.cir [circuit_text "$B($id,cell) sweep bench" $ids "w=1n rmp=0.1n cl=1f" $opts]
     lappend ctl "source s_$id.cir" [saves $ids] "shell date +@T%s"
     set maxph 1
     foreach id $ids { set maxph [expr {max($maxph, $B($id,nphases))}] }
@@ -413,7 +417,7 @@ foreach id $benches(sweep) {
             if {[info exists B($id,caponly)] && $j > 0} { incr j; continue }
             set W [sweep_width $s $c]
             lappend ctl {*}[bench_alters $id [dict create w $W rmp [ramp_of $s] cl [expr {$c * $cu}]]]
-            lappend ctl {*}[tran_lines [expr {$W / 200.0}] [expr {$maxph * $W}] [expr {$W / $sweep_maxdiv}] "P $id $i $j"]
+            lappend ctl {*}[tran_lines [expr {$W / 200.0}] [expr {$maxph * $W}] [expr {$W / $maxdiv}] "P $id $i $j"]
             lappend ctl "echo @P $i $j" [meas_lines $ids $W "P $i $j"] "destroy all"
             incr j
         }
