@@ -249,11 +249,12 @@ results: $(RESULTS)
 # whatever was ready while they were built and then never came back to
 # the long jobs until it reached them in the list.
 LONG_FIRST = $(foreach k,$(LIB_CORNERS),$(B)/lib/sarf_$(k).lib) $(R)/structures/every_cell-route.txt
-# The results expected are listed first (build/results/expected.txt), so
+# The results expected are listed first (build/results/expected.txt, paths
+# relative to it), so
 # that the unmet list can tell a missing result from a passed one.  The
 # unmet list follows the closing count; it does not fail make test.
 test: kit
-	@rm -rf $(R); mkdir -p $(R); printf '%s\n' $(RESULTS) > $(R)/expected.txt; start=$$(date +%s); \
+	@rm -rf $(R); mkdir -p $(R); printf '%s\n' $(patsubst $(R)/%,%,$(RESULTS)) > $(R)/expected.txt; start=$$(date +%s); \
 	$(MAKE) -k views; $(MAKE) -k $(LONG_FIRST) results; \
 	tclsh scripts/summary.tcl $(R) $(RESULTS); rc=$$?; \
 	echo "make test: $$(( $$(date +%s) - start )) s wall on $$(nproc) cores"; \

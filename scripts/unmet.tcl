@@ -17,9 +17,8 @@ proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
 # result that is not there is unmet, never passed over.
 set expected {}
 if {[file readable $dir/expected.txt]} {
-    foreach f [split [string trim [slurp $dir/expected.txt]] \n] {
-        lappend expected [string range $f [string length $dir/] end]
-    }
+    # paths relative to the results dir
+    foreach f [split [string trim [slurp $dir/expected.txt]] \n] { lappend expected $f }
 }
 proc from_results {globs} {
     global dir expected
