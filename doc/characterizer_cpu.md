@@ -3,16 +3,17 @@
 CPU seconds (user + system, `/usr/bin/time`) of `scripts/characterize.tcl`
 for all 11 cells at one corner, the committed characterizer of before issue
 11 (main at 8dbbb04) and the new one (alter, load charge, the constraint
-searches at reltol 3e-5) started together, each on one core, on the shared
+searches at reltol 3e-5, pin capacitance and passive power at 1e-7), all
+six started within three minutes, each on one core, on the shared
 8-core development machine (load average 15 to 25 from other simulations,
 so both are slowed alike). Both read the same extracted netlists. The
 before runs reproduced the committed Liberty files byte for byte.
 
 | corner | before (s) | new (s) | new / before |
 |---|---|---|---|
-| typ_1p20V_25C | 747 | 907 | 1.21 |
-| slow_1p08V_125C | 705 | 822 | 1.17 |
-| fast_1p32V_m40C | 753 | 955 | 1.27 |
+| typ_1p20V_25C | 785 | 967 | 1.23 |
+| slow_1p08V_125C | 791 | 931 | 1.18 |
+| fast_1p32V_m40C | 844 | 1087 | 1.29 |
 
 Where it goes: the sweeps cost a quarter less (alter instead of alterparam
 and reset); the constraint searches take 6 to 8 runs a point where the

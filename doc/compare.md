@@ -16,6 +16,6 @@ leakage is cell_leakage_power; energy is the arc's internal energy.
 | sarf_tbuf_4 | sg13g2_ebufn_4 | A->Z | 0.87 | 0.57 | 1.69 | 0.73 | 1.17 |
 | sarf_tgmux2_1 | sg13g2_mux2_1 | A0->X | 0.80 | 0.99 | 0.60 | 0.37 | 0.77 |
 | sarf_tgmux4_1 | sg13g2_mux4_1 | A0->X | 0.71 | 0.90 | 1.72 | 0.19 | 0.41 |
-| sarf_tspc_1 | sg13g2_dfrbp_1 | CLK->Q | 0.34 | 0.77 | 2.12 | 4.64 | 0.13 |
+| sarf_tspc_1 | sg13g2_dfrbp_1 | CLK->Q | 0.34 | 0.77 | 2.13 | 4.64 | 0.13 |
 | sarf_tspcret_1 | sg13g2_dfrbp_1 | CLK->Q | 0.48 | 0.88 | 2.40 | 1.32 | 0.26 |
 | sarf_tspcretr_1 | sg13g2_dfrbp_1 | CLK->Q | 0.48 | 1.00 | 2.54 | 1.95 | 0.28 |

@@ -19,9 +19,9 @@ Area 25.4016 um2.
 |---|---|---|---|
 | Q | output | - | IQ |
 | QN | output | - | !IQ |
-| D | input | 0.003994 |  |
-| CLK | input | 0.006706 |  |
-| RETB | input | 0.004565 |  |
+| D | input | 0.003999 |  |
+| CLK | input | 0.006709 |  |
+| RETB | input | 0.004573 |  |
 
 ## Figures per corner
 
@@ -39,6 +39,6 @@ CLK -> Q at the third table point (input slew, load) of each corner's tables; en
 |---|---|---|---|
 | area (um2) | 25.4 | 52.62 | 0.48 |
 | delay CLK->Q / CLK->Q (ns) | 0.2986 | 0.3385 | 0.88 |
-| input capacitance CLK / CLK (pF) | 0.006706 | 0.002796 | 2.40 |
+| input capacitance CLK / CLK (pF) | 0.006709 | 0.002796 | 2.40 |
 | leakage (pW) | 492.8 | 567 | 0.87 |
 | energy per transition (pJ) | 0.008701 | 0.05823 | 0.15 |

@@ -19,8 +19,8 @@ Area 25.4016 um2.
 |---|---|---|---|
 | GCLK | output | - | CLK & IQ |
 | RETB | output | - | IQ |
-| CLK | input | 0.007232 |  |
-| GATE | input | 0.002238 |  |
+| CLK | input | 0.007238 |  |
+| GATE | input | 0.00224 |  |
 
 ## Figures per corner
 
@@ -38,6 +38,6 @@ CLK -> GCLK at the third table point (input slew, load) of each corner's tables;
 |---|---|---|---|
 | area (um2) | 25.4 | 30.84 | 0.82 |
 | delay CLK->GCLK / CLK->GCLK (ns) | 0.2239 | 0.2284 | 0.98 |
-| input capacitance CLK / CLK (pF) | 0.007232 | 0.004979 | 1.45 |
+| input capacitance CLK / CLK (pF) | 0.007238 | 0.004979 | 1.45 |
 | leakage (pW) | 329.3 | 415.6 | 0.79 |
 | energy per transition (pJ) | 0.009791 | 0.007351 | 1.33 |

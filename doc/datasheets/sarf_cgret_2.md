@@ -19,8 +19,8 @@ Area 27.2160 um2.
 |---|---|---|---|
 | GCLK | output | - | CLK & IQ |
 | RETB | output | - | IQ |
-| CLK | input | 0.007233 |  |
-| GATE | input | 0.002239 |  |
+| CLK | input | 0.007238 |  |
+| GATE | input | 0.00224 |  |
 
 ## Figures per corner
 
@@ -38,6 +38,6 @@ CLK -> GCLK at the third table point (input slew, load) of each corner's tables;
 |---|---|---|---|
 | area (um2) | 27.22 | 30.84 | 0.88 |
 | delay CLK->GCLK / CLK->GCLK (ns) | 0.2018 | 0.2284 | 0.88 |
-| input capacitance CLK / CLK (pF) | 0.007233 | 0.004979 | 1.45 |
+| input capacitance CLK / CLK (pF) | 0.007238 | 0.004979 | 1.45 |
 | leakage (pW) | 395.8 | 415.6 | 0.95 |
 | energy per transition (pJ) | 0.01409 | 0.007351 | 1.92 |

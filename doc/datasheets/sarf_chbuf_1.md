@@ -18,7 +18,7 @@ Area 7.2576 um2.
 | pin | direction | capacitance (pF) | Liberty function |
 |---|---|---|---|
 | X | output | - | A |
-| A | input | 0.00276 |  |
+| A | input | 0.002765 |  |
 
 ## Figures per corner
 
@@ -36,6 +36,6 @@ A -> X at the third table point (input slew, load) of each corner's tables; ener
 |---|---|---|---|
 | area (um2) | 7.258 | 7.258 | 1.00 |
 | delay A->X / A->X (ns) | 0.2197 | 0.2064 | 1.06 |
-| input capacitance A / A (pF) | 0.00276 | 0.002263 | 1.22 |
+| input capacitance A / A (pF) | 0.002765 | 0.002263 | 1.22 |
 | leakage (pW) | 87.69 | 110.3 | 0.79 |
 | energy per transition (pJ) | 0.006365 | 0.005759 | 1.11 |

@@ -18,8 +18,8 @@ Area 18.1440 um2.
 | pin | direction | capacitance (pF) | Liberty function |
 |---|---|---|---|
 | Z | output | - | A (Z while TE_B) |
-| A | input | 0.005005 |  |
-| TE_B | input | 0.005858 |  |
+| A | input | 0.005009 |  |
+| TE_B | input | 0.005865 |  |
 
 ## Figures per corner
 
@@ -37,6 +37,6 @@ A -> Z at the third table point (input slew, load) of each corner's tables; ener
 |---|---|---|---|
 | area (um2) | 18.14 | 18.14 | 1.00 |
 | delay A->Z / A->Z (ns) | 0.1965 | 0.3249 | 0.60 |
-| input capacitance A / A (pF) | 0.005005 | 0.002617 | 1.91 |
+| input capacitance A / A (pF) | 0.005009 | 0.002617 | 1.91 |
 | leakage (pW) | 201.1 | 236.4 | 0.85 |
 | energy per transition (pJ) | 0.01358 | 0.009682 | 1.40 |

@@ -18,8 +18,8 @@ Area 23.5872 um2.
 | pin | direction | capacitance (pF) | Liberty function |
 |---|---|---|---|
 | Z | output | - | A (Z while TE_B) |
-| A | input | 0.00501 |  |
-| TE_B | input | 0.005858 |  |
+| A | input | 0.005013 |  |
+| TE_B | input | 0.005865 |  |
 
 ## Figures per corner
 
@@ -37,6 +37,6 @@ A -> Z at the third table point (input slew, load) of each corner's tables; ener
 |---|---|---|---|
 | area (um2) | 23.59 | 27.22 | 0.87 |
 | delay A->Z / A->Z (ns) | 0.2036 | 0.3574 | 0.57 |
-| input capacitance A / A (pF) | 0.00501 | 0.002959 | 1.69 |
+| input capacitance A / A (pF) | 0.005013 | 0.002959 | 1.69 |
 | leakage (pW) | 273.6 | 376.4 | 0.73 |
 | energy per transition (pJ) | 0.02256 | 0.01927 | 1.17 |

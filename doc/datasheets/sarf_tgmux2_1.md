@@ -18,10 +18,10 @@ Area 14.5152 um2.
 | pin | direction | capacitance (pF) | Liberty function |
 |---|---|---|---|
 | X | output | - | (S & A1) | (!S & A0) |
-| A0 | input | 0.001671 |  |
-| A1 | input | 0.00229 |  |
-| S | input | 0.002516 |  |
-| SN | input | 0.002877 |  |
+| A0 | input | 0.001676 |  |
+| A1 | input | 0.002294 |  |
+| S | input | 0.002519 |  |
+| SN | input | 0.00288 |  |
 
 ## Figures per corner
 
@@ -39,6 +39,6 @@ A0 -> X at the third table point (input slew, load) of each corner's tables; ene
 |---|---|---|---|
 | area (um2) | 14.52 | 18.14 | 0.80 |
 | delay A0->X / A0->X (ns) | 0.2561 | 0.2598 | 0.99 |
-| input capacitance A0 / A0 (pF) | 0.001671 | 0.002781 | 0.60 |
+| input capacitance A0 / A0 (pF) | 0.001676 | 0.002781 | 0.60 |
 | leakage (pW) | 92.18 | 246.3 | 0.37 |
 | energy per transition (pJ) | 0.006758 | 0.008804 | 0.77 |

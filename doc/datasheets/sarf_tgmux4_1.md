@@ -18,14 +18,14 @@ Area 27.2160 um2.
 | pin | direction | capacitance (pF) | Liberty function |
 |---|---|---|---|
 | X | output | - | (!S1 & !S0 & A0) | (!S1 & S0 & A1) | (S1 & !S0 & A2) | (S1 & S0 & A3) |
-| A0 | input | 0.004782 |  |
-| A1 | input | 0.001342 |  |
-| A2 | input | 0.004779 |  |
-| A3 | input | 0.00133 |  |
-| S0 | input | 0.004468 |  |
-| S0N | input | 0.004243 |  |
-| S1 | input | 0.001901 |  |
-| S1N | input | 0.00229 |  |
+| A0 | input | 0.004789 |  |
+| A1 | input | 0.001345 |  |
+| A2 | input | 0.004787 |  |
+| A3 | input | 0.001333 |  |
+| S0 | input | 0.004471 |  |
+| S0N | input | 0.004247 |  |
+| S1 | input | 0.001902 |  |
+| S1N | input | 0.002292 |  |
 
 ## Figures per corner
 
@@ -43,6 +43,6 @@ A0 -> X at the third table point (input slew, load) of each corner's tables; ene
 |---|---|---|---|
 | area (um2) | 27.22 | 38.1 | 0.71 |
 | delay A0->X / A0->X (ns) | 0.2961 | 0.33 | 0.90 |
-| input capacitance A0 / A0 (pF) | 0.004782 | 0.002782 | 1.72 |
+| input capacitance A0 / A0 (pF) | 0.004789 | 0.002782 | 1.72 |
 | leakage (pW) | 88.34 | 465 | 0.19 |
 | energy per transition (pJ) | 0.006284 | 0.01539 | 0.41 |

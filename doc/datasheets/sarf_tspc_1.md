@@ -18,8 +18,8 @@ Area 18.1440 um2.
 | pin | direction | capacitance (pF) | Liberty function |
 |---|---|---|---|
 | Q | output | - | IQ |
-| D | input | 0.003874 |  |
-| CLK | input | 0.00594 |  |
+| D | input | 0.00388 |  |
+| CLK | input | 0.005943 |  |
 
 ## Figures per corner
 
@@ -37,6 +37,6 @@ CLK -> Q at the third table point (input slew, load) of each corner's tables; en
 |---|---|---|---|
 | area (um2) | 18.14 | 52.62 | 0.34 |
 | delay CLK->Q / CLK->Q (ns) | 0.2616 | 0.3385 | 0.77 |
-| input capacitance CLK / CLK (pF) | 0.00594 | 0.002796 | 2.12 |
+| input capacitance CLK / CLK (pF) | 0.005943 | 0.002796 | 2.13 |
 | leakage (pW) | 2630 | 567 | 4.64 |
 | energy per transition (pJ) | 0.007687 | 0.05823 | 0.13 |

@@ -18,9 +18,9 @@ Area 25.4016 um2.
 | pin | direction | capacitance (pF) | Liberty function |
 |---|---|---|---|
 | Q | output | - | IQ |
-| D | input | 0.003994 |  |
-| CLK | input | 0.006705 |  |
-| RETB | input | 0.004577 |  |
+| D | input | 0.003999 |  |
+| CLK | input | 0.006708 |  |
+| RETB | input | 0.004584 |  |
 
 ## Figures per corner
 
@@ -38,6 +38,6 @@ CLK -> Q at the third table point (input slew, load) of each corner's tables; en
 |---|---|---|---|
 | area (um2) | 25.4 | 52.62 | 0.48 |
 | delay CLK->Q / CLK->Q (ns) | 0.2994 | 0.3385 | 0.88 |
-| input capacitance CLK / CLK (pF) | 0.006705 | 0.002796 | 2.40 |
+| input capacitance CLK / CLK (pF) | 0.006708 | 0.002796 | 2.40 |
 | leakage (pW) | 747.9 | 567 | 1.32 |
 | energy per transition (pJ) | 0.01523 | 0.05823 | 0.26 |

@@ -18,10 +18,10 @@ Area 25.4016 um2.
 | pin | direction | capacitance (pF) | Liberty function |
 |---|---|---|---|
 | Q | output | - | IQ |
-| D | input | 0.004195 |  |
-| CLK | input | 0.007099 |  |
-| RETB | input | 0.006045 |  |
-| RESET_B | input | 0.00329 |  |
+| D | input | 0.0042 |  |
+| CLK | input | 0.007107 |  |
+| RETB | input | 0.00605 |  |
+| RESET_B | input | 0.003291 |  |
 
 ## Figures per corner
 
@@ -39,6 +39,6 @@ CLK -> Q at the third table point (input slew, load) of each corner's tables; en
 |---|---|---|---|
 | area (um2) | 25.4 | 52.62 | 0.48 |
 | delay CLK->Q / CLK->Q (ns) | 0.3393 | 0.3385 | 1.00 |
-| input capacitance CLK / CLK (pF) | 0.007099 | 0.002796 | 2.54 |
+| input capacitance CLK / CLK (pF) | 0.007107 | 0.002796 | 2.54 |
 | leakage (pW) | 1104 | 567 | 1.95 |
 | energy per transition (pJ) | 0.01633 | 0.05823 | 0.28 |
