@@ -494,12 +494,16 @@ proc constr_final {id} {
     return [expr {[dict get $B($id,constr) final] ? "(f_$id gt $vmid)" : "(f_$id lt $vmid)"}]
 }
 # pass at the skew $x_<id>: the output stays, or changes with its delay from
-# the clock no more than 10 % above the safe end's, and ends where it must
+# the clock no more than 10 % of |d0| above the safe end's d0, and ends
+# where it must
 proc constr_pass {id L} {
     global B
     set fin [constr_final $id]
     if {[dict get $B($id,constr) expect] eq "stay"} { return "(q_$id gt 0.5) and $fin" }
-    return "((q_$id - [constr_clock $id $L \$x_$id]) lt 1.1*\$d0_$id) and $fin"
+    # (the push-out against a tenth of |d0|: with a slow clock edge the
+    # output can cross 50 % before the clock does, d0 < 0, and 1.1 d0 would
+    # ask for a delay shorter than the safe end's)
+    return "(((q_$id - [constr_clock $id $L \$x_$id]) - (\$d0_$id)) lt 0.1*abs(\$d0_$id)) and $fin"
 }
 
 # ---- leakage: each input state (sequential cells: the description's vectors)

@@ -451,7 +451,7 @@ proc r {a b} { return "(\$r_${::pid}_${a}_$b)" }
 # Then a bracket around the neighbouring point's result (+-delta, two runs;
 # where the boundary lies outside it, the side it lies on is kept whole).
 # Then, for a pin whose output must change, regula falsi (Illinois) on the
-# clock-to-output push-out p = delay - d0 as g = ln(p / 0.1 d0) (pass: g < 0
+# clock-to-output push-out p = delay - d0 as g = ln(p / 0.1 |d0|) (pass: g < 0
 # and the final level right; the push-out grows near-exponentially as the
 # skew nears the limit, so g is near-linear in it; p is floored at
 # 0.001 d0), wherever both ends of the bracket captured; bisection where
@@ -468,8 +468,8 @@ proc constr_search {id L tran nb} {
     # one run at sk = $x_<id>: g_<id>, ok_<id>, cap_<id> (captured: the
     # crossing was found and the output ends where it must)
     set run [list {*}[constr_alter_run $id] {*}$tran {*}[constr_meas $id $L] \
-        "let pu = (q_$id - $clk) - (\$d0_$id)" "if pu lt 1e-3*(\$d0_$id)" "let pu = 1e-3*(\$d0_$id)" "end" \
-        "let g = ln(pu / (0.1*(\$d0_$id)))" "set g_$id = \"\$&g\"" \
+        "let pu = (q_$id - $clk) - (\$d0_$id)" "if pu lt 1e-3*abs(\$d0_$id)" "let pu = 1e-3*abs(\$d0_$id)" "end" \
+        "let g = ln(pu / (0.1*abs(\$d0_$id)))" "set g_$id = \"\$&g\"" \
         "let ok = [constr_pass $id $L]" "set ok_$id = \"\$&ok\"" \
         "let cap = (q_$id lt 0.5) and [constr_final $id]" "set cap_$id = \"\$&cap\"" "destroy all" \
         "echo @S $id \$x_$id \$g_$id \$ok_$id \$cap_$id"]
