@@ -7,7 +7,9 @@ searches at reltol 3e-5, pin capacitance and passive power at 1e-7), all
 six started within three minutes, each on one core, on the shared
 8-core development machine (load average 15 to 25 from other simulations,
 so both are slowed alike). Both read the same extracted netlists. The
-before runs reproduced the committed Liberty files byte for byte.
+before runs reproduced the committed Liberty files byte for byte. Measured
+at 6b8b826; the commit after it (the push-out against |d0|) changes 22
+points of the fast corner and not the cost.
 
 | corner | before (s) | new (s) | new / before |
 |---|---|---|---|
