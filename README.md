@@ -141,18 +141,18 @@ so without it the Liberty files would never regenerate equal.
 
 ## Time
 
-Measured with `CI=true taskset -c 0,1 bash .ci/run 0<&-` on a fresh clone
-(so `nproc` is 2; standard input closed, as in CI), on an 8-core Xeon at
-2.0 GHz whose other six cores were busy with ngspice and OpenROAD runs:
-**2875 s (47.9 min) wall, 259 passed, 0 failed**. The Liberty
-regeneration is most of it: typ 1188 s, slow 1205 s, fast 1457 s, each on
-one core; then the routed every_cell block (route 322 s) and the kit DRC
-runs. The same checks before the bent-line obstruction boxes (see Cell LEF
-below), same two cores, machine also loaded: 3209 s; on the earlier 2.5 GHz
-machine: 2630 s. The largest savings that brought it under the hour:
-ngspice's busy-waiting thread (see above), the DRC negative controls in one
-run, the benches at typ and slow only (fast in `make report`), and the
-router's pin access on sarf_tgmux4_1.
+Measured with `HOME=$(mktemp -d) CI=true taskset -c 6,7 bash .ci/run 0<&-`
+on a fresh clone of 5f94f6b (so `nproc` is 2; standard input closed, as in
+CI), on an 8-core 2.0 GHz Xeon whose other six cores ran the same on a
+second clone: **2187 s (36.5 min) wall, 285 passed, 0 failed**. The
+Liberty regeneration is most of it: typ 979 s, slow 975 s, fast 1166 s,
+each on one core (the issue-11 characterizer costs 1.2 to 1.3 times the one
+before: doc/characterizer_cpu.md); then the routed every_cell block and the
+kit DRC runs. Earlier measurements of the checks before issue 11, same
+machine but with the other cores loaded: 2875 s. The largest savings that
+brought it under the hour: ngspice's busy-waiting thread (see above), the
+DRC negative controls in one run, the benches at typ and slow only (fast in
+`make report`), and the router's pin access on sarf_tgmux4_1.
 
 When a check fails, `make test` names it again in a `== failed checks`
 block just above the closing count, where the tail of a CI log shows it.
