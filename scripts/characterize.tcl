@@ -435,21 +435,22 @@ set TOL $tol
 # (rows in order): linear along the first row and column, bilinear inside;
 # a pulse width (the diagonal only) from the points before it.
 proc constr_predict {id i j mpw} {
-    set ::pid $id
     if {$mpw} { set j $i }
     if {$i == 0 && $j == 0} { return "" }
+    set r [list constr_result $id]
     if {$mpw} {
-        return [expr {$i == 1 ? [r 0 0] : "2*[r [expr {$i-1}] [expr {$i-1}]] - [r [expr {$i-2}] [expr {$i-2}]]"}]
+        return [expr {$i == 1 ? [{*}$r 0 0] : "2*[{*}$r [expr {$i-1}] [expr {$i-1}]] - [{*}$r [expr {$i-2}] [expr {$i-2}]]"}]
     }
-    if {$i == 0} { return [expr {$j == 1 ? [r 0 0] : "2*[r 0 [expr {$j-1}]] - [r 0 [expr {$j-2}]]"}] }
-    if {$j == 0} { return [expr {$i == 1 ? [r 0 0] : "2*[r [expr {$i-1}] 0] - [r [expr {$i-2}] 0]"}] }
-    return "[r [expr {$i-1}] $j] + [r $i [expr {$j-1}]] - [r [expr {$i-1}] [expr {$j-1}]]"
+    if {$i == 0} { return [expr {$j == 1 ? [{*}$r 0 0] : "2*[{*}$r 0 [expr {$j-1}]] - [{*}$r 0 [expr {$j-2}]]"}] }
+    if {$j == 0} { return [expr {$i == 1 ? [{*}$r 0 0] : "2*[{*}$r [expr {$i-1}] 0] - [{*}$r [expr {$i-2}] 0]"}] }
+    return "[{*}$r [expr {$i-1}] $j] + [{*}$r $i [expr {$j-1}]] - [{*}$r [expr {$i-1}] [expr {$j-1}]]"
 }
-proc r {a b} { return "(\$r_${::pid}_${a}_$b)" }
+# the ngspice variable that holds point (a, b)'s result of bench id
+proc constr_result {id a b} { return "(\$r_${id}_${a}_$b)" }
 # The search on the skew sk of one constraint point (ngspice control lines).
 # First the safe end (the reference delay d0 at sk = hi, which must pass).
-# Then a bracket around the neighbouring point's result (+-delta, two runs;
-# where the boundary lies outside it, the side it lies on is kept whole).
+# Then the skew predicted from the points before (constr_predict), and steps
+# of delta, 3 delta, 9 delta away from it until the limit is bracketed.
 # Then, for a pin whose output must change, regula falsi (Illinois) on the
 # clock-to-output push-out p = delay - d0 as g = ln(p / 0.1 |d0|) (pass: g < 0
 # and the final level right; the push-out grows near-exponentially as the
