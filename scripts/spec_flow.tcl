@@ -11,17 +11,19 @@ source [file join [file dirname [info script]] common.tcl]
 # make's own jobserver settings must not reach the makes run here
 foreach v {MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES} { unset -nocomplain ::env($v) }
 set label flow
+set i [lsearch $argv -label]
+if {$i >= 0} { set label [lindex $argv $i+1]; set argv [lreplace $argv $i $i+1] }
 set over [dict create]
 set specfile [lindex $argv 0]
 foreach a [lrange $argv 1 end] {
-    if {$label eq "-label"} { set label $a; continue }
-    if {$a eq "-label"} { set label -label; continue }
     if {![regexp {^([^=]+)=(.+)$} $a -> k f]} { fail spec "bad argument '$a'" }
     if {![file readable $f]} { fail spec "$f: no such file" }
     dict set over $k $f
 }
 if {![file readable $specfile] || [catch {source $specfile} err]} { fail spec "$specfile: cannot read the spec" }
 foreach k {flow liberty sta_scripts} { if {![info exists spec($k)]} { fail spec "$specfile: spec($k) is not set" } }
+# a spec with nothing to compare would pass without a check
+if {![dict size $spec(flow)]} { fail spec "$specfile: spec(flow) holds no structure" }
 proc input {key default} { global over; return [expr {[dict exists $over $key] ? [dict get $over $key] : $default}] }
 proc slurp {f} { if {![file readable $f]} { fail spec "$f: no such file" }; set fh [open $f]; set t [read $fh]; close $fh; return $t }
 set bad {}
@@ -163,6 +165,7 @@ dict for {name want} $spec(flow) {
 source [file join $scriptdir liberty.tcl]
 source [file join $scriptdir corners.tcl]
 set limits {max_transition min_transition max_capacitance min_capacitance max_fanout}
+set npins 0
 set L $spec(liberty)
 foreach k [dict keys $corners] {
     set f [input lib:$k lib/sarf_$k.lib]
@@ -177,6 +180,7 @@ foreach k [dict keys $corners] {
         foreach p [lib_groups [lindex $c 3] pin] {
             set pb [lindex $p 3]
             set dir [lib_attr $pb direction]
+            incr npins
             if {$dir in {library flow_libs} || ![dict exists $L $dir]} {
                 mismatch "$k [lindex $c 2]/[lindex $p 2] direction" "one of [lsearch -all -inline -not -regexp [dict keys $L] {^(library|flow_libs)$}]" $dir
                 continue
@@ -188,6 +192,7 @@ foreach k [dict keys $corners] {
         }
     }
 }
+if {$npins == 0} { fail spec "no pin in the Liberty files: no limit compared" }
 # which SARF Liberty file the flow takes at which of its corners
 set got [dict create]
 foreach {all which lib} [regexp -all -inline -line {^\s*export\s+ADDITIONAL_(TYP|SLOW|FAST)_LIBS\s*\+?=\s*(\S+)} [slurp [input sarfmk structures/sarf.mk]]] {
