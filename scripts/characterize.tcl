@@ -163,15 +163,27 @@ proc param_value {e P} {
 # and reset, the same results): each input's PWL evaluated at the point's
 # parameters P; with a parameter sk given, the inputs whose times move with
 # it are left to constr_alter_run.
-proc bench_alters {id P {sk ""}} {
+# A shift t0 > 0 writes the sources of a run restarted at t0 (see the
+# constraint searches): the level each input has at t0, then its later
+# pairs moved t0 earlier.
+proc bench_alters {id P {sk ""} {t0 0}} {
     global B C
     set cn $B($id,cell)
     set l {}
     foreach p $C($cn,inputs) {
         set pairs [pwl_pairs $id $p]
         set v0 [lmap pr $pairs { list [param_value [lindex $pr 0] [dict merge $P [list $sk 0]]] [lindex $pr 1] }]
+        set v1 [lmap pr $pairs { param_value [lindex $pr 0] [dict merge $P [list $sk 1]] }]
+        if {$t0 > 0} {
+            set first [lsearch -index 0 -real -bisect $v0 $t0]   ;# the last pair at or before t0
+            if {$first + 1 < [llength $v0] && [lindex $v0 $first 1] != [lindex $v0 $first+1 1]} {
+                fail $::tool "bench $id ($cn): input $p is moving at the restart time [fmt $t0]"
+            }
+            set level [lindex $v0 $first 1]
+            set v0 [concat [list [list 0 $level]] [lmap a [lrange $v0 $first+1 end] { list [expr {[lindex $a 0] - $t0}] [lindex $a 1] }]]
+            set v1 [concat [list 0] [lmap b [lrange $v1 $first+1 end] { expr {$b - $t0} }]]
+        }
         if {$sk ne ""} {
-            set v1 [lmap pr $pairs { param_value [lindex $pr 0] [dict merge $P [list $sk 1]] }]
             set k [lmap a $v0 b $v1 { expr {double($b - [lindex $a 0])} }]
             if {[lsearch -not -exact $k 0.0] >= 0} {
                 # time-level pairs at sk = 0, and each time's sk coefficient
@@ -230,6 +242,27 @@ proc pex_ports {cn} {
     if {![regexp -line "^\\.subckt\\s+$cn\\s+(.*)$" $text -> ports]} { fail $::tool "$f has no subcircuit $cn" }
     return [list [file normalize $f] $ports]
 }
+# The nodes inside a cell's extracted netlist (not its ports), lower case
+# as ngspice names them: the state a constraint search restarts from.
+proc pex_internal {cn} {
+    global C
+    set fh [open $C($cn,netlist)]; set text [read $fh]; close $fh
+    set text [string map {"\n+" " "} $text]
+    set ports [string tolower $C($cn,ports)]
+    set nodes {}
+    foreach line [split $text \n] {
+        set t [regexp -all -inline {\S+} [string tolower $line]]
+        switch -regexp -- [lindex $t 0] {
+            {^x} { set n [lrange $t 1 [expr {[lsearch -regexp $t =] - 2}]] }
+            {^[rcd]} { set n [lrange $t 1 2] }
+            {^m} { set n [lrange $t 1 4] }
+            {^[*.]|^$} { continue }
+            default { fail $::tool "$C($cn,netlist): an element the restart cannot read: [lindex $t 0]" }
+        }
+        foreach x $n { if {$x ni $ports && $x ne "0"} { lappend nodes $x } }
+    }
+    return [lsort -unique $nodes]
+}
 proc lef_area {cn} {
     set f [file join $::builddir $cn $cn.lef]
     if {![file readable $f]} { fail $::tool "$f: no LEF" }
@@ -285,13 +318,16 @@ proc saves {ids} {
 }
 proc write_file {name text} { set fh [open $name w]; puts -nonewline $fh $text; close $fh }
 # sweep: accurate enough for 2 % at the fastest points (checked against
-# 0.5 ps steps).  Constraints: pass/fail judged at reltol 3e-5, measured on
-# sarf_tspc_1 at typ against the converged reference (every entry): 1e-3
-# was up to 91 ps off, 1e-4 up to 7 ps, 3e-5 within 3.6 ps.  The reference
-# itself moved by at most 0.4 ps from reference2.  Longest step: the run's
-# phase width over maxdiv.
+# 0.5 ps steps).  Constraints: pass/fail judged at reltol 1e-5, measured on
+# every cell at typ and slow against the converged reference: 1e-3 was up
+# to 91 ps off (sarf_tspc_1), 1e-4 up to 7 ps; 3e-5 left 27 (typ) and 47
+# (slow) entries past 5 ps, most of them the retention pins' checks at the
+# slowest clock edge (8-16 ps); 1e-5 leaves 9 and 18, at 5.0-8.4 ps but for
+# one entry on a plateau of the push-out (doc/characterization.md), for 15 %
+# more CPU.  The reference itself moved by at most 0.4 ps from reference2.
+# Longest step: the run's phase width over maxdiv.
 set NUMERICS {
-    production {sweep_opts "method=gear trtol=1 reltol=1e-5" sweep_maxdiv 20 passive_opts "method=gear trtol=1 reltol=1e-7" passive_maxdiv 100 constr_opts "method=gear trtol=1 reltol=3e-5" constr_maxdiv 20 nbis 10 tol 1e-12}
+    production {sweep_opts "method=gear trtol=1 reltol=1e-5" sweep_maxdiv 20 passive_opts "method=gear trtol=1 reltol=1e-7" passive_maxdiv 100 constr_opts "method=gear trtol=1 reltol=1e-5" constr_maxdiv 20 nbis 10 tol 1e-12}
     reference  {sweep_opts "method=gear trtol=1 reltol=1e-7" sweep_maxdiv 400 passive_opts "method=gear trtol=1 reltol=1e-7" passive_maxdiv 400 constr_opts "method=gear trtol=1 reltol=1e-6" constr_maxdiv 400 nbis 24 tol 2e-14}
     reference2 {sweep_opts "method=gear trtol=1 reltol=1e-8" sweep_maxdiv 1000 passive_opts "method=gear trtol=1 reltol=1e-8" passive_maxdiv 1000 constr_opts "method=gear trtol=1 reltol=1e-7" constr_maxdiv 1000 nbis 28 tol 1e-14}
 }
@@ -525,12 +561,50 @@ proc constr_search {id L tran nb} {
     }
     return $l
 }
+# The state a search restarts from.  Every run of one point shares the
+# prefix phases that set the cell's state (K phases of wp), more than half
+# of a run's time points: the prefix runs once per point in the bench's
+# circuit, every node's voltage at its end (t0 = K wp) goes into the
+# restart circuit (the same bench with .ic on every node, whose values are
+# parameters), and each run of the search starts there, the operating point
+# held at those voltages.  The capture is then the same as in a run from 0
+# (checked on sarf_cfgbit_1: the delay 0.01 ps apart).
+proc bench_nodes {id} {
+    global B C
+    set cn $B($id,cell)
+    set n [list ${id}_vdd]
+    foreach p $C($cn,ports) { if {$p ne $C($cn,vss) && $p ne $C($cn,vdd)} { lappend n ${id}_$p } }
+    foreach o [load_outputs $id] { lappend n ${id}_${o}_ld }
+    foreach x $C($cn,internal) { lappend n x$id.$x }
+    return [string tolower $n]
+}
+proc restart_text {id text} {
+    set ic ""
+    set k 0
+    foreach n [bench_nodes $id] { append ic ".param icp_${id}_$k=0\n.ic v($n)=\{icp_${id}_$k\}\n"; incr k }
+    return [string map [list ".end\n" "$ic.end\n"] $text]
+}
+# control lines: every node's voltage at the end of the prefix run into the
+# restart circuit's parameters (ngspice's 6 digits: microvolts)
+proc restart_lines {id} {
+    set l {}
+    set k 0
+    foreach n [bench_nodes $id] { lappend l "let icv = v($n)\[length(time)-1\]" "set ic_$k = \"\$&icv\""; incr k }
+    lappend l "destroy all" "setcirc 1"
+    for {set i 0} {$i < $k} {incr i} { lappend l "alterparam icp_${id}_$i = \$ic_$i" }
+    lappend l "reset"
+    return $l
+}
 if {[info exists benches(constr)]} {
+    foreach cn $cells { set C($cn,internal) [pex_internal $cn] }
     foreach id $benches(constr) {
         set d $B($id,constr)
-        write_file $work/c_$id.cir [circuit_text "$B($id,cell) constraint bench" [list $id] \
+        set text [circuit_text "$B($id,cell) constraint bench" [list $id] \
             "wp=1n tk=5n wh=1n rmpc=0.1n rmpr=0.1n sk_$id=1n cl=[fmt [expr {[lindex $loads 1] * $cu}]]" $constr_opts]
-        lappend ctl "source c_$id.cir" [saves [list $id]] "shell date +@T%s"
+        write_file $work/c_$id.cir $text
+        write_file $work/r_$id.cir [restart_text $id $text]
+        # the prefix circuit is then number 2, the restart circuit 1
+        lappend ctl "source c_$id.cir" "source r_$id.cir" [saves [list $id]] "shell date +@T%s"
         set ci 0
         foreach sc $cslews {
             set cj 0
@@ -539,10 +613,16 @@ if {[info exists benches(constr)]} {
                 if {[dict get $d type] eq "mpw" && $ci != $cj} { incr cj; continue }
                 set L [dict merge [constr_layout $id $sc $sr] [dict create ci $ci cj $cj]]
                 set W [dict get $L width]
+                set t0 [expr {[dict get $d K] * [dict get $L wp]}]
+                set P [dict create wp [dict get $L wp] tk [dict get $L tk] wh [dict get $L wh] rmpc [dict get $L rc] rmpr [dict get $L rr]]
+                # the prefix
+                lappend ctl "setcirc 2" {*}[bench_alters $id [dict merge $P [list sk_$id [dict get $L hi]]]] \
+                    {*}[tran_lines [expr {$W / 200.0}] $t0 [expr {$W / $constr_maxdiv}] "CP $id $ci $cj"] {*}[restart_lines $id]
+                # the search, every time t0 earlier
+                foreach k {tstop from tclk} { dict set L $k [expr {[dict get $L $k] - $t0}] }
                 set tran [tran_lines [expr {$W / 200.0}] [dict get $L tstop] [expr {$W / $constr_maxdiv}] "C $id $ci $cj"]
                 set B($id,skpins) {}
-                lappend ctl {*}[bench_alters $id [dict create wp [dict get $L wp] tk [dict get $L tk] wh [dict get $L wh] \
-                    rmpc [dict get $L rc] rmpr [dict get $L rr]] sk_$id]
+                lappend ctl {*}[bench_alters $id $P sk_$id $t0]
                 # the neighbour whose result starts the search: the point
                 # before in the row, or the row's first point above
                 lappend ctl {*}[constr_search $id $L $tran [constr_predict $id $ci $cj [expr {[dict get $d type] eq "mpw"}]]]

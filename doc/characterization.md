@@ -31,8 +31,12 @@ corner the kit ships is adding a line there). `make test` regenerates them into
   third slower on the 2:1 mux alone.) Simulator options: gear,
   `trtol=1 reltol=1e-5` for the delay tables (within 2 % of 0.5 ps steps at
   the fastest points; the default options were 60 % off there; trapezoidal
-  integration was tried: 4 % off on energies at reltol 1e-5, kept out),
-  `reltol=3e-5` for the constraint searches (see the reference below).
+  integration was tried: 4 % off on energies at reltol 1e-5, kept out;
+  tried again after the load-charge change: delays closer to the reference
+  (cell_rise within 1.2 % against 2.2 %) and 12 % less sweep CPU, but
+  internal power 1.97 % off against 1.19 %, on the entries the reference
+  check holds to 3 %: kept out),
+  `reltol=1e-5` for the constraint searches (see the reference below).
 - An input table slew *s* is a linear ramp of 0-100 % time *s* / 0.6 (slew
   derate 1, 20-80 % thresholds).
 
@@ -54,7 +58,7 @@ otherwise).
 | passive internal_power (inputs) | supply energy of an input edge that changes no output (7 slews); written only where the bench shows every output unchanged |
 | leakage_power | mean supply current over the end of each state held 1 us (after an edge the current takes hundreds of ns to fall to its DC value); comb/tri-state: every input state; flops and gates: the states of the description's vectors, with the outputs in `when` |
 | three_state_disable | the output held at VDD/2 by a source: from the enable's 50 % to the output current falling to 10 % of what it carried (load-independent, as the kit's tables); the transition is that current's fall from 80 % to 20 % |
-| setup/hold, recovery/removal | a search on the skew of the constrained pin to the clock's 50 %, within +-(0.3 ns + 0.4 (ramp_c + ramp_r)), for each of the 4x4 (constrained, related) slews of `CONSTRAINT_4x4`, points in row order; pass: the output changes as it must with its delay from the clock no more than 10 % above the one at the safe end, or stays where it must stay, and holds the right level at the end. First the safe end (its delay d0); then the skew predicted from the points before (linear along the first row and column, bilinear inside), and steps of delta, 3 delta, 9 delta from it (delta = max(5 ps, 1 % of the range)) until the limit is bracketed; then, where the output must change and both ends captured, regula falsi (Illinois) on ln(push-out / 0.1 d0) (the push-out grows near-exponentially towards the limit, so this is near-linear), else bisection; until the bracket is under 1 ps or 10 runs. The table holds the passing end |
+| setup/hold, recovery/removal | a search on the skew of the constrained pin to the clock's 50 %, within +-(0.3 ns + 0.4 (ramp_c + ramp_r)), for each of the 4x4 (constrained, related) slews of `CONSTRAINT_4x4`, points in row order; pass: the output changes as it must with its delay from the clock no more than 10 % above the one at the safe end, or stays where it must stay, and holds the right level at the end. First the safe end (its delay d0); then the skew predicted from the points before (linear along the first row and column, bilinear inside), and steps of delta, 3 delta, 9 delta from it (delta = max(5 ps, 1 % of the range)) until the limit is bracketed; then, where the output must change and both ends captured, regula falsi (Illinois) on ln(push-out / 0.1 d0) (the push-out grows near-exponentially towards the limit, so this is near-linear), else bisection; until the bracket is under 1 ps or 10 runs. The table holds the passing end. Every run of a point starts where the runs agree: the prefix (the K phases of width wp that set the cell's state, 40-58 % of a run's time points) runs once per point in the bench's circuit, and the voltage of every node at its end (t0 = K wp: supply, inputs, loads and every node of the extracted cell) goes into a second copy of the circuit as `.ic` values held by the operating point (parameters set by `alterparam`); each run of the search then simulates only from t0, its inputs' times moved t0 earlier (an input still moving at t0 fails the run). Without `uic` the restarted run reproduces the run from 0 within 0.01 ps on sarf_cfgbit_1 (with `uic` it did not) |
 | min_pulse_width | the same search on the clock's pulse width (high: rise_constraint, low: fall_constraint), for the 4 slews of `mpw_CONSTRAINT_4x4`, by bisection; the smallest width searched is the ramp itself, so a value equal to the ramp means "no limit above a full-swing pulse". A width need not pass above its limit (pass/fail is not monotone): widths a quarter, half and three quarters of the way to the safe end are tried, and from the widest that fails the search runs again, so the table holds a width above which every width tried passes |
 
 ## Description fields (cells/<name>/<name>.tcl)
@@ -117,7 +121,20 @@ sarf_tspc_1 at typ by more than 0.4 ps and no internal-power entry by more
 than 0.05 %: the reference has converged. Against it, on sarf_tspc_1 at
 typ: the constraint bisections at reltol 1e-3 were up to 91.5 ps off (55
 of 198 entries past 5 ps), at 1e-4 up to 7 ps; the searches at 3e-5 are
-within 3.6 ps.
+within 3.6 ps. On every cell, at typ / slow, the searches at 3e-5 left 27 /
+47 entries past 5 ps, nearly all on the retention pins' checks at the
+slowest clock edge (RETB of sarf_cfgbit_1, RESET_B of sarf_tspcretr_1: a
+bias of 8 to 16 ps that shrinks with the tolerance); at 1e-5 (now the
+production setting) 9 / 18 are left, all at 5.0 to 8.4 ps but one:
+
+- sarf_cfgbit_1 RETB hold (fall_constraint, entry 4) sits on a plateau of
+  the criterion: over some 100 ps of skew the clock-to-Q push-out stays
+  within 1 % of its limit (a tenth of d0; the log of their ratio within
+  +-0.007, measured at typ), so the pass/fail
+  boundary moves by tens of ps with the numerics (reference -0.449 ns;
+  -0.463 at reltol 1e-5, -0.495 at 3e-5). The entry is ill-conditioned,
+  not the search inaccurate; the check is kept as it is and the entry
+  counts in the unmet list.
 
 ## Time
 

@@ -30,8 +30,8 @@ CLK -> Q at the third table point (input slew, load) of each corner's tables; en
 | corner | delay rise (ns) | delay fall (ns) | transition rise/fall (ns) | energy (pJ) | leakage (pW) | setup / hold (ns) |
 |---|---|---|---|---|---|---|
 | typ_1p20V_25C | 0.2855 | 0.3118 | 0.204 / 0.153 | 0.0087 | 492.8 | D: 0.311 / 0.157 |
-| slow_1p08V_125C | 0.4164 | 0.4753 | 0.314 / 0.25 | 0.00703 | 1199 | D: 0.431 / 0.203 |
-| fast_1p32V_m40C | 0.2004 | 0.2135 | 0.133 / 0.105 | 0.0107 | 1.157e+05 | D: 0.208 / 0.129 |
+| slow_1p08V_125C | 0.4164 | 0.4753 | 0.314 / 0.25 | 0.00703 | 1199 | D: 0.43 / 0.203 |
+| fast_1p32V_m40C | 0.2004 | 0.2135 | 0.133 / 0.105 | 0.0107 | 1.157e+05 | D: 0.207 / 0.129 |
 
 ## Against sg13g2_dfrbp_1 (typ_1p20V_25C)
 

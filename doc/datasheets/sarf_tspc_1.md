@@ -27,8 +27,8 @@ CLK -> Q at the third table point (input slew, load) of each corner's tables; en
 
 | corner | delay rise (ns) | delay fall (ns) | transition rise/fall (ns) | energy (pJ) | leakage (pW) | setup / hold (ns) |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | 0.2443 | 0.2789 | 0.17 / 0.128 | 0.00769 | 2630 | D: 0.284 / 0.156 |
-| slow_1p08V_125C | 0.3566 | 0.4237 | 0.263 / 0.211 | 0.00641 | 1163 | D: 0.395 / 0.199 |
+| typ_1p20V_25C | 0.2443 | 0.2789 | 0.17 / 0.128 | 0.00769 | 2630 | D: 0.283 / 0.155 |
+| slow_1p08V_125C | 0.3566 | 0.4237 | 0.263 / 0.211 | 0.00641 | 1163 | D: 0.394 / 0.198 |
 | fast_1p32V_m40C | 0.1689 | 0.1931 | 0.111 / 0.0877 | 0.00933 | 6.527e+05 | D: 0.183 / 0.129 |
 
 ## Against sg13g2_dfrbp_1 (typ_1p20V_25C)

@@ -28,9 +28,9 @@ CLK -> Q at the third table point (input slew, load) of each corner's tables; en
 
 | corner | delay rise (ns) | delay fall (ns) | transition rise/fall (ns) | energy (pJ) | leakage (pW) | setup / hold (ns) |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | 0.2843 | 0.3144 | 0.181 / 0.139 | 0.0152 | 747.9 | D: 0.312 / 0.162 |
-| slow_1p08V_125C | 0.4137 | 0.4772 | 0.281 / 0.227 | 0.0124 | 960.2 | D: 0.431 / 0.209 |
-| fast_1p32V_m40C | 0.2036 | 0.2146 | 0.119 / 0.0946 | 0.0187 | 1.952e+05 | D: 0.208 / 0.134 |
+| typ_1p20V_25C | 0.2843 | 0.3144 | 0.181 / 0.139 | 0.0152 | 747.9 | D: 0.311 / 0.161 |
+| slow_1p08V_125C | 0.4137 | 0.4772 | 0.281 / 0.227 | 0.0124 | 960.2 | D: 0.431 / 0.208 |
+| fast_1p32V_m40C | 0.2036 | 0.2146 | 0.119 / 0.0946 | 0.0187 | 1.952e+05 | D: 0.207 / 0.133 |
 
 ## Against sg13g2_dfrbp_1 (typ_1p20V_25C)
 

@@ -29,8 +29,8 @@ CLK -> Q at the third table point (input slew, load) of each corner's tables; en
 
 | corner | delay rise (ns) | delay fall (ns) | transition rise/fall (ns) | energy (pJ) | leakage (pW) | setup / hold (ns) |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | 0.3566 | 0.322 | 0.199 / 0.137 | 0.0163 | 1104 | D: 0.262 / 0.121 |
-| slow_1p08V_125C | 0.5452 | 0.4837 | 0.31 / 0.223 | 0.0131 | 2062 | D: 0.364 / 0.152 |
+| typ_1p20V_25C | 0.3566 | 0.322 | 0.199 / 0.137 | 0.0163 | 1104 | D: 0.262 / 0.12 |
+| slow_1p08V_125C | 0.5452 | 0.4837 | 0.31 / 0.223 | 0.0131 | 2062 | D: 0.364 / 0.151 |
 | fast_1p32V_m40C | 0.2453 | 0.2234 | 0.13 / 0.0937 | 0.0206 | 6134 | D: 0.18 / 0.108 |
 
 ## Against sg13g2_dfrbp_1 (typ_1p20V_25C)
