@@ -173,7 +173,7 @@ proc bench_alters {id P {sk ""} {t0 0}} {
     foreach p $C($cn,inputs) {
         set pairs [pwl_pairs $id $p]
         set v0 [lmap pr $pairs { list [param_value [lindex $pr 0] [dict merge $P [list $sk 0]]] [lindex $pr 1] }]
-        set v1 [lmap pr $pairs { param_value [lindex $pr 0] [dict merge $P [list $sk 1]] }]
+        if {$sk ne ""} { set v1 [lmap pr $pairs { param_value [lindex $pr 0] [dict merge $P [list $sk 1]] }] }
         if {$t0 > 0} {
             set first [lsearch -index 0 -real -bisect $v0 $t0]   ;# the last pair at or before t0
             if {$first + 1 < [llength $v0] && [lindex $v0 $first 1] != [lindex $v0 $first+1 1]} {
@@ -181,7 +181,7 @@ proc bench_alters {id P {sk ""} {t0 0}} {
             }
             set level [lindex $v0 $first 1]
             set v0 [concat [list [list 0 $level]] [lmap a [lrange $v0 $first+1 end] { list [expr {[lindex $a 0] - $t0}] [lindex $a 1] }]]
-            set v1 [concat [list 0] [lmap b [lrange $v1 $first+1 end] { expr {$b - $t0} }]]
+            if {$sk ne ""} { set v1 [concat [list 0] [lmap b [lrange $v1 $first+1 end] { expr {$b - $t0} }]] }
         }
         if {$sk ne ""} {
             set k [lmap a $v0 b $v1 { expr {double($b - [lindex $a 0])} }]
@@ -562,8 +562,8 @@ proc constr_search {id L tran nb} {
     return $l
 }
 # The state a search restarts from.  Every run of one point shares the
-# prefix phases that set the cell's state (K phases of wp), more than half
-# of a run's time points: the prefix runs once per point in the bench's
+# prefix phases that set the cell's state (K phases of wp), 40-58 % of a
+# run's time points: the prefix runs once per point in the bench's
 # circuit, every node's voltage at its end (t0 = K wp) goes into the
 # restart circuit (the same bench with .ic on every node, whose values are
 # parameters), and each run of the search starts there, the operating point
@@ -603,7 +603,9 @@ if {[info exists benches(constr)]} {
             "wp=1n tk=5n wh=1n rmpc=0.1n rmpr=0.1n sk_$id=1n cl=[fmt [expr {[lindex $loads 1] * $cu}]]" $constr_opts]
         write_file $work/c_$id.cir $text
         write_file $work/r_$id.cir [restart_text $id $text]
-        # the prefix circuit is then number 2, the restart circuit 1
+        # the prefix circuit is then number 2, the restart circuit 1; the
+        # saves apply to the restart circuit only, so the prefix run keeps
+        # every node's vector for restart_lines to read
         lappend ctl "source c_$id.cir" "source r_$id.cir" [saves [list $id]] "shell date +@T%s"
         set ci 0
         foreach sc $cslews {
